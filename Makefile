@@ -1,0 +1,45 @@
+PYTHON ?= python3
+VENV ?= .venv
+PY := $(VENV)/bin/python
+RUN := PYTHONPATH=$(CURDIR) $(PY)
+KITS := sky130
+BLOCKS := cdac8_array
+CONFIGS := signoff/cdac8_sky130.toml
+
+.PHONY: all views placement test pytest signoff update-views study clean
+
+all: views
+
+$(VENV)/ready: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --disable-pip-version-check --no-input -q -r requirements.txt
+	touch $@
+
+views: $(VENV)/ready
+	@for kit in $(KITS); do for block in $(BLOCKS); do \
+		$(RUN) -m culvert_grid --kit $$kit --block $$block --out build/$$kit || exit 1; \
+	done; done
+
+placement: $(VENV)/ready
+	@for kit in $(KITS); do for block in $(BLOCKS); do \
+		$(RUN) -m culvert_grid --kit $$kit --block $$block --out build/$$kit --placement-only || exit 1; \
+	done; done
+
+test: views
+	$(MAKE) pytest
+	$(MAKE) signoff
+
+pytest: $(VENV)/ready
+	$(RUN) -m pytest -q -p no:cacheprovider tests
+
+signoff:
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+update-views: views
+	@for kit in $(KITS); do mkdir -p views/$$kit && cp build/$$kit/views/* views/$$kit/; done
+
+study: $(VENV)/ready
+	$(RUN) studies/unit_sizing.py
+
+clean:
+	rm -rf build spec

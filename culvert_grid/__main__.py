@@ -1,0 +1,5 @@
+import sys
+
+from culvert_grid.build import main
+
+sys.exit(main())

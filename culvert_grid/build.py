@@ -1,0 +1,75 @@
+import argparse
+import os
+import sys
+import tempfile
+from pathlib import Path
+
+from culvert_grid import BuildError, kits
+from culvert_grid.blocks.cdac8 import VECTOR, build_array, plan_array
+from culvert_grid.views import lef, report, spice
+
+BLOCKS = ("cdac8_array",)
+
+
+def views(kit_name, block, vector=VECTOR, size=None, intent="common-centroid", placement_only=False):
+    """Every view of one block as {relative path: bytes}, made in memory before anything is written."""
+    kit = kits.load(kit_name)
+    if block not in BLOCKS:
+        raise BuildError(f"unknown block '{block}'; known blocks: {', '.join(BLOCKS)}")
+    if placement_only:
+        placed = report.placement(plan_array(kit, vector=vector, size=size, intent=intent, name=block))
+        return {f"views/{block}.placement.json": report.placement_json(placed).encode(),
+                f"views/{block}.placement.md": report.placement_markdown(placed).encode()}
+    array = build_array(kit, vector=vector, size=size, intent=intent, name=block)
+    placed = report.placement(array)
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / f"{block}.gds"
+        array.drawing.write_gds(path)
+        gds = path.read_bytes()
+    return {
+        f"gds/{block}.gds": gds,
+        f"views/{block}.spice": spice.array_netlist(array).encode(),
+        f"views/{block}.lef": lef.macro(array.drawing).encode(),
+        f"views/{block}.placement.json": report.placement_json(placed).encode(),
+        f"views/{block}.placement.md": report.placement_markdown(placed).encode(),
+    }
+
+
+def write(out, files):
+    out = Path(out)
+    staged = []
+    try:
+        for name, data in files.items():
+            target = out / name
+            target.parent.mkdir(parents=True, exist_ok=True)
+            handle, temporary = tempfile.mkstemp(dir=target.parent, prefix=f".{target.name}.")
+            with os.fdopen(handle, "wb") as stream:
+                stream.write(data)
+            staged.append((temporary, target))
+    except OSError:
+        for temporary, _ in staged:
+            os.unlink(temporary)
+        raise
+    for temporary, target in staged:
+        os.replace(temporary, target)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m culvert_grid")
+    parser.add_argument("--kit", required=True)
+    parser.add_argument("--block", default="cdac8_array")
+    parser.add_argument("--vector", default=VECTOR)
+    parser.add_argument("--size", type=int)
+    parser.add_argument("--intent", default="common-centroid")
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--placement-only", action="store_true")
+    args = parser.parse_args(argv)
+    try:
+        files = views(args.kit, args.block, args.vector, args.size, args.intent, args.placement_only)
+    except BuildError as error:
+        print(f"culvert_grid: {error}", file=sys.stderr)
+        return 2
+    write(args.out, files)
+    for name in files:
+        print(Path(args.out) / name)
+    return 0

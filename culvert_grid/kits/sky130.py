@@ -1,0 +1,98 @@
+import numpy as np
+from laygo2.object.grid import OneDimGrid, PlacementGrid
+
+NAME = "sky130"
+SIGNOFF_KIT = "sky130"
+DBU_UM = 0.001
+
+LAYERS = {
+    "met1": (68, 20), "met1.pin": (68, 16), "met1.label": (68, 5),
+    "via1": (68, 44),
+    "met2": (69, 20), "met2.pin": (69, 16), "met2.label": (69, 5),
+    "via2": (69, 44),
+    "met3": (70, 20), "met3.pin": (70, 16), "met3.label": (70, 5),
+    "via3": (70, 44),
+    "met4": (71, 20), "met4.pin": (71, 16), "met4.label": (71, 5),
+    "capm": (89, 44),
+    "boundary": (235, 4),
+}
+
+LEF_LAYERS = {"met1": "met1", "met2": "met2", "met3": "met3", "met4": "met4"}
+
+# roles of the metal stack in the capacitor array
+TOP_PLATE = "met4"
+BOTTOM_PLATE = "met3"
+SHIELD_PLANE = "met3"
+BOTTOM_ROUTE = "met2"
+COLLECTOR = "met1"
+
+CAPACITOR_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+
+# every length below is in database units (1 nm)
+RULES = {
+    "capm.width": 1000,
+    "capm.space": 840,
+    "capm.enclosure.via3": 140,
+    "capm.space.via3": 140,
+    "met3.enclosure.capm": 140,
+    "bottom_plate.space": 1200,
+    "met3.width": 300, "met3.space": 300,
+    "met4.width": 300, "met4.space": 300, "met4.wide_space": 400,
+    "met2.width": 140, "met2.space": 140,
+    "met1.width": 140, "met1.space": 140,
+    "via1.size": 150, "via2.size": 200, "via3.size": 200,
+    "via3.space": 200,
+    "via2.space.capm": 100,
+}
+
+# capacitor tile
+UNIT_SIDE = 8000
+PLATE_MARGIN = 500
+GAP = 4600
+PITCH = UNIT_SIDE + 2 * PLATE_MARGIN + GAP
+TOP_INSET = 400
+VIA3_PITCH = 1600
+STUB_WIDTH = 2000
+EXIT_VIA_OFFSET = 150
+TIE_VIA_OFFSET = 150
+
+# shielded top-plate route
+ROUTE_WIDTH = 400
+SHIELD_GAP = 400
+SHIELD_WIDTH = 400
+SHIELD_VIA_PITCH = 2000
+
+# bottom-plate tracks and collectors
+TRACK_WIDTH = 340
+TRACK_PITCH = 700
+TRACK_FIRST = 2700
+COLLECTOR_WIDTH = 340
+COLLECTOR_PITCH = 700
+COLLECTOR_FIRST = 1000
+EDGE_MARGIN = 1000
+PIN_LENGTH = 400
+SIDE_SEPARATION = 4000
+
+
+def unit_capacitance_model(side_um, corner="nom"):
+    """Capacitance in farads of one square unit, from the combined library's MIM parameters."""
+    area = {"nom": 2.0e-15, "low": 1.78e-15, "high": 2.23e-15}[corner]
+    delta = {"nom": 0.15, "low": 0.055, "high": 0.245}[corner]
+    return area * (side_um + delta) ** 2
+
+
+def placement_grid(pitch=PITCH):
+    horizontal = OneDimGrid(name="tile_x", scope=[0, pitch], elements=[0])
+    vertical = OneDimGrid(name="tile_y", scope=[0, pitch], elements=[0])
+    return PlacementGrid(name="sky130_tiles", vgrid=horizontal, hgrid=vertical)
+
+
+def track_grid(pitch=PITCH, count=12):
+    return OneDimGrid(name="sky130_met2_tracks", scope=[0, pitch],
+                      elements=np.array([TRACK_FIRST + TRACK_PITCH * index for index in range(count)]))
+
+
+def collector_grid(count):
+    span = COLLECTOR_FIRST + COLLECTOR_PITCH * count
+    return OneDimGrid(name="sky130_met1_collectors", scope=[0, span],
+                      elements=np.array([COLLECTOR_FIRST + COLLECTOR_PITCH * index for index in range(count)]))

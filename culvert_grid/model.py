@@ -1,0 +1,280 @@
+from dataclasses import dataclass
+from numbers import Integral
+
+import numpy as np
+
+HALVES = ("msb4a", "msb4b", "msb3a", "msb3b", "msb2a", "msb2b", "msb1a", "msb1b",
+          "lsb3a", "lsb3b", "lsb2a", "lsb2b", "lsb1a", "lsb1b")
+HALF_UNITS = (8, 8, 4, 4, 2, 2, 1, 1, 4, 4, 2, 2, 1, 1)
+ATTENUATION_UNITS = 2
+NODE_A_HALVES = 8
+PAIRS = len(HALVES) // 2
+CODES = 2 ** (PAIRS + 1)
+SIDES = ("p", "n")
+
+
+@dataclass(frozen=True)
+class Linearity:
+    """DNL of codes 1 to 254 and INL at the transitions into codes 1 to 255, in LSB of an endpoint fit."""
+
+    dnl: np.ndarray
+    inl: np.ndarray
+    worst_dnl: float
+    worst_inl: float
+    missing_codes: tuple
+
+
+@dataclass(frozen=True)
+class ArraySample:
+    """Halves (samples, side, half) and attenuation capacitors (samples, side) in C0, side 0 being P."""
+
+    halves: np.ndarray
+    attenuation: np.ndarray
+
+
+def _capacitance(value, name):
+    if isinstance(value, bool) or not np.isscalar(value):
+        raise ValueError(f"{name} must be a number, got {value!r}")
+    value = float(value)
+    if not np.isfinite(value):
+        raise ValueError(f"{name} must be finite, got {value}")
+    if value < 0:
+        raise ValueError(f"{name} must not be negative, got {value}")
+    return value
+
+
+def _vector(values, name, length):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} must be a sequence of {length} numbers") from None
+    if array.ndim != 1 or array.size != length:
+        raise ValueError(f"{name} must hold {length} values in the order {', '.join(HALVES)}, "
+                         f"got shape {array.shape}")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} must be finite, got {array.tolist()}")
+    if np.any(array < 0):
+        raise ValueError(f"{name} must not be negative, got {array.tolist()}")
+    return array
+
+
+def _count(value, name):
+    if isinstance(value, bool) or not isinstance(value, Integral):
+        raise ValueError(f"{name} must be a whole number, got {value!r}")
+    if value < 1:
+        raise ValueError(f"{name} must be at least 1, got {value}")
+    return int(value)
+
+
+def bit_steps(halves, attenuation, parasitic):
+    """Step at node A of one side when each half moves across the whole reference span.
+
+    halves holds the 14 half capacitances in HALVES order. The attenuation capacitor joins node A
+    (MSB halves) to node B (LSB halves), and parasitic is the capacitance from node B to ground.
+    """
+    capacitance = _vector(halves, "halves", len(HALVES))
+    attenuation = _capacitance(attenuation, "attenuation")
+    parasitic = _capacitance(parasitic, "parasitic")
+    if attenuation == 0:
+        raise ValueError("attenuation must be larger than zero, or node B is not coupled to node A")
+    if not np.any(capacitance[:NODE_A_HALVES] > 0):
+        raise ValueError("at least one MSB half must be larger than zero")
+
+    node_a = capacitance[:NODE_A_HALVES].sum() + attenuation
+    node_b = capacitance[NODE_A_HALVES:].sum() + attenuation + parasitic
+    nodal = np.array([[node_a, -attenuation], [-attenuation, node_b]])
+
+    charge = np.zeros((2, len(HALVES)))
+    charge[0, :NODE_A_HALVES] = capacitance[:NODE_A_HALVES]
+    charge[1, NODE_A_HALVES:] = capacitance[NODE_A_HALVES:]
+    return np.linalg.solve(nodal, charge)[0]
+
+
+def _steps(values, name):
+    steps = _vector(values, name, len(HALVES))
+    if not np.any(steps[:NODE_A_HALVES] > 0):
+        raise ValueError(f"{name} has no MSB step, so the input has no gain")
+    return steps
+
+
+def _gain_and_offset(p_steps, n_steps):
+    # the input is sampled on the MSB halves only, so only they carry it to node A
+    a_p = p_steps[0:NODE_A_HALVES:2].sum()
+    b_p = p_steps[1:NODE_A_HALVES:2].sum()
+    a_n = n_steps[0:NODE_A_HALVES:2].sum()
+    b_n = n_steps[1:NODE_A_HALVES:2].sum()
+    gain = (a_p + b_p + a_n + b_n) / 2
+    offset = ((a_p - b_p) - (a_n - b_n)) / 2
+    return gain, offset
+
+
+def convert(vin, p_steps, n_steps):
+    """Codes 0 to 255 for differential inputs vin, converted with the steps of the P and N sides.
+
+    vin is vinp - vinn in volts per volt of reference span, with the input common mode at the middle
+    of the span. The first decision is taken before any switching, pairs 7 to 1 then switch one half
+    on each side, and the last decision switches nothing.
+    """
+    p_steps = _steps(p_steps, "p_steps")
+    n_steps = _steps(n_steps, "n_steps")
+    try:
+        vin = np.asarray(vin, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError("vin must be numbers") from None
+    if vin.size == 0:
+        raise ValueError("vin is empty")
+    if not np.all(np.isfinite(vin)):
+        raise ValueError("vin must be finite")
+
+    # top-plate difference topp - topn in the recycling state
+    gain, offset = _gain_and_offset(p_steps, n_steps)
+    difference = offset - gain * vin
+
+    decision = difference < 0
+    code = decision.astype(np.int64)
+    for pair in range(PAIRS):
+        a, b = 2 * pair, 2 * pair + 1
+        up = p_steps[b] + n_steps[a]
+        down = p_steps[a] + n_steps[b]
+        difference = np.where(decision, difference + up, difference - down)
+        decision = difference < 0
+        code = 2 * code + decision
+    return code
+
+
+def input_ramp(p_steps, n_steps, points_per_lsb):
+    """Uniform input ramp from below the first transition to above the last one.
+
+    The LSB of the ramp is the span of the outermost transitions over 254, so every code gets about
+    points_per_lsb inputs whatever the gain of the array.
+    """
+    p_steps = _steps(p_steps, "p_steps")
+    n_steps = _steps(n_steps, "n_steps")
+    points_per_lsb = _count(points_per_lsb, "points_per_lsb")
+
+    gain, offset = _gain_and_offset(p_steps, n_steps)
+    up = p_steps[1::2] + n_steps[0::2]
+    down = p_steps[0::2] + n_steps[1::2]
+    lowest = (offset - down.sum()) / gain
+    highest = (offset + up.sum()) / gain
+    lsb = (highest - lowest) / (CODES - 2)
+    step = lsb / points_per_lsb
+    count = int(np.ceil((highest - lowest + 4 * lsb) / step)) + 1
+    return lowest - 2 * lsb + step * np.arange(count)
+
+
+def transition_levels(p_steps, n_steps):
+    """Input at which the code changes from c - 1 to c, for c = 1 to 255, without the loop.
+
+    The code changes at the decision of its lowest set bit, after the pairs above that bit have
+    switched in the direction of their bits. The levels are the true transitions only where the
+    converter is monotonic.
+    """
+    p_steps = _steps(p_steps, "p_steps")
+    n_steps = _steps(n_steps, "n_steps")
+    gain, offset = _gain_and_offset(p_steps, n_steps)
+    up = p_steps[1::2] + n_steps[0::2]
+    down = p_steps[0::2] + n_steps[1::2]
+
+    levels = np.empty(CODES - 1)
+    for code in range(1, CODES):
+        lowest_bit = (code & -code).bit_length() - 1
+        shift = 0
+        for pair in range(PAIRS):
+            bit = PAIRS - pair
+            if bit <= lowest_bit:
+                break
+            shift += up[pair] if code >> bit & 1 else -down[pair]
+        levels[code - 1] = (offset + shift) / gain
+    return levels
+
+
+def largest_magnitude(values):
+    """The value of largest magnitude, keeping its sign; the first one wins a tie."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise ValueError("no values to pick the largest magnitude from")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("values must be finite")
+    return float(values.flat[np.argmax(np.abs(values))])
+
+
+def _linearity(widths, missing):
+    lsb = widths.mean()
+    dnl = widths / lsb - 1
+    inl = np.concatenate(([0.0], np.cumsum(dnl)))
+    inl[-1] = 0.0
+    return Linearity(dnl=dnl, inl=inl, worst_dnl=largest_magnitude(dnl), worst_inl=largest_magnitude(inl),
+                     missing_codes=missing)
+
+
+def linearity_from_codes(codes):
+    """DNL and INL by code density from the codes of a uniform ramp that runs past both end codes."""
+    try:
+        codes = np.asarray(codes)
+    except (TypeError, ValueError):
+        raise ValueError("codes must be whole numbers") from None
+    if codes.size == 0:
+        raise ValueError("codes is empty")
+    if not np.issubdtype(codes.dtype, np.integer):
+        raise ValueError(f"codes must be whole numbers, got {codes.dtype}")
+    if codes.min() < 0 or codes.max() > CODES - 1:
+        raise ValueError(f"codes must lie between 0 and {CODES - 1}")
+
+    counts = np.bincount(codes.ravel(), minlength=CODES)
+    if counts[0] == 0 or counts[-1] == 0:
+        raise ValueError(f"the ramp must reach code 0 and code {CODES - 1}, or the end codes are cut short")
+    widths = counts[1:-1].astype(float)
+    if widths.sum() == 0:
+        raise ValueError(f"no input landed between code 0 and code {CODES - 1}")
+    missing = tuple(int(code) for code in np.flatnonzero(widths == 0) + 1)
+    return _linearity(widths, missing)
+
+
+def code_density(p_steps, n_steps, points_per_lsb):
+    """DNL and INL of the conversion loop by code density, with points_per_lsb ramp inputs per LSB."""
+    ramp = input_ramp(p_steps, n_steps, points_per_lsb)
+    return linearity_from_codes(convert(ramp, p_steps, n_steps))
+
+
+def linearity_from_transitions(levels):
+    """DNL and INL from 255 transition levels in increasing order, with the same endpoint fit."""
+    levels = _vector_of_levels(levels)
+    widths = np.diff(levels)
+    if np.any(widths < 0):
+        raise ValueError("transition levels must not decrease; a non-monotonic converter needs code density")
+    if widths.sum() == 0:
+        raise ValueError("transition levels are all equal")
+    missing = tuple(int(code) for code in np.flatnonzero(widths == 0) + 1)
+    return _linearity(widths, missing)
+
+
+def _vector_of_levels(levels):
+    try:
+        levels = np.asarray(levels, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError("levels must be numbers") from None
+    if levels.ndim != 1 or levels.size != CODES - 1:
+        raise ValueError(f"levels must hold {CODES - 1} transitions, got shape {levels.shape}")
+    if not np.all(np.isfinite(levels)):
+        raise ValueError("levels must be finite")
+    return levels
+
+
+def sample_array(relative_sigma, samples, seed):
+    """Unit capacitors of both sides drawn with a relative sigma each, summed into halves and attenuation.
+
+    Units are drawn in the order of HALVES followed by the attenuation capacitor, P side before N side,
+    so a seed gives the same array whatever is done with it afterwards.
+    """
+    relative_sigma = _capacitance(relative_sigma, "relative_sigma")
+    samples = _count(samples, "samples")
+    if isinstance(seed, bool) or not isinstance(seed, Integral) or seed < 0:
+        raise ValueError(f"seed must be a whole number of at least 0, got {seed!r}")
+
+    groups = np.array(HALF_UNITS + (ATTENUATION_UNITS,))
+    starts = np.concatenate(([0], np.cumsum(groups)[:-1]))
+    generator = np.random.default_rng(seed)
+    units = 1 + relative_sigma * generator.standard_normal((samples, len(SIDES), groups.sum()))
+    grouped = np.add.reduceat(units, starts, axis=2)
+    return ArraySample(halves=grouped[:, :, :len(HALVES)], attenuation=grouped[:, :, len(HALVES)])

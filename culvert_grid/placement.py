@@ -1,0 +1,142 @@
+import math
+import re
+from dataclasses import dataclass
+
+from culvert_grid import BuildError
+
+INTENTS = ("common-centroid", "interleaved", "clustered")
+BUILT_INTENTS = ("common-centroid",)
+
+
+@dataclass(frozen=True)
+class Bit:
+    name: str
+    node: str
+    units: int
+
+
+def parse_vector(text):
+    """Bits of one side from 'MSB halves / attenuation / LSB halves', such as '8:4:2:1/2/4:2:1'."""
+    if not isinstance(text, str) or not re.fullmatch(r"\s*\d+(:\d+)*\s*/\s*\d+\s*/\s*\d+(:\d+)*\s*", text):
+        raise BuildError(f"malformed weight vector {text!r}; expected MSB halves/attenuation/LSB halves, "
+                         "such as 8:4:2:1/2/4:2:1")
+    msb_text, atten_text, lsb_text = (part.strip() for part in text.split("/"))
+    msb = [int(value) for value in msb_text.split(":")]
+    lsb = [int(value) for value in lsb_text.split(":")]
+    atten = int(atten_text)
+    if any(value < 1 for value in msb + lsb + [atten]):
+        raise BuildError(f"malformed weight vector {text!r}; every capacitor needs at least one unit")
+    bits = []
+    for index, units in enumerate(msb):
+        for half in "ab":
+            bits.append(Bit(f"msb{len(msb) - index}{half}", "A", units))
+    bits.append(Bit("atten", "B", atten))
+    for index, units in enumerate(lsb):
+        for half in "ab":
+            bits.append(Bit(f"lsb{len(lsb) - index}{half}", "B", units))
+    return bits
+
+
+def ring(position):
+    return max(abs(position[0]), abs(position[1]))
+
+
+def partner(position):
+    return (-position[0], -position[1])
+
+
+def _inner_first(position):
+    return (ring(position), position[0] ** 2 + position[1] ** 2, math.atan2(position[1], position[0]))
+
+
+# odd units of node B sit at the centre and above it, those of node A below it, so that node A keeps a way out
+ODD_ORDER = {
+    "B": [(0, 0), (1, 1), (0, 1), (-1, 1), (1, 0), (-1, 0), (1, -1), (0, -1), (-1, -1)],
+    "A": [(0, -1), (-1, -1), (1, -1), (-1, 0), (1, 0), (-1, 1), (0, 1), (1, 1), (0, 0)],
+}
+
+
+def place(bits, size=None, intent="common-centroid"):
+    """Unit map {(dx, dy): bit name or None} of one side, in pitches from the array centre."""
+    if intent not in INTENTS:
+        raise BuildError(f"unknown intent '{intent}'; known intents: {', '.join(INTENTS)}")
+    if intent not in BUILT_INTENTS:
+        raise BuildError(f"the {intent} intent is not built yet; built intents: {', '.join(BUILT_INTENTS)}")
+    total = sum(bit.units for bit in bits)
+    if size is None:
+        size = math.ceil(math.sqrt(total))
+        size += 1 - size % 2
+    if size % 2 == 0:
+        raise BuildError(f"a common-centroid array needs an odd size, not {size}")
+    if total > size * size:
+        raise BuildError(f"{total} units do not fit a {size} x {size} array")
+    return _common_centroid(bits, size)
+
+
+def _common_centroid(bits, size):
+    half = size // 2
+    free = {(dx, dy) for dx in range(-half, half + 1) for dy in range(-half, half + 1)}
+    units = {}
+
+    def take(position, name):
+        free.discard(position)
+        units[position] = name
+
+    odd_a = []
+    for node in ("B", "A"):
+        for bit in bits:
+            if bit.node != node or bit.units % 2 == 0:
+                continue
+            spot = next((position for position in ODD_ORDER[node] if position in free), None)
+            if spot is None:
+                raise BuildError(f"no free position next to the centre for the odd unit of {bit.name}")
+            take(spot, bit.name)
+            if node == "A":
+                odd_a.append(spot)
+
+    remaining = {bit.name: bit.units // 2 for bit in bits}
+    node_a = sorted((bit for bit in bits if bit.node == "A"), key=lambda bit: bit.units)
+    node_b = sorted((bit for bit in bits if bit.node == "B"), key=lambda bit: -bit.units)
+
+    def next_pair(candidates):
+        for bit in candidates:
+            if remaining[bit.name]:
+                remaining[bit.name] -= 1
+                return bit.name
+        return None
+
+    # node A escorts: pairs straight below each inner node A unit, out to the outer ring
+    for spot in odd_a:
+        position = (spot[0], spot[1] - 1)
+        while ring(position) < half and position in free and partner(position) in free:
+            name = next_pair(node_a)
+            if name is None:
+                break
+            take(position, name)
+            take(partner(position), name)
+            position = (position[0], position[1] - 1)
+
+    def fill(candidates, order):
+        for position in order:
+            if position in free and partner(position) in free and position != partner(position):
+                name = next_pair(candidates)
+                if name is None:
+                    return
+                take(position, name)
+                take(partner(position), name)
+
+    inward = sorted(free, key=_inner_first)
+    fill(node_b, inward)
+    fill(node_a[::-1], inward[::-1])
+
+    if any(remaining.values()):
+        short = ", ".join(name for name, count in remaining.items() if count)
+        raise BuildError(f"no point-symmetric positions left for {short} in a {size} x {size} array")
+    for position in free:
+        units[position] = None
+    return units
+
+
+def centroid(positions):
+    count = len(positions)
+    return (sum(x for x, _ in positions) / count, sum(y for _, y in positions) / count)
