@@ -5,6 +5,7 @@ RUN := PYTHONPATH=$(CURDIR) $(PY)
 KITS := sky130
 BLOCKS := cdac8_array
 CONFIGS := signoff/cdac8_sky130.toml
+PYTEST_SELECT ?= tests
 
 .PHONY: all views placement test pytest signoff update-views study clean
 
@@ -30,7 +31,7 @@ test: views
 	$(MAKE) signoff
 
 pytest: $(VENV)/ready
-	$(RUN) -m pytest -q -p no:cacheprovider tests
+	$(RUN) -m pytest -q -p no:cacheprovider $(PYTEST_SELECT)
 
 signoff:
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
@@ -43,3 +44,6 @@ study: $(VENV)/ready
 
 clean:
 	rm -rf build spec
+
+doc/cdac8_array.png: build/sky130/gds/cdac8_array.gds scripts/render_layout.py
+	klayout -zz -rd GDS=$< -rd PNG=$@ -r scripts/render_layout.py

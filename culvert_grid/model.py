@@ -33,9 +33,12 @@ class ArraySample:
 
 
 def _capacitance(value, name):
-    if isinstance(value, bool) or not np.isscalar(value):
+    if isinstance(value, (bool, str, bytes)) or not np.isscalar(value):
         raise ValueError(f"{name} must be a number, got {value!r}")
-    value = float(value)
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} must be a number, got {value!r}") from None
     if not np.isfinite(value):
         raise ValueError(f"{name} must be finite, got {value}")
     if value < 0:

@@ -12,6 +12,8 @@ import numpy as np
 from scipy import stats
 
 from culvert_grid import model
+from culvert_grid.blocks import cdac8
+from culvert_grid.kits import sky130
 
 SIZES = (4.0, 6.0, 8.0, 10.0)
 CORNERS = (("typical", "nom"), ("low", "low"), ("high", "high"))
@@ -25,12 +27,9 @@ SET_SIZE = 40
 POINTS_PER_LSB = 128
 SIGMA_BUDGET = 0.25
 
-PLATE_MARGIN = 0.5
-PLATE_GAP = 4.4
-ROUTE_PITCHES = 3.5
-ROUTE_EXTRA = 6.0
+PLATE_MARGIN = sky130.PLATE_MARGIN * sky130.DBU_UM
+PLATE_GAP = sky130.GAP * sky130.DBU_UM
 ROUTE_AF_PER_UM = 240.0
-JOINS = 20
 JOIN_FF = 0.1
 FRINGE_FF_PER_TILE = 1.1
 NODE_B_TILES = 16
@@ -145,10 +144,21 @@ def pitch(size):
     return size + 2 * PLATE_MARGIN + PLATE_GAP
 
 
+def node_b_layout():
+    """Exit row and join count of node B on one side, from the cdac8 placement and its routing rules."""
+    plan = cdac8.plan_array(sky130)
+    joins = cdac8.find_joins(plan.tiles)
+    routes = cdac8.exit_routes(plan.tiles, joins, plan.size + 2)
+    exit_row = next(route.row for route in routes if route.net == "mid")
+    node_b_joins = sum(1 for _, column, row in joins if plan.tiles[column, row].top == "mid")
+    return exit_row, node_b_joins
+
+
 def node_b_parasitic(size):
-    route = ROUTE_PITCHES * pitch(size) + ROUTE_EXTRA
+    exit_row, joins = node_b_layout()
+    route = (exit_row + 0.5) * pitch(size) + sky130.EDGE_MARGIN * sky130.DBU_UM
     route_ff = route * ROUTE_AF_PER_UM / 1000
-    joins_ff = JOINS * JOIN_FF
+    joins_ff = joins * JOIN_FF
     fringe_ff = NODE_B_TILES * FRINGE_FF_PER_TILE
     return route, route_ff, joins_ff, fringe_ff, route_ff + joins_ff + fringe_ff
 
@@ -256,12 +266,13 @@ def main():
         percent = total_ff / (LSB_UNITS * low) * 100
         parasitic_percent[size] = percent
         ratio = total_ff / low
-        verdict = "target" if percent <= TARGET_PERCENT else "limit" if percent <= LIMIT_PERCENT else "over limit"
+        verdict = ("within target" if percent <= TARGET_PERCENT else
+                   "within limit" if percent <= LIMIT_PERCENT else "over limit")
         parasitic_rows.append((f"{size:g} x {size:g}", f"{pitch(size):.1f}", f"{route:.1f}", f"{route_ff:.1f}",
                                f"{joins_ff:.1f}", f"{fringe_ff:.1f}", f"{total_ff:.1f}", f"{percent:.3f}",
                                verdict, f"{7 * ratio / (16 + ratio):.3f}", f"{14 * ratio / (16 + ratio):.3f}"))
     table(("size (um)", "pitch (um)", "route (um)", "route (fF)", "joins (fF)", "fringe (fF)", "Cp (fF)",
-           "Cp (% of 14 C0)", "within", "DNL (LSB)", "INL (LSB)"), parasitic_rows)
+           "Cp (% of 14 C0)", "status", "DNL from Cp (LSB)", "INL from Cp (LSB)"), parasitic_rows)
 
     print(f"Array area per side, {ARRAY_TILES} x {ARRAY_TILES} tiles plus {COLLECTOR_UM:g} um of collectors")
     print()
@@ -300,8 +311,8 @@ def main():
                                f"{worst_dnl.max():.3f}", f"{np.median(worst_inl):.3f}",
                                f"{np.quantile(worst_inl, 0.99):.3f}", f"{worst_inl.max():.3f}",
                                f"{arguments.samples - passed}", f"{point:.3f}", f"{lower:.3f}"))
-    table(("model", "size (um)", "unit sigma (%)", "DNL 127", "DNL 128", "INL 128", "MC DNL 127", "MC DNL 128",
-           "MC INL 128"), sigma_rows)
+    table(("model", "size (um)", "unit sigma (%)", "first-order DNL 127", "first-order DNL 128",
+           "first-order INL 128", "MC DNL 127", "MC DNL 128", "MC INL 128"), sigma_rows)
     table(("model", "size (um)", "max DNL median", "max DNL 99 %", "max DNL worst", "max INL median",
            "max INL 99 %", "max INL worst", "failing samples", f"{SET_SIZE}-sample set passes",
            "95 % lower bound"), carlo_rows)

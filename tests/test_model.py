@@ -67,6 +67,11 @@ def test_planted_node_b_parasitic_matches_hand_calculation():
     assert abs(result.worst_inl) == pytest.approx(14 * cp / (16 + cp), rel=0.06)
 
 
+def test_steps_do_not_depend_on_capacitance_unit():
+    c0 = 34.45e-15
+    assert np.allclose(model.bit_steps(IDEAL * c0, 2 * c0, 0.7 * c0), ideal_steps(0.7), rtol=1e-12, atol=0)
+
+
 def test_parasitic_only_scales_lsb_weight():
     steps = ideal_steps(0.7)
 

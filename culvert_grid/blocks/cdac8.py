@@ -100,8 +100,8 @@ def build_array(kit, vector=VECTOR, size=None, intent="common-centroid", name="c
     tiles = array.tiles
     full = array.size + 2
 
-    joins = _joins(tiles)
-    array.routes = _exit_routes(tiles, joins, full)
+    joins = find_joins(tiles)
+    array.routes = exit_routes(tiles, joins, full)
     for route in array.routes:
         for row in range(route.row):
             joins.discard(("h", route.gap, row))
@@ -132,7 +132,7 @@ def _mirror_net(net):
     return net[:-1] + "n" if net.endswith("p") and net != "vss" else net
 
 
-def _joins(tiles):
+def find_joins(tiles):
     joins = set()
     for (column, row), tile in tiles.items():
         if tile.dummy:
@@ -146,7 +146,7 @@ def _joins(tiles):
     return joins
 
 
-def _exit_routes(tiles, joins, full):
+def exit_routes(tiles, joins, full):
     """Node B leaves from its lowest horizontal join, node A from one in the lowest unit row."""
     middle = (full - 2) / 2
 

@@ -74,13 +74,6 @@ PIN_LENGTH = 400
 SIDE_SEPARATION = 4000
 
 
-def unit_capacitance_model(side_um, corner="nom"):
-    """Capacitance in farads of one square unit, from the combined library's MIM parameters."""
-    area = {"nom": 2.0e-15, "low": 1.78e-15, "high": 2.23e-15}[corner]
-    delta = {"nom": 0.15, "low": 0.055, "high": 0.245}[corner]
-    return area * (side_um + delta) ** 2
-
-
 def placement_grid(pitch=PITCH):
     horizontal = OneDimGrid(name="tile_x", scope=[0, pitch], elements=[0])
     vertical = OneDimGrid(name="tile_y", scope=[0, pitch], elements=[0])

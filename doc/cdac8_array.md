@@ -1,0 +1,63 @@
+# cdac8_array on SKY130
+
+`cdac8_array` is the capacitor array of cdac8 on SKY130. It holds both sides of the differential DAC, each a series-split array of 46 unit capacitors after "Linearity Analysis on a Series-Split Capacitor Array for High-Speed SAR ADCs" (sections 3.1 and 3.2). The P side sits on the left and the N side, its mirror image about the block's vertical axis, on the right.
+
+![Layout of cdac8_array: P side left, N side right](cdac8_array.png)
+
+The picture is drawn from the built GDS by `scripts/render_layout.py` (`make doc/cdac8_array.png`). It shows met3 in blue, capm in yellow, met4 in red, met2 in green and met1 in violet.
+
+## Unit tile
+
+Every capacitor is a whole number of unit tiles. A tile is one pitch cell of the placement grid and holds one sky130_fd_pr__cap_mim_m3_1 with its top-plate stubs and its bottom-plate exit.
+
+| item | value |
+|---|---|
+| capacitor (capm) | 8 x 8 um |
+| bottom plate (met3) | capm plus 0.5 um on each side |
+| gap between bottom plates | 4.6 um |
+| pitch | 13.6 um in x and y |
+| top-plate contacts | 5 x 5 via3 on capm, under a 7.2 x 7.2 um met4 plate |
+| join to a neighbour | met4 stub 2 um wide from the plate to the cell edge |
+| bottom-plate exit | one via2 in the outer 0.5 um margin, onto a met2 track |
+
+The unit size comes from the unit sizing study in `unit_sizing.md`. The gap is set by the 1.2 um spacing that the kit demands between separate MIM bottom plates and other met3, plus a 2 um shield plane, so that a shielded route fits between any two tiles.
+
+## Placement
+
+Each side is a 7 x 7 interior inside a complete ring of dummy tiles, 9 x 9 tiles in all, so every active tile has eight tile neighbours. The interior holds 46 units and three dummies. Dummy tiles have both plates tied to `vss` inside the tile.
+
+The placement is common-centroid. Bits sit in point-symmetric pairs about the centre tile. The node B bits (atten, lsb3, lsb2, lsb1) fill the rings nearest the centre and the MSB bits fill the interior from the outside in. A bit with an odd unit count places its last unit in the ring around the centre, node B's first. The two single MSB units sit below the centre, and each is joined to the outer MSB ring by the MSB pair placed straight below it, so node A stays in one piece without a route through node B. The build stops if no such position is free. The unit map of each side is in `views/sky130/cdac8_array.placement.md`.
+
+## Routing
+
+Adjacent tiles whose top plates are on the same node are joined directly by met4 straps across the gap. Node B leaves each side once, from its lowest strap, through a met4 route in a vertical gap down to the bottom edge. Node A leaves the same way from a strap in the lowest unit row, at least two columns away from node B. Each route runs between two `vss` met4 shield lines and over a `vss` met3 plane, and the shield lines tie into the dummy tiles of the lowest row. Node A and node B never run side by side.
+
+Each row has one met2 track for every bottom-plate net in it, under the bottom plates. The tracks run to met1 collectors on the outer side of each array, one per net, which end in labelled pins at the bottom edge. A met2 rail over the top of both arrays joins the two `vss` collectors.
+
+## Ports
+
+Every pin sits at the bottom edge of the cell. Names ending in `_p` or `p` belong to the P side, those ending in `_n` or `n` to the N side.
+
+| port | layer | meaning |
+|---|---|---|
+| topp, topn | met4 | node A, the top plates of the MSB array |
+| topp, topn | met1 | bottom plates of the attenuation capacitor, joined to node A by the level above |
+| midp, midn | met4 | node B, the top plates of the LSB array and of the attenuation capacitor |
+| msb4a_p ... msb1b_p, msb4a_n ... msb1b_n | met1 | bottom plates of the MSB halves |
+| lsb3a_p ... lsb1b_p, lsb3a_n ... lsb1b_n | met1 | bottom plates of the LSB halves |
+| vss | met1 | dummy tiles, shield lines and shield planes |
+
+## Results
+
+The figures below come from `signoff run signoff/cdac8_sky130.toml` on the views built by `make`, with Magic's extraction of the layout. The node B figures are the `array_parasitic` bench (`benches/sky130/array_parasitic.sp`), which drives node B, the LSB bottom plates and node A in turn on separate copies of the extracted array and takes the parasitic Cp as the remainder.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| LSB array at node B (fF) | 1948.4 | 2210.9 | 1705.5 |
+| attenuation capacitor (fF) | 279.5 | 317.0 | 244.8 |
+| node B parasitic Cp (fF) | 29.0 | 29.0 | 29.0 |
+| Cp as a share of the LSB array (%) | 1.49 | 1.31 | 1.70 |
+
+Cp is worst at ff_cold, where the MIM capacitance is lowest and the extracted wiring stays the same. At 1.70 % it meets the 2 % design target and the 5 % limit of the specification. The sum of the capacitances from `midp` to every net but the LSB bottom plates and node A in the extracted netlist (`build/signoff/cdac8_sky130/netlists/cdac8_array.spice`) is 13.51 fF to the substrate, 14.96 fF to `vss` and 0.54 fF to the MSB bottom plates, 29.00 fF in all, which agrees with the bench. The same netlist holds a further 2.04 fF between node A and node B, which the bench counts with the attenuation capacitor.
+
+The cell measures 272.14 x 123.84 um, 33,702 um2 for both sides (the `cdac8_array.area_um2` figure of the sign-off run), or 16,851 um2 per side with the collectors.
