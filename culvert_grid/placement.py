@@ -105,16 +105,15 @@ def _common_centroid(bits, size):
                 return bit.name
         return None
 
-    # node A escorts: pairs straight below each inner node A unit, out to the outer ring
-    for spot in odd_a:
-        position = (spot[0], spot[1] - 1)
-        while ring(position) < half and position in free and partner(position) in free:
+    # node A escorts: pairs straight below the inner node A units, out to the last ring of node B
+    reach = _node_b_reach(free, odd_a, sum(bit.units // 2 for bit in node_b), half)
+    for position in _escorts(free, odd_a, reach):
+        if position in free and partner(position) in free:
             name = next_pair(node_a)
             if name is None:
                 break
             take(position, name)
             take(partner(position), name)
-            position = (position[0], position[1] - 1)
 
     def fill(candidates, order):
         for position in order:
@@ -135,6 +134,30 @@ def _common_centroid(bits, size):
     for position in free:
         units[position] = None
     return units
+
+
+def _escorts(free, odd_a, reach):
+    """Positions straight below each inner node A unit, out to the reach of node B, in placing order."""
+    chain = []
+    taken = set()
+    for spot in odd_a:
+        position = (spot[0], spot[1] - 1)
+        while ring(position) <= reach and position in free and partner(position) in free and position not in taken:
+            chain.append(position)
+            taken.update((position, partner(position)))
+            position = (position[0], position[1] - 1)
+    return chain
+
+
+def _node_b_reach(free, odd_a, pairs, half):
+    """The smallest ring that holds every node B pair beside the node A escorts inside it."""
+    for reach in range(1, half + 1):
+        left = free - {spot for position in _escorts(free, odd_a, reach) for spot in (position, partner(position))}
+        room = sum(1 for position in left if ring(position) <= reach and partner(position) in left
+                   and position != partner(position)) // 2
+        if room >= pairs:
+            return reach
+    return half
 
 
 def centroid(positions):

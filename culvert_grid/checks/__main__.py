@@ -1,0 +1,5 @@
+import sys
+
+from culvert_grid.checks.cli import main
+
+sys.exit(main())

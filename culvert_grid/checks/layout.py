@@ -1,0 +1,211 @@
+from collections import Counter
+from fractions import Fraction
+
+import klayout.db as kdb
+
+from culvert_grid.checks.inputs import SIDES, CheckError, bits, field, load_report, pair, pitch, sides, size
+from culvert_grid.checks.nets import Nets
+
+SHIELD_REACH_UM = 1.0
+TOP_PLATE_NETS = tuple(f"{node}{side}" for side in SIDES for node in ("top", "mid"))
+
+
+def _expected_units(report):
+    """{bottom-plate net: (units, top-plate net)} of every bit on both sides."""
+    expected = {}
+    for side in SIDES:
+        for bit in bits(report):
+            top = f"top{side}" if bit.node == "A" else f"mid{side}"
+            if bit.name == "atten":
+                expected[f"top{side}"] = (bit.units, f"mid{side}")
+            else:
+                expected[f"{bit.name}_{side}"] = (bit.units, top)
+    return expected
+
+
+def _net(name):
+    return name or "an unnamed net"
+
+
+def _capacitors(count):
+    return f"{count} capacitor{'' if count == 1 else 's'}"
+
+
+def unit_count(gds, report, kit=None):
+    """Capacitors counted on the GDS by bottom-plate net against the report's weight vector."""
+    report = load_report(report)
+    expected = _expected_units(report)
+    nets = Nets(gds, report, kit)
+    nets.require(nets.capacitor, nets.bottom_plate)
+
+    failures = []
+    counts = Counter()
+    wrong_top = Counter()
+    stray = Counter()
+    for capacitor in nets.capacitors():
+        if not capacitor.plate:
+            failures.append(f"{nets.capacitor} at {nets.box(capacitor.box)} has no {nets.bottom_plate} bottom plate")
+        elif capacitor.bottom in expected:
+            counts[capacitor.bottom] += 1
+            if capacitor.top != expected[capacitor.bottom][1]:
+                wrong_top[capacitor.bottom, capacitor.top] += 1
+        elif capacitor.bottom == "vss":
+            if capacitor.top != "vss":
+                stray["vss", capacitor.top] += 1
+        else:
+            stray[capacitor.bottom, capacitor.top] += 1
+
+    for bottom, (units, _) in expected.items():
+        if counts[bottom] != units:
+            failures.append(f"{bottom}: {_capacitors(counts[bottom])} on the GDS, the vector gives {units}")
+    for (bottom, top), count in sorted(wrong_top.items(), key=str):
+        failures.append(f"{bottom}: {_capacitors(count)} with the top plate on {_net(top)}, "
+                        f"not {expected[bottom][1]}")
+    for (bottom, top), count in sorted(stray.items(), key=str):
+        failures.append(f"{_capacitors(count)} with the bottom plate on {_net(bottom)} "
+                        f"and the top plate on {_net(top)}, which no bit of the vector uses")
+    return failures
+
+
+def _footprints(nets):
+    """Bottom plates under capacitors, each with the name of its top-plate net (None if unnamed or mixed)."""
+    plates = nets.flat(nets.bottom_plate).overlapping(nets.flat(nets.capacitor))
+    capacitors = nets.capacitors()
+    found = []
+    for polygon in plates.each():
+        tops = {capacitor.top for capacitor in capacitors if polygon.inside(capacitor.box.center())}
+        found.append((polygon.bbox(), tops.pop() if len(tops) == 1 else None))
+    return plates, found
+
+
+def _join_windows(plates, footprints, name):
+    """Gaps between facing bottom plates whose top plates are both on the named net."""
+    windows = kdb.Region()
+    windows.merged_semantics = False
+    ours = [box for box, top in footprints if top == name]
+    for first in ours:
+        for second in ours:
+            low_x, high_x = max(first.left, second.left), min(first.right, second.right)
+            low_y, high_y = max(first.bottom, second.bottom), min(first.top, second.top)
+            if first.right < second.left and low_y < high_y:
+                windows.insert(kdb.Box(first.right, low_y, second.left, high_y))
+            if first.top < second.bottom and low_x < high_x:
+                windows.insert(kdb.Box(low_x, first.top, high_x, second.bottom))
+
+    # a window with another plate inside it does not face two plates directly
+    facing = windows.not_overlapping(plates)
+    facing.merged_semantics = True
+    return facing.merged()
+
+
+def _uncovered(intervals, low, high):
+    gaps = []
+    reach = low
+    for start, end in sorted(intervals):
+        if start > reach:
+            gaps.append((reach, min(start, high)))
+        reach = max(reach, end)
+        if reach >= high:
+            break
+    if reach < high:
+        gaps.append((reach, high))
+    return [(start, end) for start, end in gaps if start < end]
+
+
+def _side_gaps(piece, lines, reach):
+    """Stretches of each long side of a piece with no shield line within reach, as (side, low, high)."""
+    box = piece.bbox()
+    gaps = []
+    for edge in piece.each_edge():
+        # hulls run clockwise, so the outside of an edge lies on its left
+        if edge.dx() == 0 and box.height() >= box.width():
+            low, high = sorted((edge.p1.y, edge.p2.y))
+            x = edge.p1.x
+            side, strip = (("left", kdb.Box(x - reach, low, x, high)) if edge.dy() > 0
+                           else ("right", kdb.Box(x, low, x + reach, high)))
+            spans = [(part.bbox().bottom, part.bbox().top) for part in (lines & kdb.Region(strip)).each()]
+        elif edge.dy() == 0 and box.width() >= box.height():
+            low, high = sorted((edge.p1.x, edge.p2.x))
+            y = edge.p1.y
+            side, strip = (("above", kdb.Box(low, y, high, y + reach)) if edge.dx() > 0
+                           else ("below", kdb.Box(low, y - reach, high, y)))
+            spans = [(part.bbox().left, part.bbox().right) for part in (lines & kdb.Region(strip)).each()]
+        else:
+            continue
+        gaps += [(side, start, end) for start, end in _uncovered(spans, low, high)]
+    return gaps
+
+
+def shield(gds, report, kit=None):
+    """Every top-plate shape outside the unit tiles runs between vss lines over a vss plane.
+
+    The unit tiles are the bottom-plate footprints and the join windows, the gaps between two facing
+    bottom plates whose top plates are on the net of the shape.
+    """
+    report = load_report(report)
+    nets = Nets(gds, report, kit)
+    nets.require(nets.top_plate)
+    top_nets = nets.named(lambda name: any(part in TOP_PLATE_NETS for part in name.split("+")))
+    routed = nets.region_of(top_nets, nets.top_plate)
+    if routed.is_empty():
+        raise CheckError(f"cell {nets.name} has no {nets.top_plate} shape on a top-plate net")
+
+    vss = nets.named(lambda name: name == "vss")
+    plane = nets.region_of(vss, nets.bottom_plate)
+    lines = nets.region_of(vss, nets.top_plate)
+    plates, footprints = _footprints(nets)
+    # a line whose near edge lies exactly at the limit only touches the strip, so the strip reaches 1 dbu further
+    reach = round(SHIELD_REACH_UM / nets.dbu) + 1
+
+    failures = []
+    for net in sorted(top_nets, key=nets.net_name):
+        name = nets.net_name(net)
+        outside = nets.region_of([net], nets.top_plate) - plates - _join_windows(plates, footprints, name)
+        for piece in outside.each():
+            where = f"{name} {nets.top_plate} at {nets.box(piece.bbox())}"
+            bare = kdb.Region(piece) - plane
+            if not bare.is_empty():
+                failures.append(f"{where}: no vss {nets.bottom_plate} beneath {nets.box(bare.bbox())}")
+            for side, start, end in _side_gaps(piece, lines, reach):
+                along = "y" if side in ("left", "right") else "x"
+                failures.append(f"{where}: no vss {nets.top_plate} within {SHIELD_REACH_UM} um on its {side} "
+                                f"from {along} = {nets.um(start)} to {nets.um(end)} um")
+    return failures
+
+
+def dummy_ring(gds, report, kit=None):
+    """Every position of the ring around each side's interior holds a capacitor with both plates on vss."""
+    report = load_report(report)
+    interior = size(report)
+    column_pitch, row_pitch = pitch(report)
+    centres = {side: pair(field(data, "centroid_nm", f"side {side}"), f"centroid_nm of side {side}")
+               for side, data in sides(report).items()}
+    nets = Nets(gds, report, kit)
+    nets.require(nets.capacitor, nets.bottom_plate)
+    scale = Fraction(1) / Fraction(repr(1000 * nets.dbu))
+
+    failures = []
+    last = interior + 1
+    for side, (centre_x, centre_y) in centres.items():
+        for column in range(last + 1):
+            for row in range(last + 1):
+                if column not in (0, last) and row not in (0, last):
+                    continue
+                offset_x, offset_y = Fraction(2 * column - last, 2), Fraction(2 * row - last, 2)
+                x = centre_x + offset_x * column_pitch
+                y = centre_y + offset_y * row_pitch
+                point = kdb.Point(round(x * scale), round(y * scale))
+                where = (f"side {side} dummy ring position ({float(offset_x):+g}, {float(offset_y):+g}) pitches "
+                         f"from the array centroid, at {nets.point(point)},")
+                top = nets.net_at(nets.capacitor, point)
+                plate = nets.net_at(nets.bottom_plate, point)
+                if top is None:
+                    failures.append(f"{where} holds no capacitor")
+                elif plate is None:
+                    failures.append(f"{where} holds {nets.capacitor} with no {nets.bottom_plate} bottom plate")
+                else:
+                    wrong = [f"{part} plate on {_net(nets.net_name(net))}" for part, net in
+                             (("top", top), ("bottom", plate)) if nets.net_name(net) != "vss"]
+                    if wrong:
+                        failures.append(f"{where} has its {' and its '.join(wrong)}, not on vss")
+    return failures

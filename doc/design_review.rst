@@ -1,0 +1,81 @@
+Design review findings
+======================
+
+This table follows each finding of the design review of the cdac8 plan, and each case of the second reading of the plan, through to the fix that the project carries and the test or run that covers it. Where the part that the finding concerns is not built yet, the last column names the step that will cover it and the row of ``signoff/pending`` that keeps it open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 22 22
+
+   * - #
+     - finding
+     - severity
+     - failing case
+     - fix, or the reason for none
+     - test or run that covers it
+   * - 1
+     - Node B leaves the rails when the LSB array samples the input.
+     - high
+     - At code 15 with 1.8 V references node B ends a conversion at 2.39 V on one side and -0.59 V on the other, which forward-biases the reset switch's junction and loses charge.
+     - The input is sampled on the MSB array only. The LSB array sits in the charge-recycling state during sampling, which keeps node B between 0.11 V and 1.69 V.
+     - Not built yet. The switch row of the whole cdac8 prepares it, and the carry bench samples real inputs at codes 15, 16, 239 and 240 and prints the extremes of node B. Open under ``cdac8_sky130:spec:carry_dnl``.
+   * - 2
+     - The SKY130 unit mismatch was underestimated.
+     - high
+     - The sky130_fd_pr MIM model gives 2.8 %/sqrt(um2), so a 4 x 4 um unit has 0.16 LSB of DNL sigma at code 127 and about one 40-sample set in two fails. The combined library that signoff simulates gives 0.47 %/sqrt(um2), where no set fails.
+     - The unit is sized against the larger figure. The study chose 8 x 8 um, with 0.078 LSB of first-order DNL sigma at code 127.
+     - ``studies/unit_sizing.py`` (seed 1, 2000 samples), reported in ``unit_sizing.md``. The dnl and inl rows at 40 samples come with the linearity bench, open under ``cdac8_sky130:spec:dnl`` and ``cdac8_sky130:spec:inl``.
+   * - 3
+     - The shielded node B route alone breaks the parasitic row.
+     - high
+     - With node B bits spread through the array the node B tree is 93 to 150 um long, 25 to 37 fF at 240 aF/um, against a 24 fF limit with a 4 x 4 um unit.
+     - Node B bits take the innermost positions, adjacent node B plates are joined directly, node B leaves each side once and the unit is 8 x 8 um.
+     - ``tests/test_placement.py`` asserts that node B is innermost. The ``array_lsb_top_parasitic`` row of ``signoff run signoff/cdac8_sky130.toml`` measures 1.70 % at ff_cold on the extracted array. The whole-block ``lsb_top_parasitic`` row is open under ``cdac8_sky130:spec:lsb_top_parasitic``.
+   * - 4
+     - INL, not DNL, sets the node B parasitic budget.
+     - high
+     - A parasitic Cp gives 7 Cp/(16 C0 + Cp) LSB of DNL but about twice that of INL, so at the 5 % limit INL from Cp alone is 0.56 LSB and the inl row fails while the parasitic row passes.
+     - The design target is 2 % of 14 C0 at the low-capacitance corner, where INL from Cp is about 0.23 LSB.
+     - ``tests/test_model.py::test_planted_node_b_parasitic_matches_hand_calculation`` gives 0.296 LSB of DNL and 0.556 LSB of INL for Cp = 0.7 C0.
+   * - 5
+     - Budgets assumed too large a unit and did not follow the capacitor corner.
+     - medium
+     - A 4 x 4 um MIM is 34.45 fF at tt and 29.27 fF at the low corner, and extracted wiring does not scale, so 21 fF of node B wiring reads 4.35 % at tt and 5.12 % at ff_cold.
+     - C0 comes from the kit model, and every percentage is stated at the low-capacitance corner.
+     - The unit sizing study reads C0 from the kit's parameter files and checks one value in ngspice. The ``array_lsb_top_parasitic`` row runs at every corner, and ff_cold is the worst at 1.70 % against 1.49 % at tt.
+   * - 6
+     - The centroid invariant cannot hold on a clustered or interleaved build.
+     - medium
+     - The cdac8 vector clustered in a 7 x 7 interior puts msb4a's centroid 2.9 row pitches from the centre.
+     - The invariant is asserted on common-centroid builds only, and the other intents' offsets are to be compared with an independent calculation.
+     - The centroid check refuses a report of another intent (``tests/test_checks.py``). The interleaved and clustered intents are not built yet and stop the build with an error, open under ``culvert:placement:interleaved`` and ``culvert:placement:clustered``.
+   * - 7
+     - The attenuation fault of 3 units could not be placed.
+     - medium
+     - A rule that placed only point-symmetric pairs and one-unit bits stopped the build for 47 units with an odd attenuation count.
+     - A bit with an odd unit count places its last unit next to the centre.
+     - ``tests/test_placement.py`` places odd counts, and the ``atten_off_by_one`` fault builds the whole array with 3 attenuation units.
+   * - 8
+     - The planted attenuation fault had no pending row under its real key.
+     - medium
+     - While the dnl row fails, the fault cannot turn it from pass to fail, and signoff asks for ``cdac8_sky130:faults:atten_off_by_one`` to be pending.
+     - The fault is listed now and stays open under that row until the dnl row passes.
+     - ``signoff run signoff/cdac8_sky130.toml`` shows the fault open.
+   * - 9
+     - A DNL found by sorting thresholds hides missing codes.
+     - medium
+     - With 3 attenuation units a conversion loop gives 60 missing codes, while sorted thresholds show 0.54 LSB.
+     - The model converts a fine ramp with the SAR loop (code density).
+     - ``tests/test_model.py::test_loop_finds_missing_codes_that_sorted_thresholds_hide``. The linearity post script that uses it comes with the linearity bench.
+   * - 10
+     - The linearity bench could exceed the CI time.
+     - medium
+     - A stand-in with 92 MIM units and 116 switches took 6 s at a 20 ps step but 24 to 55 s at 5 ps.
+     - Transient benches use a fixed largest time step, and the CI time is measured whenever a bench is added.
+     - The README records the CI time of each run. The transient benches are not written yet.
+   * - 11
+     - Nothing says who returns the LSB array to the recycling state before sampling ends.
+     - medium
+     - If the SAR logic holds the last requests until sample falls and the LSB switches follow the requests alone, the requests clear while nodes A and B float, and every result carries an error of up to 7 LSB set by the previous code. Benches that start with the requests low pass.
+     - cdac8 is to force every LSB pair into the recycling state while ``sample`` is high, whatever ``up`` and ``dn`` are, and its port table is to say so.
+     - Not built yet. The switch drivers come with the whole cdac8, to be tested with requests held from a previous code. The rule is kept in the reason of ``cdac8_sky130:spec:msb_settling``, the row of the switches.

@@ -1,0 +1,118 @@
+import copy
+import json
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from culvert_grid import kits
+from culvert_grid.blocks.cdac8 import build_array
+from culvert_grid.views import report
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = kits.load("sky130")
+
+# edges of the bottom plate, capacitor and top plate inside one tile, in nm
+PLATE = (2300, 11300)
+CAPACITOR = (2800, 10800)
+TOP = (3200, 10400)
+CENTRE = 6800
+
+
+class Sketch:
+    """A flat cell on the SKY130 layers, drawn with klayout.db in nm."""
+
+    def __init__(self, name="case", layout=None):
+        if layout is None:
+            layout = kdb.Layout()
+            layout.dbu = KIT.DBU_UM
+            layout.create_cell(name)
+        self.layout = layout
+        self.cell = layout.cell(name)
+
+    @classmethod
+    def read(cls, path, name):
+        layout = kdb.Layout()
+        layout.read(str(path))
+        return cls(name, layout)
+
+    def shapes(self, layer):
+        return self.cell.shapes(self.layout.layer(*KIT.LAYERS[layer]))
+
+    def box(self, layer, left, bottom, right, top):
+        self.shapes(layer).insert(kdb.Box(left, bottom, right, top))
+        return self
+
+    def label(self, layer, text, x, y):
+        self.shapes(f"{layer}.label").insert(kdb.Text(text, kdb.Trans(x, y)))
+        return self
+
+    def tile(self, column, row, top=None, bottom=None, tie=False):
+        """One unit capacitor at the tile (column, row) of a 13.6 um grid, its plates labelled by net."""
+        x0, y0 = column * KIT.PITCH, row * KIT.PITCH
+        self.box("met3", x0 + PLATE[0], y0 + PLATE[0], x0 + PLATE[1], y0 + PLATE[1])
+        self.box("capm", x0 + CAPACITOR[0], y0 + CAPACITOR[0], x0 + CAPACITOR[1], y0 + CAPACITOR[1])
+        self.box("met4", x0 + TOP[0], y0 + TOP[0], x0 + TOP[1], y0 + TOP[1])
+        self.box("via3", x0 + CENTRE - 100, y0 + CENTRE - 100, x0 + CENTRE + 100, y0 + CENTRE + 100)
+        if tie:
+            self.box("met4", x0 + CENTRE - 300, y0 + TOP[1] - 100, x0 + CENTRE + 300, y0 + CAPACITOR[1] + 450)
+            self.box("via3", x0 + CENTRE - 100, y0 + CAPACITOR[1] + 150, x0 + CENTRE + 100, y0 + CAPACITOR[1] + 350)
+        if top:
+            self.label("met4", top, x0 + CENTRE, y0 + CENTRE)
+        if bottom:
+            self.label("met3", bottom, x0 + PLATE[0] + 200, y0 + PLATE[0] + 200)
+        return self
+
+    def erase(self, layer, x, y):
+        """Remove every shape of a layer that covers the point (x, y)."""
+        shapes = self.shapes(layer)
+        doomed = [shape for shape in shapes.each_touching(kdb.Box(x, y, x, y))
+                  if shape.polygon is not None and shape.polygon.inside(kdb.Point(x, y))]
+        assert doomed, f"no {layer} shape at ({x}, {y})"
+        for shape in doomed:
+            shapes.erase(shape)
+        return self
+
+    def erase_within(self, layer, left, bottom, right, top):
+        """Remove every shape of a layer that lies wholly inside a box."""
+        area = kdb.Box(left, bottom, right, top)
+        shapes = self.shapes(layer)
+        doomed = [shape for shape in shapes.each_overlapping(area) if shape.bbox().inside(area)]
+        assert doomed, f"no {layer} shape inside {area}"
+        for shape in doomed:
+            shapes.erase(shape)
+        return self
+
+    def write(self, path):
+        self.layout.write(str(path))
+        return path
+
+
+@pytest.fixture
+def sketch():
+    return Sketch
+
+
+@pytest.fixture(scope="session")
+def cdac8_built(tmp_path_factory):
+    """The cdac8 array built by the library into a private folder, as (GDS path, report)."""
+    array = build_array(KIT)
+    folder = tmp_path_factory.mktemp("cdac8")
+    gds = folder / "cdac8_array.gds"
+    array.drawing.write_gds(gds)
+    return gds, report.placement(array)
+
+
+@pytest.fixture
+def cdac8(cdac8_built):
+    gds, placed = cdac8_built
+    return gds, copy.deepcopy(placed)
+
+
+@pytest.fixture
+def write_json(tmp_path):
+    def write(data, name="case.placement.json"):
+        path = tmp_path / name
+        path.write_text(json.dumps(data))
+        return path
+    return write

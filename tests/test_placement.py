@@ -1,0 +1,127 @@
+import pytest
+
+from culvert_grid import build, kits
+from culvert_grid.blocks.cdac8 import VECTOR, plan_array
+from culvert_grid.placement import parse_vector, place
+from culvert_grid.views.report import placement
+
+ODD_ATTENUATION = "8:4:2:1/3/4:2:1"
+ODD_MSB_HALVES = "8:5:3:1/2/4:2:1"
+
+
+def ring(position):
+    return max(abs(position[0]), abs(position[1]))
+
+
+def symmetric(positions):
+    return {(-x, -y) for x, y in positions} == set(positions)
+
+
+def odd_unit(positions):
+    """The unit next to the centre whose removal leaves the rest point-symmetric, or None."""
+    for position in positions:
+        rest = [other for other in positions if other != position]
+        if ring(position) <= 1 and symmetric(rest):
+            return position
+    return None
+
+
+def placed(vector):
+    bits = parse_vector(vector)
+    groups = {bit.name: [] for bit in bits}
+    for position, name in place(bits).items():
+        if name is not None:
+            groups[name].append(position)
+    return bits, groups
+
+
+@pytest.mark.parametrize("vector", [
+    VECTOR,
+    ODD_ATTENUATION,
+    pytest.param(ODD_MSB_HALVES, marks=pytest.mark.xfail(
+        strict=True, reason="six odd MSB units fill the centre ring and their node A escorts take ring 2, "
+                            "so node B spills into ring 3 while MSB pairs sit in ring 2")),
+])
+def test_node_b_takes_the_innermost_positions(vector):
+    bits, groups = placed(vector)
+    node_b = {position: bit.name for bit in bits if bit.node == "B" for position in groups[bit.name]}
+    msb_pairs = {}
+    for bit in bits:
+        if bit.node == "A":
+            single = odd_unit(groups[bit.name]) if bit.units % 2 else None
+            msb_pairs.update({position: bit.name for position in groups[bit.name] if position != single})
+
+    outer_b = max(node_b, key=ring)
+    inner_msb = min(msb_pairs, key=ring)
+    assert ring(outer_b) <= ring(inner_msb), (
+        f"{node_b[outer_b]} sits at {outer_b} in ring {ring(outer_b)}, "
+        f"outside {msb_pairs[inner_msb]} at {inner_msb} in ring {ring(inner_msb)}")
+
+
+@pytest.mark.parametrize("vector, odd", [
+    (ODD_ATTENUATION, {"atten", "msb1a", "msb1b", "lsb1a", "lsb1b"}),
+    (ODD_MSB_HALVES, {"msb3a", "msb3b", "msb2a", "msb2b", "msb1a", "msb1b", "lsb1a", "lsb1b"}),
+])
+def test_odd_bits_place_their_last_unit_next_to_the_centre(vector, odd):
+    bits, groups = placed(vector)
+
+    assert {bit.name for bit in bits if bit.units % 2} == odd
+    for bit in bits:
+        positions = groups[bit.name]
+        assert len(positions) == bit.units
+        if bit.units % 2:
+            assert odd_unit(positions) is not None, f"{bit.name} at {sorted(positions)}"
+        else:
+            assert symmetric(positions), f"{bit.name} at {sorted(positions)}"
+
+
+def test_report_offsets_match_a_hand_calculation():
+    # 10 units per side give a 5 x 5 array; worked out from the placement rules by hand:
+    # lsb1a takes the centre, lsb1b (1, 1), msb1a (0, -1) and msb1b (-1, -1), atten the pair (-1, 0) and (1, 0),
+    # and the outermost corners go to msb2b at (-2, 2) and (2, -2) and to msb2a at (2, 2) and (-2, -2)
+    offsets_p = {"msb2a": (0, 0), "msb2b": (0, 0), "msb1a": (0, -1), "msb1b": (-1, -1),
+                 "atten": (0, 0), "lsb1a": (0, 0), "lsb1b": (1, 1)}
+    # the middle tile (3, 3) has its centre 3 x 13.6 + 6.8 = 47.6 um from the first tile's corner, which lies
+    # 1.0 + 0.7 x 7 + 0.17 = 6.07 um right of and 1.0 um above the cell origin, and side N mirrors side P
+    # about x = 7 x 13.6 + 2.0 = 97.2 um in the tile frame
+    centroid_p = (47600 + 6070, 47600 + 1000)
+    centroid_n = (2 * 97200 - 47600 + 6070, 47600 + 1000)
+
+    report = placement(plan_array(kits.load("sky130"), "2:1/2/1"))
+
+    assert report["size"] == 5
+    assert report["sides"]["p"]["centroid_nm"] == [53670, 48600] == list(centroid_p)
+    assert report["sides"]["n"]["centroid_nm"] == [152870, 48600] == list(centroid_n)
+    for side, centre, mirror in (("p", centroid_p, 1), ("n", centroid_n, -1)):
+        for bit in report["sides"][side]["bits"]:
+            x, y = offsets_p[bit["name"]]
+            assert bit["offset_pitches"] == [mirror * x, y], (side, bit["name"])
+            assert bit["centroid_nm"] == [centre[0] + mirror * x * 13600, centre[1] + y * 13600], (side, bit["name"])
+
+
+@pytest.mark.parametrize("mode", [[], ["--placement-only"]], ids=["views", "placement"])
+@pytest.mark.parametrize("arguments, message", [
+    (["--kit", "nokit"], "unknown kit 'nokit'; known kits: "),
+    (["--kit", "sky130", "--vector", "8:4:2:1/2"], "malformed weight vector '8:4:2:1/2'"),
+    (["--kit", "sky130", "--size", "5"], "46 units do not fit a 5 x 5 array"),
+    (["--kit", "sky130", "--intent", "spiral"], "unknown intent 'spiral'; known intents: "),
+], ids=["kit", "vector", "size", "intent"])
+def test_bad_input_stops_the_build_and_writes_nothing(mode, arguments, message, tmp_path, capsys):
+    out = tmp_path / "out"
+    out.mkdir()
+
+    status = build.main(arguments + mode + ["--out", str(out)])
+
+    assert status == 2
+    assert message in capsys.readouterr().err
+    assert list(out.iterdir()) == []
+
+
+@pytest.mark.xfail(strict=True, reason="the array router only joins side-by-side tiles of one node; with 14 MSB units "
+                                       "in a 7 x 7 interior the outer ring has gaps and node A has no join in the "
+                                       "lowest unit row to leave from")
+def test_array_builds_for_a_smaller_msb_vector():
+    from culvert_grid.blocks.cdac8 import build_array
+
+    array = build_array(kits.load("sky130"), vector="4:2:1/2/4:2:1")
+    assert array.routes
