@@ -76,9 +76,9 @@ def test_odd_bits_place_their_last_unit_next_to_the_centre(vector, odd):
 
 
 def test_report_offsets_match_a_hand_calculation():
-    # 10 units per side give a 5 x 5 array; worked out from the placement rules by hand:
-    # lsb1a takes the centre, lsb1b (1, 1), msb1a (0, -1) and msb1b (-1, -1), atten the pair (-1, 0) and (1, 0),
-    # and the outermost corners go to msb2b at (-2, 2) and (2, -2) and to msb2a at (2, 2) and (-2, -2)
+    # 10 units per side give a 5 x 5 array, in which the placement rules put lsb1a in the centre, lsb1b at (1, 1),
+    # msb1a at (0, -1), msb1b at (-1, -1), atten on the pair (-1, 0) and (1, 0), msb2b on the corners (-2, 2)
+    # and (2, -2) and msb2a on the corners (2, 2) and (-2, -2)
     offsets_p = {"msb2a": (0, 0), "msb2b": (0, 0), "msb1a": (0, -1), "msb1b": (-1, -1),
                  "atten": (0, 0), "lsb1a": (0, 0), "lsb1b": (1, 1)}
     # the middle tile (3, 3) has its centre 3 x 13.6 + 6.8 = 47.6 um from the first tile's corner, which lies
