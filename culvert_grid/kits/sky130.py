@@ -30,37 +30,32 @@ CAPACITOR_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 
 # every length below is in database units (1 nm)
 RULES = {
-    "capm.width": 1000,
-    "capm.space": 840,
-    "capm.enclosure.via3": 140,
-    "capm.space.via3": 140,
-    "met3.enclosure.capm": 140,
     "bottom_plate.space": 1200,
-    "met3.width": 300, "met3.space": 300,
-    "met4.width": 300, "met4.space": 300, "met4.wide_space": 400,
-    "met2.width": 140, "met2.space": 140,
-    "met1.width": 140, "met1.space": 140,
-    "via1.size": 150, "via2.size": 200, "via3.size": 200,
-    "via3.space": 200,
-    "via2.space.capm": 100,
+    "met4.wide_space": 400,
+    "via1.size": 150,
+    "via2.size": 200,
+    "via3.size": 200,
 }
-
-# capacitor tile
-UNIT_SIDE = 8000
-PLATE_MARGIN = 500
-GAP = 4600
-PITCH = UNIT_SIDE + 2 * PLATE_MARGIN + GAP
-TOP_INSET = 400
-VIA3_PITCH = 1600
-STUB_WIDTH = 2000
-EXIT_VIA_OFFSET = 150
-TIE_VIA_OFFSET = 150
 
 # shielded top-plate route
 ROUTE_WIDTH = 400
 SHIELD_GAP = 400
 SHIELD_WIDTH = 400
 SHIELD_VIA_PITCH = 2000
+SHIELD_SPAN = ROUTE_WIDTH + 2 * (SHIELD_GAP + SHIELD_WIDTH)
+
+# capacitor tile
+UNIT_SIDE = 8000
+PLATE_MARGIN = 500
+TOP_INSET = 400
+VIA3_PITCH = 1600
+STUB_WIDTH = 2000
+EXIT_VIA_OFFSET = 150
+TIE_VIA_OFFSET = 150
+
+# a route with its shield plane fits between any two bottom plates, 100 nm clear of the plate spacing rule
+GAP = SHIELD_SPAN + 2 * (RULES["bottom_plate.space"] + 100)
+PITCH = UNIT_SIDE + 2 * PLATE_MARGIN + GAP
 
 # bottom-plate tracks and collectors
 TRACK_WIDTH = 340
@@ -72,7 +67,6 @@ COLLECTOR_FIRST = 1000
 EDGE_MARGIN = 1000
 PIN_LENGTH = 400
 SIDE_SEPARATION = 4000
-
 
 def placement_grid(pitch=PITCH):
     horizontal = OneDimGrid(name="tile_x", scope=[0, pitch], elements=[0])

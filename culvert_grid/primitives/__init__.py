@@ -2,8 +2,6 @@ import numpy as np
 from laygo2.object.physical import Pin, VirtualInstance
 from laygo2.object.template import UserDefinedTemplate
 
-SIDES = ("left", "right", "bottom", "top")
-
 
 def tile_frame(kit):
     """Edges of the bottom plate, capacitor and top plate inside one pitch cell."""
