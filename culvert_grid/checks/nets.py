@@ -4,10 +4,6 @@ import klayout.db as kdb
 
 from culvert_grid.checks.inputs import CheckError, field, kit_of, known_nets, load_cell, load_report, text
 
-# vias of the array's metal stack from the collectors up, and the capacitor layer
-ARRAY_STACKS = {"sky130": (("via1", "via2", "via3"), "capm")}
-
-
 @dataclass(frozen=True)
 class Capacitor:
     box: kdb.Box
@@ -30,9 +26,7 @@ class Nets:
     def __init__(self, gds, report, kit=None):
         report = load_report(report)
         self.kit = kit_of(report, kit)
-        if self.kit.NAME not in ARRAY_STACKS:
-            raise CheckError(f"no layout checks for kit '{self.kit.NAME}'; checked kits: {', '.join(ARRAY_STACKS)}")
-        vias, self.capacitor = ARRAY_STACKS[self.kit.NAME]
+        vias, self.capacitor = self.kit.VIAS, self.kit.CAPACITOR
         self.metals = (self.kit.COLLECTOR, self.kit.BOTTOM_ROUTE, self.kit.BOTTOM_PLATE, self.kit.TOP_PLATE)
         self.top_plate = self.kit.TOP_PLATE
         self.bottom_plate = self.kit.BOTTOM_PLATE

@@ -25,6 +25,8 @@ BOTTOM_PLATE = "met3"
 SHIELD_PLANE = "met3"
 BOTTOM_ROUTE = "met2"
 COLLECTOR = "met1"
+CAPACITOR = "capm"
+VIAS = ("via1", "via2", "via3")
 
 CAPACITOR_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 

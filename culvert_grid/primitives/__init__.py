@@ -41,7 +41,7 @@ def draw_unit_tile(drawing, kit, x0, y0, stubs=(), tie=False, exit_y=None, exit_
     top_low, top_high = frame["top"]
     centre = frame["centre"]
     drawing.rect(kit.BOTTOM_PLATE, x0 + plate_low, y0 + plate_low, x0 + plate_high, y0 + plate_high)
-    drawing.rect("capm", x0 + cap_low, y0 + cap_low, x0 + cap_high, y0 + cap_high)
+    drawing.rect(kit.CAPACITOR, x0 + cap_low, y0 + cap_low, x0 + cap_high, y0 + cap_high)
     drawing.rect(kit.TOP_PLATE, x0 + top_low, y0 + top_low, x0 + top_high, y0 + top_high)
 
     # top-plate contacts

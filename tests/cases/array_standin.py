@@ -1,6 +1,8 @@
-BITS = ["msb4a", "msb4b", "msb3a", "msb3b", "msb2a", "msb2b", "msb1a", "msb1b",
-        "lsb3a", "lsb3b", "lsb2a", "lsb2b", "lsb1a", "lsb1b"]
-LSB_UNITS = {"lsb3a": 4, "lsb3b": 4, "lsb2a": 2, "lsb2b": 2, "lsb1a": 1, "lsb1b": 1}
+from culvert_grid.blocks.cdac8 import VECTOR
+from culvert_grid.placement import parse_vector
+
+BITS = [bit.name for bit in parse_vector(VECTOR) if bit.name != "atten"]
+LSB_UNITS = {bit.name: bit.units for bit in parse_vector(VECTOR) if bit.name.startswith("lsb")}
 
 
 def ports():
