@@ -40,7 +40,7 @@ update-views: views
 	@for kit in $(KITS); do mkdir -p views/$$kit && cp build/$$kit/views/* views/$$kit/; done
 
 study: $(VENV)/ready
-	$(RUN) studies/unit_sizing.py
+	$(RUN) studies/unit_sizing.py --seed 1 --samples 2000
 
 clean:
 	rm -rf build spec

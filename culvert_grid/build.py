@@ -5,31 +5,47 @@ import tempfile
 from pathlib import Path
 
 from culvert_grid import BuildError, kits
-from culvert_grid.blocks.cdac8 import VECTOR, build_array, plan_array
+from culvert_grid.blocks.cdac8 import build_array, plan_array
+from culvert_grid.blocks.plan import VECTOR
 from culvert_grid.views import lef, report, spice
 
 BLOCKS = ("cdac8_array",)
 
 
-def views(kit_name, block, vector=VECTOR, size=None, intent="common-centroid", placement_only=False):
+def unit_side_nm(kit, unit_side_um):
+    """The unit side in database units from a side in um, or the kit's sized unit for None."""
+    if unit_side_um is None:
+        return None
+    nm = round(unit_side_um / kit.dbu_um)
+    if unit_side_um <= 0 or nm <= 0:
+        raise BuildError(f"the unit side must be positive, not {unit_side_um:g} um")
+    if abs(nm * kit.dbu_um - unit_side_um) > 1e-9:
+        raise BuildError(f"a unit side of {unit_side_um:g} um is not a whole number of {kit.dbu_um * 1000:g} nm steps")
+    return nm
+
+
+def views(kit_name, block, vector=VECTOR, size=None, intent="common-centroid", placement_only=False,
+          unit_side=None):
     """Every view of one block as {relative path: bytes}, made in memory before anything is written."""
     kit = kits.load(kit_name)
     if block not in BLOCKS:
         raise BuildError(f"unknown block '{block}'; known blocks: {', '.join(BLOCKS)}")
+    side = unit_side_nm(kit, unit_side)
     if placement_only:
-        placed = report.placement(plan_array(kit, vector=vector, size=size, intent=intent, name=block))
+        placed = report.placement(plan_array(kit, vector=vector, size=size, intent=intent, name=block,
+                                             unit_side=side))
         return {f"views/{block}.placement.json": report.placement_json(placed).encode(),
                 f"views/{block}.placement.md": report.placement_markdown(placed).encode()}
-    array = build_array(kit, vector=vector, size=size, intent=intent, name=block)
+    array = build_array(kit, vector=vector, size=size, intent=intent, name=block, unit_side=side)
     placed = report.placement(array)
     with tempfile.TemporaryDirectory() as folder:
         path = Path(folder) / f"{block}.gds"
-        array.drawing.write_gds(path)
+        array.write_gds(path)
         gds = path.read_bytes()
     return {
         f"gds/{block}.gds": gds,
         f"views/{block}.spice": spice.array_netlist(array).encode(),
-        f"views/{block}.lef": lef.macro(array.drawing).encode(),
+        f"views/{block}.lef": lef.macro(array).encode(),
         f"views/{block}.placement.json": report.placement_json(placed).encode(),
         f"views/{block}.placement.md": report.placement_markdown(placed).encode(),
     }
@@ -62,10 +78,12 @@ def main(argv=None):
     parser.add_argument("--size", type=int)
     parser.add_argument("--intent", default="common-centroid")
     parser.add_argument("--out", required=True)
+    parser.add_argument("--unit-side", type=float, help="side of the unit capacitor in um, the kit's sized unit by default")
     parser.add_argument("--placement-only", action="store_true")
     args = parser.parse_args(argv)
     try:
-        files = views(args.kit, args.block, args.vector, args.size, args.intent, args.placement_only)
+        files = views(args.kit, args.block, args.vector, args.size, args.intent, args.placement_only,
+                      args.unit_side)
     except BuildError as error:
         print(f"culvert_grid: {error}", file=sys.stderr)
         return 2

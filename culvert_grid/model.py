@@ -3,14 +3,18 @@ from numbers import Integral
 
 import numpy as np
 
-HALVES = ("msb4a", "msb4b", "msb3a", "msb3b", "msb2a", "msb2b", "msb1a", "msb1b",
-          "lsb3a", "lsb3b", "lsb2a", "lsb2b", "lsb1a", "lsb1b")
-HALF_UNITS = (8, 8, 4, 4, 2, 2, 1, 1, 4, 4, 2, 2, 1, 1)
-ATTENUATION_UNITS = 2
-NODE_A_HALVES = 8
+from culvert_grid.blocks import plan
+from culvert_grid.placement import parse_vector
+
+# the halves keep the vector's order, node A first, because the functions below slice them at NODE_A_HALVES
+_BITS = parse_vector(plan.VECTOR)
+HALVES = tuple(bit.name for bit in plan.switched(_BITS))
+HALF_UNITS = tuple(bit.units for bit in plan.switched(_BITS))
+ATTENUATION_UNITS = next(bit.units for bit in _BITS if bit.name == plan.ATTENUATION)
+NODE_A_HALVES = sum(1 for bit in _BITS if bit.node == "A")
 PAIRS = len(HALVES) // 2
 CODES = 2 ** (PAIRS + 1)
-SIDES = ("p", "n")
+SIDES = plan.SIDES
 
 
 @dataclass(frozen=True)

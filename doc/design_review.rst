@@ -79,3 +79,9 @@ This table follows each finding of the design review of the cdac8 plan, and each
      - If the SAR logic holds the last requests until sample falls and the LSB switches follow the requests alone, the requests clear while nodes A and B float, and every result carries an error of up to 7 LSB set by the previous code. Benches that start with the requests low pass.
      - cdac8 is to force every LSB pair into the recycling state while ``sample`` is high, whatever ``up`` and ``dn`` are, and its port table is to say so.
      - Not built yet. The switch drivers come with the whole cdac8, to be tested with requests held from a previous code. The rule is kept in the reason of ``cdac8_sky130:spec:msb_settling``, the row of the switches.
+   * - 17
+     - Three checks passed on partial input.
+     - medium
+     - A report without side n passed the centroid, neighbour and dummy-ring checks, and the shield check skipped a top-plate net that had lost its label.
+     - Every check first requires both sides, and on each side exactly the bits of the report's vector. A bit with fewer or more units than the vector gives fails the placement checks, and a top-plate net of the vector without a label on the layout fails the shield check.
+     - ``tests/test_checks.py``: ``test_checks_refuse_a_report_without_side_n``, ``test_checks_refuse_a_side_missing_a_bit`` and ``test_checks_refuse_an_unknown_bit`` on each of the five checks, ``test_placement_checks_fail_a_missing_unit`` and ``test_shield_fails_a_top_plate_net_unlabelled_in_cdac8``.

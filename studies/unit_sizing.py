@@ -6,36 +6,76 @@ import shutil
 import subprocess
 import sys
 import tempfile
+import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 from scipy import stats
 
-from culvert_grid import model
-from culvert_grid.blocks import cdac8
-from culvert_grid.kits import sky130
+from culvert_grid import kits, model
+from culvert_grid.blocks import cdac8, plan
+from culvert_grid.placement import parse_vector
+
+KIT = kits.load("sky130")
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "cdac8_sky130.limits.toml"
 
 SIZES = (4.0, 6.0, 8.0, 10.0)
 CORNERS = (("typical", "nom"), ("low", "low"), ("high", "high"))
 SPICE_SIZE = 8.0
 
-LSB_UNITS = 14
+BITS = parse_vector(plan.VECTOR)
+LSB_UNITS = sum(bit.units for bit in plan.switched(BITS) if bit.node == "B")
+NODE_B_UNITS = sum(bit.units for bit in BITS if bit.node == "B")
 TARGET_PERCENT = 2.0
-LIMIT_PERCENT = 5.0
-LINEARITY_LIMIT = 0.5
-SET_SIZE = 40
 POINTS_PER_LSB = 128
 SIGMA_BUDGET = 0.25
 
-PLATE_MARGIN = sky130.PLATE_MARGIN * sky130.DBU_UM
-PLATE_GAP = sky130.GAP * sky130.DBU_UM
 ROUTE_AF_PER_UM = 240.0
 JOIN_FF = 0.1
 FRINGE_FF_PER_TILE = 1.1
-NODE_B_TILES = 16
-ARRAY_TILES = 9
 COLLECTOR_UM = 12.0
-AREA_BUDGET = 50000.0
+
+
+@dataclass(frozen=True)
+class Limits:
+    parasitic_percent: float
+    dnl: float
+    inl: float
+    set_size: int
+    area: float
+
+
+@dataclass(frozen=True)
+class Placement:
+    tiles_per_row: int
+    exit_row: int
+    node_b_joins: int
+    node_b_tiles: int
+
+
+def read_limits(path=LIMITS):
+    """Limits of the specification rows that the study sizes against."""
+    if not path.is_file():
+        sys.exit(f"{path} is missing")
+    with path.open("rb") as file:
+        document = tomllib.load(file)
+    specs = {row.get("name"): row for row in document.get("spec", [])}
+    goals = {row.get("figure"): row for row in document.get("goal", [])}
+
+    def entry(rows, kind, name, key):
+        if name not in rows:
+            sys.exit(f"{path} has no {kind} {name}")
+        value = rows[name].get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            sys.exit(f"the {kind} {name} of {path} gives no number for {key}")
+        return value
+
+    return Limits(parasitic_percent=entry(specs, "spec row", "lsb_top_parasitic", "max"),
+                  dnl=entry(specs, "spec row", "dnl", "max"),
+                  inl=entry(specs, "spec row", "inl", "max"),
+                  set_size=entry(specs, "spec row", "dnl", "samples"),
+                  area=entry(goals, "goal", "area_per_side_um2", "max"))
 
 
 def pdk_root():
@@ -141,25 +181,26 @@ print unit
 
 
 def pitch(size):
-    return size + 2 * PLATE_MARGIN + PLATE_GAP
+    return KIT.tile(round(size / KIT.dbu_um)).pitch * KIT.dbu_um
 
 
-def node_b_layout():
-    """Exit row and join count of node B on one side, from the cdac8 placement and its routing rules."""
-    plan = cdac8.plan_array(sky130)
-    joins = cdac8.find_joins(plan.tiles)
-    routes = cdac8.exit_routes(plan.tiles, joins, plan.size + 2)
-    exit_row = next(route.row for route in routes if route.net == "mid")
-    node_b_joins = sum(1 for _, column, row in joins if plan.tiles[column, row].top == "mid")
-    return exit_row, node_b_joins
+def array_placement():
+    """Tiles per row of one side, and the exit row, joins and tiles of its node B, from the cdac8 placement."""
+    array = cdac8.plan_array(KIT)
+    full = array.size + 2
+    joins = cdac8.find_joins(array.tiles)
+    routes = cdac8.exit_routes(array.tiles, joins, full)
+    return Placement(tiles_per_row=full,
+                     exit_row=next(route.row for route in routes if route.node == "B"),
+                     node_b_joins=sum(1 for _, column, row in joins if array.tiles[column, row].top == "B"),
+                     node_b_tiles=sum(1 for tile in array.tiles.values() if tile.top == "B"))
 
 
-def node_b_parasitic(size):
-    exit_row, joins = node_b_layout()
-    route = (exit_row + 0.5) * pitch(size) + sky130.EDGE_MARGIN * sky130.DBU_UM
+def node_b_parasitic(placement, size):
+    route = (placement.exit_row + 0.5) * pitch(size) + KIT.edge_margin * KIT.dbu_um
     route_ff = route * ROUTE_AF_PER_UM / 1000
-    joins_ff = joins * JOIN_FF
-    fringe_ff = NODE_B_TILES * FRINGE_FF_PER_TILE
+    joins_ff = placement.node_b_joins * JOIN_FF
+    fringe_ff = placement.node_b_tiles * FRINGE_FF_PER_TILE
     return route, route_ff, joins_ff, fringe_ff, route_ff + joins_ff + fringe_ff
 
 
@@ -204,9 +245,9 @@ def monte_carlo(unit_sigma, parasitic, samples, seed):
     return worst_dnl, worst_inl, carries
 
 
-def set_pass(passed, samples):
-    point = (passed / samples) ** SET_SIZE
-    lower = stats.beta.ppf(0.05, passed, samples - passed + 1) ** SET_SIZE if passed else 0.0
+def set_pass(passed, samples, set_size):
+    point = (passed / samples) ** set_size
+    lower = stats.beta.ppf(0.05, passed, samples - passed + 1) ** set_size if passed else 0.0
     return point, lower
 
 
@@ -226,6 +267,8 @@ def main():
     if arguments.seed < 0 or arguments.samples < 2:
         parser.error("seed must be at least 0 and samples at least 2")
 
+    limits = read_limits()
+    placement = array_placement()
     root = pdk_root()
     corners, figures = kit_values(root)
     print(f"studies/unit_sizing.py, seed {arguments.seed}, {arguments.samples} samples per size and figure")
@@ -256,33 +299,38 @@ def main():
     if abs(simulated / computed - 1) > 1e-3:
         sys.exit("ngspice disagrees with the parameter files")
 
-    print("Node B parasitic, percentages of 14 C0 at the low corner")
+    print(f"Node B parasitic, percentages of {LSB_UNITS} C0 at the low corner")
     print()
     parasitic_rows = []
     parasitic_percent = {}
     for size in SIZES:
-        route, route_ff, joins_ff, fringe_ff, total_ff = node_b_parasitic(size)
+        route, route_ff, joins_ff, fringe_ff, total_ff = node_b_parasitic(placement, size)
         low = unit_capacitance(corners["low"], size)
         percent = total_ff / (LSB_UNITS * low) * 100
         parasitic_percent[size] = percent
         ratio = total_ff / low
         verdict = ("within target" if percent <= TARGET_PERCENT else
-                   "within limit" if percent <= LIMIT_PERCENT else "over limit")
+                   "within limit" if percent <= limits.parasitic_percent else "over limit")
+
+        # DNL and INL from Cp
+        inl = LSB_UNITS * ratio / (NODE_B_UNITS + ratio)
+        dnl = inl / 2
         parasitic_rows.append((f"{size:g} x {size:g}", f"{pitch(size):.1f}", f"{route:.1f}", f"{route_ff:.1f}",
                                f"{joins_ff:.1f}", f"{fringe_ff:.1f}", f"{total_ff:.1f}", f"{percent:.3f}",
-                               verdict, f"{7 * ratio / (16 + ratio):.3f}", f"{14 * ratio / (16 + ratio):.3f}"))
+                               verdict, f"{dnl:.3f}", f"{inl:.3f}"))
     table(("size (um)", "pitch (um)", "route (um)", "route (fF)", "joins (fF)", "fringe (fF)", "Cp (fF)",
-           "Cp (% of 14 C0)", "status", "DNL from Cp (LSB)", "INL from Cp (LSB)"), parasitic_rows)
+           f"Cp (% of {LSB_UNITS} C0)", "status", "DNL from Cp (LSB)", "INL from Cp (LSB)"), parasitic_rows)
 
-    print(f"Array area per side, {ARRAY_TILES} x {ARRAY_TILES} tiles plus {COLLECTOR_UM:g} um of collectors")
+    tiles = placement.tiles_per_row
+    print(f"Array area per side, {tiles} x {tiles} tiles plus {COLLECTOR_UM:g} um of collectors")
     print()
     area = {}
     for size in SIZES:
-        side = ARRAY_TILES * pitch(size)
+        side = tiles * pitch(size)
         area[size] = side * (side + COLLECTOR_UM)
     table(("size (um)", "array (um)", "area (um2)", "of budget (%)"),
-          [(f"{size:g} x {size:g}", f"{ARRAY_TILES * pitch(size):.1f} x {ARRAY_TILES * pitch(size) + COLLECTOR_UM:.1f}",
-            f"{area[size]:,.0f}", f"{area[size] / AREA_BUDGET * 100:.0f}") for size in SIZES])
+          [(f"{size:g} x {size:g}", f"{tiles * pitch(size):.1f} x {tiles * pitch(size) + COLLECTOR_UM:.1f}",
+            f"{area[size]:,.0f}", f"{area[size] / limits.area * 100:.0f}") for size in SIZES])
 
     target_ratio = TARGET_PERCENT / 100 * LSB_UNITS
     print(f"Mismatch, node B parasitic at the design target ({target_ratio:.2f} C0) on both sides, "
@@ -300,8 +348,8 @@ def main():
             worst_dnl, worst_inl, carries = monte_carlo(unit_sigma, target_ratio, arguments.samples,
                                                         arguments.seed)
             spread = carries.std(axis=0, ddof=1)
-            passed = int(np.count_nonzero((worst_dnl <= LINEARITY_LIMIT) & (worst_inl <= LINEARITY_LIMIT)))
-            point, lower = set_pass(passed, arguments.samples)
+            passed = int(np.count_nonzero((worst_dnl <= limits.dnl) & (worst_inl <= limits.inl)))
+            point, lower = set_pass(passed, arguments.samples, limits.set_size)
             sigma_dnl[name, size] = max(sigma[0], sigma[1])
             pass_set[name, size] = point
             label = f"{size:g} x {size:g}"
@@ -314,24 +362,24 @@ def main():
     table(("model", "size (um)", "unit sigma (%)", "first-order DNL 127", "first-order DNL 128",
            "first-order INL 128", "MC DNL 127", "MC DNL 128", "MC INL 128"), sigma_rows)
     table(("model", "size (um)", "max DNL median", "max DNL 99 %", "max DNL worst", "max INL median",
-           "max INL 99 %", "max INL worst", "failing samples", f"{SET_SIZE}-sample set passes",
+           "max INL 99 %", "max INL worst", "failing samples", f"{limits.set_size}-sample set passes",
            "95 % lower bound"), carlo_rows)
 
     print(f"Smallest unit with 3 sigma of DNL under {SIGMA_BUDGET} LSB for the larger mismatch figure, "
-          f"Cp within {TARGET_PERCENT:g} % and area within {AREA_BUDGET:,.0f} um2")
+          f"Cp within {TARGET_PERCENT:g} % and area within {limits.area:,.0f} um2")
     print()
     larger = max(figures, key=lambda figure: figure[1])[0]
     rows = []
     chosen = None
     for size in SIZES:
         meets = (3 * sigma_dnl[larger, size] < SIGMA_BUDGET, parasitic_percent[size] <= TARGET_PERCENT,
-                 area[size] <= AREA_BUDGET)
+                 area[size] <= limits.area)
         if chosen is None and all(meets):
             chosen = size
         rows.append((f"{size:g} x {size:g}", f"{3 * sigma_dnl[larger, size]:.3f}", f"{pass_set[larger, size]:.3f}",
                      f"{parasitic_percent[size]:.3f}", f"{area[size]:,.0f}") +
                     tuple("yes" if value else "no" for value in meets))
-    table(("size (um)", "3 sigma DNL (LSB)", f"{SET_SIZE}-sample set passes", "Cp (%)", "area (um2)",
+    table(("size (um)", "3 sigma DNL (LSB)", f"{limits.set_size}-sample set passes", "Cp (%)", "area (um2)",
            "mismatch", "parasitic", "area"), rows)
     print(f"chosen unit: {chosen:g} x {chosen:g} um" if chosen else "no size meets every criterion")
 

@@ -11,12 +11,8 @@ from culvert_grid.views import report
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = kits.load("sky130")
-
-# edges of the bottom plate, capacitor and top plate inside one tile, in nm
-PLATE = (2300, 11300)
-CAPACITOR = (2800, 10800)
-TOP = (3200, 10400)
-CENTRE = 6800
+TILE = KIT.tile()
+PLATE, CAPACITOR, TOP, CENTRE = TILE.plate, TILE.capacitor, TILE.top, TILE.centre
 
 
 class Sketch:
@@ -25,19 +21,21 @@ class Sketch:
     def __init__(self, name="case", layout=None):
         if layout is None:
             layout = kdb.Layout()
-            layout.dbu = KIT.DBU_UM
+            layout.dbu = KIT.dbu_um
             layout.create_cell(name)
         self.layout = layout
         self.cell = layout.cell(name)
 
     @classmethod
     def read(cls, path, name):
+        """A built cell, flattened so that its shapes can be erased where they lie."""
         layout = kdb.Layout()
         layout.read(str(path))
+        layout.cell(name).flatten(True)
         return cls(name, layout)
 
     def shapes(self, layer):
-        return self.cell.shapes(self.layout.layer(*KIT.LAYERS[layer]))
+        return self.cell.shapes(self.layout.layer(*KIT.layers[layer]))
 
     def box(self, layer, left, bottom, right, top):
         self.shapes(layer).insert(kdb.Box(left, bottom, right, top))
@@ -49,7 +47,7 @@ class Sketch:
 
     def tile(self, column, row, top=None, bottom=None, tie=False):
         """One unit capacitor at the tile (column, row) of a 13.6 um grid, its plates labelled by net."""
-        x0, y0 = column * KIT.PITCH, row * KIT.PITCH
+        x0, y0 = column * TILE.pitch, row * TILE.pitch
         self.box("met3", x0 + PLATE[0], y0 + PLATE[0], x0 + PLATE[1], y0 + PLATE[1])
         self.box("capm", x0 + CAPACITOR[0], y0 + CAPACITOR[0], x0 + CAPACITOR[1], y0 + CAPACITOR[1])
         self.box("met4", x0 + TOP[0], y0 + TOP[0], x0 + TOP[1], y0 + TOP[1])
@@ -99,7 +97,7 @@ def cdac8_built(tmp_path_factory):
     array = build_array(KIT)
     folder = tmp_path_factory.mktemp("cdac8")
     gds = folder / "cdac8_array.gds"
-    array.drawing.write_gds(gds)
+    array.write_gds(gds)
     return gds, report.placement(array)
 
 

@@ -1,3 +1,4 @@
+import importlib.util
 import re
 import shutil
 import subprocess
@@ -8,6 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches/sky130/array_parasitic.sp"
+GENERATOR = ROOT / "benches/sky130/array_parasitic.py"
 sys.path.insert(0, str(ROOT / "tests/cases"))
 
 from array_standin import standin  # noqa: E402
@@ -51,3 +53,11 @@ def test_bench_without_the_cell_prints_no_figure(tmp_path):
 
     assert "lsb_top_pct" not in figures
     assert re.search(r"error|unknown subckt|could not find", done.stdout + done.stderr, re.I)
+
+
+def test_committed_deck_is_the_generator_output():
+    spec = importlib.util.spec_from_file_location("array_parasitic", GENERATOR)
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+
+    assert DECK.read_text() == generator.deck()

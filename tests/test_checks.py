@@ -2,28 +2,43 @@ import json
 
 import pytest
 
+from culvert_grid.blocks.plan import SIDES
 from culvert_grid.checks import cli
 from culvert_grid.checks.inputs import CheckError
 from culvert_grid.checks.layout import dummy_ring, shield, unit_count
 from culvert_grid.checks.placement import centroid, neighbours
+from culvert_grid.placement import parse_vector
 
 PITCH = 13600
-ARRAY_CENTRE = (100000, 50000)
+ARRAY_CENTRE = {"p": (100000, 50000), "n": (200000, 50000)}
 DIRECTIONS = ("n", "ne", "e", "se", "s", "sw", "w", "nw")
+VECTOR = "2:1/2/1"
+
+
+def listed_sides(vector, **entry):
+    """The sides of a report, each listing every bit of the vector beside the given entries."""
+    return {side: dict(entry, bits=[{"name": bit.name} for bit in parse_vector(vector)]) for side in SIDES}
 
 
 def placement_report(offsets, pitch=(PITCH, PITCH), intent="common-centroid"):
-    """A report of side P with one bit per entry, each unit given by its offset from the array centre in nm."""
-    bits, units = [], []
-    for name, centres in offsets.items():
-        bits.append({"name": name, "node": "A", "units": len(centres)})
-        for index, (dx, dy) in enumerate(centres):
-            units.append({"side": "p", "position": [index, 0], "bit": name,
-                          "centre_nm": [ARRAY_CENTRE[0] + dx, ARRAY_CENTRE[1] + dy],
-                          "neighbours": {direction: "dummy" for direction in DIRECTIONS}})
-    return {"cell": "case", "kit": "sky130", "vector": "8:4:2:1/2/4:2:1", "intent": intent, "size": 7,
-            "pitch_nm": list(pitch), "sides": {"p": {"centroid_nm": list(ARRAY_CENTRE), "bits": bits}},
-            "units": units}
+    """A report of vector 2:1/2/1 whose side P units of the named bits lie at the given offsets in nm.
+
+    The named bits come first on side P in the given order. Every other unit sits at its array centre.
+    """
+    counts = {bit.name: bit.units for bit in parse_vector(VECTOR)}
+    sides, units = {}, []
+    for side in SIDES:
+        names = list(offsets) if side == "p" else []
+        names += [name for name in counts if name not in names]
+        sides[side] = {"centroid_nm": list(ARRAY_CENTRE[side]), "bits": [{"name": name} for name in names]}
+        for name in names:
+            centres = offsets[name] if side == "p" and name in offsets else [(0, 0)] * counts[name]
+            for index, (dx, dy) in enumerate(centres):
+                units.append({"side": side, "position": [index, 0], "bit": name,
+                              "centre_nm": [ARRAY_CENTRE[side][0] + dx, ARRAY_CENTRE[side][1] + dy],
+                              "neighbours": {direction: "dummy" for direction in DIRECTIONS}})
+    return {"cell": "case", "kit": "sky130", "vector": VECTOR, "intent": intent, "size": 3,
+            "pitch_nm": list(pitch), "sides": sides, "units": units}
 
 
 # centroid
@@ -55,21 +70,20 @@ def test_centroid_uses_the_column_pitch_in_x_and_the_row_pitch_in_y():
     assert len(centroid(placement_report({"lsb1a": [(20000, 0)]}, pitch=(PITCH, 20000)))) == 1
 
 
-@pytest.mark.parametrize("order", [("msb3a", "lsb2a"), ("lsb2a", "msb3a")])
+@pytest.mark.parametrize("order", [("msb2a", "lsb1a"), ("lsb1a", "msb2a")])
 def test_centroid_reports_the_worst_bit_first(order):
-    offsets = {"msb3a": [(2 * PITCH, 0)], "lsb2a": [(0, -3 * PITCH)]}
+    offsets = {"msb2a": [(2 * PITCH, 0)] * 2, "lsb1a": [(0, -3 * PITCH)]}
     failures = centroid(placement_report({name: offsets[name] for name in order}))
 
     assert len(failures) == 2
-    assert "lsb2a" in failures[0] and "-3.0000" in failures[0]
-    assert "msb3a" in failures[1]
+    assert "lsb1a" in failures[0] and "-3.0000" in failures[0]
+    assert "msb2a" in failures[1]
 
 
 def test_centroid_fails_a_bit_without_units():
-    report = placement_report({"lsb1a": [(0, 0)]})
-    report["sides"]["p"]["bits"].append({"name": "lsb1b", "node": "B", "units": 1})
+    report = placement_report({"lsb1a": [(0, 0)], "lsb1b": []})
 
-    assert centroid(report) == ["side p bit lsb1b: no units, so its centroid is undefined"]
+    assert centroid(report) == ["side p bit lsb1b: 0 units in the report, the vector gives 1"]
 
 
 def test_centroid_refuses_another_intent():
@@ -148,7 +162,7 @@ def test_report_checks_refuse_a_unit_without_centre(write_json):
 UNITS_P = ([("msb2a_p", "topp")] * 2 + [("msb2b_p", "topp")] * 2 + [("msb1a_p", "topp"), ("msb1b_p", "topp")]
            + [("topp", "midp")] * 2 + [("lsb1a_p", "midp"), ("lsb1b_p", "midp")])
 UNITS_N = [(bottom[:-1] + "n", top[:-1] + "n") for bottom, top in UNITS_P]
-UNITS_REPORT = {"cell": "units_case", "kit": "sky130", "vector": "2:1/2/1"}
+UNITS_REPORT = {"cell": "units_case", "kit": "sky130", "vector": VECTOR, "sides": listed_sides(VECTOR)}
 
 
 def units_layout(sketch, path, units_p=UNITS_P, units_n=UNITS_N, name="units_case"):
@@ -255,14 +269,19 @@ def test_unit_count_refuses_a_garbled_vector(sketch, tmp_path):
 
 # shield
 
-SHIELD_REPORT = {"cell": "shield_case", "kit": "sky130", "vector": "2:1/2/1"}
+SHIELD_REPORT = {"cell": "shield_case", "kit": "sky130", "vector": VECTOR, "sides": listed_sides(VECTOR)}
 LENGTH = 20000
 
 
 def shielded_route(sketch, path, near=(1000, 1000), plane=(0, LENGTH), lines=(0, LENGTH), centre=0,
                    horizontal=False, case=None):
-    """A 0.4 um midp route along (0, LENGTH) with 0.4 um vss lines at the given gaps over a vss plane."""
+    """A 0.4 um midp route along (0, LENGTH) with 0.4 um vss lines at the given gaps over a vss plane.
+
+    The other top-plate nets are labelled on tiles of row 0 from column 4, well clear of the route.
+    """
     case = case or sketch("shield_case")
+    for column, name in enumerate(("topp", "topn", "midn"), start=4):
+        case.tile(column, 0, top=name)
 
     def put(layer, across_low, along_low, across_high, along_high):
         if horizontal:
@@ -357,12 +376,17 @@ def test_shield_refuses_a_layout_without_the_cell(sketch, tmp_path):
 # dummy ring
 
 RING_REPORT = {"cell": "ring_case", "kit": "sky130", "vector": "1/1/1", "size": 1, "pitch_nm": [PITCH, PITCH],
-               "sides": {"p": {"centroid_nm": [PITCH + 6800, PITCH + 6800]}}}
+               "sides": listed_sides("1/1/1")}
+RING_REPORT["sides"]["p"]["centroid_nm"] = [PITCH + 6800, PITCH + 6800]
+RING_REPORT["sides"]["n"]["centroid_nm"] = [5 * PITCH + 6800, PITCH + 6800]
 RING = [(column, row) for column in range(3) for row in range(3) if (column, row) != (1, 1)]
 
 
 def ring_layout(sketch, path, skip=(), live=(), untied=()):
-    case = sketch("ring_case").tile(1, 1, top="topp", bottom="msb1a_p")
+    """Side P in columns 0 to 2 with the given faults in its ring, and a sound side N in columns 4 to 6."""
+    case = sketch("ring_case").tile(1, 1, top="topp", bottom="msb1a_p").tile(5, 1, top="topn", bottom="msb1a_n")
+    for column, row in RING:
+        case.tile(column + 4, row, top="vss", bottom="vss", tie=True)
     for position in RING:
         if position in skip:
             continue
@@ -458,6 +482,61 @@ def test_shield_sees_a_plane_erased_from_cdac8(cdac8, sketch, tmp_path, net):
     failures = shield(tmp_path / "bare.gds", report)
     assert len(failures) == 1
     assert failures[0].startswith(f"{net} met4") and "no vss met3 beneath" in failures[0]
+
+
+# partial reports and layouts
+
+CHECKS = {"centroid": lambda gds, report: centroid(report), "neighbours": lambda gds, report: neighbours(report),
+          "unit count": unit_count, "shield": shield, "dummy ring": dummy_ring}
+
+
+@pytest.mark.parametrize("check", CHECKS)
+def test_checks_refuse_a_report_without_side_n(cdac8, check):
+    gds, report = cdac8
+    del report["sides"]["n"]
+
+    with pytest.raises(CheckError, match="lists no side n"):
+        CHECKS[check](gds, report)
+
+
+@pytest.mark.parametrize("check", CHECKS)
+def test_checks_refuse_a_side_missing_a_bit(cdac8, check):
+    gds, report = cdac8
+    report["sides"]["n"]["bits"] = [bit for bit in report["sides"]["n"]["bits"] if bit["name"] != "lsb1b"]
+
+    with pytest.raises(CheckError, match="side n lists no bit lsb1b"):
+        CHECKS[check](gds, report)
+
+
+@pytest.mark.parametrize("check", CHECKS)
+def test_checks_refuse_an_unknown_bit(cdac8, check):
+    gds, report = cdac8
+    report["sides"]["p"]["bits"].append({"name": "lsb4a"})
+
+    with pytest.raises(CheckError, match="'lsb4a', which vector 8:4:2:1/2/4:2:1 does not have"):
+        CHECKS[check](gds, report)
+
+
+@pytest.mark.parametrize("check", [centroid, neighbours])
+def test_placement_checks_fail_a_missing_unit(cdac8, check):
+    _, report = cdac8
+    report["units"].remove(next(unit for unit in report["units"] if unit["side"] == "n" and unit["bit"] == "msb4a"))
+
+    assert check(report)[0] == "side n bit msb4a: 7 units in the report, the vector gives 8"
+
+
+def test_shield_fails_a_top_plate_net_unlabelled_in_cdac8(cdac8, sketch, tmp_path):
+    gds, report = cdac8
+    case = sketch.read(gds, "cdac8_array")
+    doomed = [(shapes, shape) for shapes in map(case.cell.shapes, case.layout.layer_indexes())
+              for shape in shapes.each() if shape.is_text() and shape.text_string == "midn"]
+    assert doomed
+    for shapes, shape in doomed:
+        shapes.erase(shape)
+    case.write(tmp_path / "unlabelled.gds")
+
+    assert shield(tmp_path / "unlabelled.gds", report) == [
+        "midn: no label on cell cdac8_array, so its shield cannot be checked"]
 
 
 # command line

@@ -1,22 +1,23 @@
 from dataclasses import dataclass, field
 
-from culvert_grid import BuildError
-from culvert_grid.placement import parse_vector, place
-from culvert_grid.primitives import draw_shielded_route, draw_unit_tile, tile_frame, unit_tile_template
-from culvert_grid.views.drawing import Drawing
+import klayout.db as kdb
 
-VECTOR = "8:4:2:1/2/4:2:1"
-SIDES = ("p", "n")
+from culvert_grid import BuildError, primitives
+from culvert_grid.blocks.plan import ATTENUATION, GROUND, VECTOR, array_ports, net, switched
+from culvert_grid.placement import parse_vector, place
+from culvert_grid.views.gds import Layout
 
 
 @dataclass
 class Tile:
+    """One position of a side; top and bottom are roles: a node, a bit or ground."""
+
     column: int
     row: int
     bit: str | None
     top: str
     bottom: str
-    stubs: list = field(default_factory=list)
+    joins: list = field(default_factory=list)
 
     @property
     def dummy(self):
@@ -25,32 +26,46 @@ class Tile:
 
 @dataclass
 class Route:
-    net: str
+    node: str
     gap: int
     row: int
 
 
 @dataclass
+class Pin:
+    net: str
+    layer: str
+    box: tuple
+
+
+@dataclass
 class Array:
+    name: str
     kit: object
+    tile: object
     bits: list
     size: int
     intent: str
+    vector: str
     tiles: dict
-    routes: list
-    drawing: Drawing
-    ports: list
     collectors: list
     centres: dict
-    vector: str
+    routes: list = field(default_factory=list)
+    layout: Layout | None = None
+    cell: object = None
+    pins: list = field(default_factory=list)
+
+    @property
+    def ports(self):
+        return array_ports(self.bits)
+
+    def write_gds(self, path):
+        self.layout.write(self.cell, path)
 
 
-def top_net(node, side):
-    return f"{'top' if node == 'A' else 'mid'}{side}"
-
-
-def plan_array(kit, vector=VECTOR, size=None, intent="common-centroid", name="cdac8_array"):
-    """Tiles, ports and unit centres of the array, without drawing it."""
+def plan_array(kit, vector=VECTOR, size=None, intent="common-centroid", name="cdac8_array", unit_side=None):
+    """Tiles and unit centres of the array, without drawing it."""
+    tile = kit.tile(unit_side)
     bits = parse_vector(vector)
     units = place(bits, size, intent)
     size = max(dx for dx, _ in units) * 2 + 1
@@ -62,41 +77,34 @@ def plan_array(kit, vector=VECTOR, size=None, intent="common-centroid", name="cd
     for (dx, dy), bit in units.items():
         column, row = dx + half + 1, dy + half + 1
         if bit is None:
-            tiles[column, row] = Tile(column, row, None, "vss", "vss")
+            tiles[column, row] = Tile(column, row, None, GROUND, GROUND)
         else:
-            bottom = "top" if bit == "atten" else bit
-            tiles[column, row] = Tile(column, row, bit, "top" if node_of[bit] == "A" else "mid", bottom)
+            tiles[column, row] = Tile(column, row, bit, node_of[bit], "A" if bit == ATTENUATION else bit)
     for column in range(full):
         for row in range(full):
             if column in (0, full - 1) or row in (0, full - 1):
-                tiles[column, row] = Tile(column, row, None, "vss", "vss")
+                tiles[column, row] = Tile(column, row, None, GROUND, GROUND)
 
-    collectors = ["vss", "top"] + [bit.name for bit in bits if bit.name != "atten"]
+    collectors = [GROUND, "A"] + [bit.name for bit in switched(bits)]
     left, bottom = frame_origin(kit, collectors)
-    axis_x2 = 2 * (full * kit.PITCH) + kit.SIDE_SEPARATION
-    centre = tile_frame(kit)["centre"]
+    axis_x2 = 2 * (full * tile.pitch) + kit.side_separation
     centres = {}
     for column, row in tiles:
-        x = column * kit.PITCH + centre
-        y = row * kit.PITCH + centre
+        x = column * tile.pitch + tile.centre
+        y = row * tile.pitch + tile.centre
         centres["p", column, row] = (x - left, y - bottom)
         centres["n", column, row] = (axis_x2 - x - left, y - bottom)
-
-    ports = []
-    for side in SIDES:
-        ports += [f"top{side}", f"mid{side}"] + [f"{bit.name}_{side}" for bit in bits if bit.name != "atten"]
-    ports.append("vss")
-    return Array(kit, bits, size, intent, tiles, [], Drawing(name, kit), ports, collectors, centres, vector)
+    return Array(name, kit, tile, bits, size, intent, vector, tiles, collectors, centres)
 
 
 def frame_origin(kit, collectors):
     """Lower left corner of the cell, in the frame of the P array's lower left tile."""
-    return (-(kit.COLLECTOR_FIRST + kit.COLLECTOR_PITCH * (len(collectors) - 1) + kit.COLLECTOR_WIDTH // 2),
-            -kit.EDGE_MARGIN)
+    return (-(kit.collector_first + kit.collector_pitch * (len(collectors) - 1) + kit.collector_width // 2),
+            -kit.edge_margin)
 
 
-def build_array(kit, vector=VECTOR, size=None, intent="common-centroid", name="cdac8_array"):
-    array = plan_array(kit, vector, size, intent, name)
+def build_array(kit, vector=VECTOR, size=None, intent="common-centroid", name="cdac8_array", unit_side=None):
+    array = plan_array(kit, vector, size, intent, name, unit_side)
     tiles = array.tiles
     full = array.size + 2
 
@@ -105,31 +113,35 @@ def build_array(kit, vector=VECTOR, size=None, intent="common-centroid", name="c
     for route in array.routes:
         for row in range(route.row):
             joins.discard(("h", route.gap, row))
-    for node in ("top", "mid"):
+    for node in ("A", "B"):
         _assert_connected(tiles, joins, node)
     for kind, column, row in joins:
-        if kind == "h":
-            tiles[column, row].stubs.append("right")
-            tiles[column + 1, row].stubs.append("left")
-        else:
-            tiles[column, row].stubs.append("top")
-            tiles[column, row + 1].stubs.append("bottom")
+        tiles[column, row].joins.append("right" if kind == "h" else "up")
 
-    half_side = _draw_side(kit, tiles, array.routes, array.collectors, full)
-    drawing = array.drawing
-    drawing.merge(half_side)
-    axis_x2 = 2 * (full * kit.PITCH) + kit.SIDE_SEPARATION
-    drawing.merge(half_side.mirrored(axis_x2, _mirror_net))
-    left, bottom, right, top = drawing.bbox()
+    layout = Layout(kit)
+    side, pins = _draw_side(layout, array, f"{name}_side")
+    top = layout.create(name)
+    pitch = array.tile.pitch
+    axis_x2 = 2 * (full * pitch) + kit.side_separation
+    extent = side.bbox()
+    left, bottom = extent.left, extent.bottom
     if (left, bottom) != frame_origin(kit, array.collectors):
         raise BuildError(f"the drawn array starts at ({left}, {bottom}), not at its planned frame origin")
-    drawing.translate(-left, -bottom)
-    drawing.rect("boundary", 0, 0, right - left, top - bottom)
+
+    # the N side is the P side mirrored about the block's vertical axis
+    top.insert(kdb.CellInstArray(side.cell_index(), kdb.Trans(-left, -bottom)))
+    top.insert(kdb.CellInstArray(side.cell_index(), kdb.Trans(kdb.Trans.M90, axis_x2 - left, -bottom)))
+    for pin in pins:
+        x1, y1, x2, y2 = pin.box
+        for side_name, (low, high) in (("p", (x1 - left, x2 - left)), ("n", (axis_x2 - x2 - left, axis_x2 - x1 - left))):
+            placed = Pin(net(pin.net, side_name), pin.layer, (low, y1 - bottom, high, y2 - bottom))
+            layout.rect(top, f"{pin.layer}.pin", *placed.box)
+            layout.label(top, f"{pin.layer}.label", placed.net, (placed.box[0] + placed.box[2]) // 2,
+                         (placed.box[1] + placed.box[3]) // 2)
+            array.pins.append(placed)
+    layout.rect(top, kit.boundary, 0, 0, axis_x2 - 2 * left, extent.top - bottom)
+    array.layout, array.cell = layout, top
     return array
-
-
-def _mirror_net(net):
-    return net[:-1] + "n" if net.endswith("p") and net != "vss" else net
 
 
 def find_joins(tiles):
@@ -155,15 +167,15 @@ def exit_routes(tiles, joins, full):
                  if kind == "h" and tiles[column, row].top == node and row in rows]
         return sorted(found)
 
-    inner = candidates("mid", range(full))
+    inner = candidates("B", range(full))
     if not inner:
         raise BuildError("node B has no pair of side-by-side tiles to leave the array from")
     row_b, _, gap_b = inner[0]
-    outer = [entry for entry in candidates("top", [1]) if abs(entry[2] - gap_b) >= 2]
+    outer = [entry for entry in candidates("A", [1]) if abs(entry[2] - gap_b) >= 2]
     if not outer:
         raise BuildError("node A has no join in the lowest unit row away from the node B exit")
     _, _, gap_a = outer[0]
-    return [Route("mid", gap_b, row_b), Route("top", gap_a, 1)]
+    return [Route("B", gap_b, row_b), Route("A", gap_a, 1)]
 
 
 def _assert_connected(tiles, joins, node):
@@ -183,77 +195,88 @@ def _assert_connected(tiles, joins, node):
             parent[root(first)] = root(second)
     pieces = {root(key) for key in members}
     if len(pieces) > 1:
-        raise BuildError(f"the {node} plates fall into {len(pieces)} pieces; the placement leaves no join between them")
+        raise BuildError(f"the node {node} plates fall into {len(pieces)} pieces; "
+                         "the placement leaves no join between them")
 
 
-def _draw_side(kit, tiles, routes, collectors, full):
-    """The P side with the array's lower left tile at the origin; the N side is its mirror image."""
-    side = Drawing("side", kit)
-    grid = kit.placement_grid()
-    template = unit_tile_template(kit)
-    tracks = kit.track_grid()
+def _draw_side(layout, array, name):
+    """The P side with its lower left tile at the origin, and its pins by role; the N side mirrors it."""
+    kit, tile, tiles, collectors = array.kit, array.tile, array.tiles, array.collectors
+    full = array.size + 2
+    side = layout.create(name)
+    pins = []
+    grid = kit.placement_grid(tile.pitch)
+    tracks = kit.track_grid(tile)
     lanes = kit.collector_grid(len(collectors))
-    bottom_edge = -kit.EDGE_MARGIN
-    via1 = kit.RULES["via1.size"]
-    track_half = kit.TRACK_WIDTH // 2
-    lane_half = kit.COLLECTOR_WIDTH // 2
-    lane_x = {net: -int(lanes[index][0]) for index, net in enumerate(collectors)}
-    lane_top = {net: bottom_edge + kit.PIN_LENGTH for net in collectors}
+    unit, dummy = primitives.unit_tile(kit, tile), primitives.dummy_tile(kit, tile)
+    join = {direction: primitives.join(kit, tile, direction) for direction in ("right", "up")}
+    lane_via, exit_via = (primitives.via(kit, name) for name in kit.vias[:2])
+    exit_size = kit.via_size[kit.vias[1]]
+    lane_size = kit.via_size[kit.vias[0]]
+    bottom_edge = -kit.edge_margin
+    track_half = kit.track_width // 2
+    lane_half = kit.collector_width // 2
+    lane_x = {role: -int(lanes[index][0]) for index, role in enumerate(collectors)}
+    lane_top = {role: bottom_edge + kit.pin_length for role in collectors}
 
     for row in range(full):
         in_row = sorted({tiles[column, row].bottom for column in range(full) if (column, row) in tiles},
                         key=collectors.index)
         if len(in_row) > len(tracks.elements):
-            raise BuildError(f"row {row} needs {len(in_row)} bottom-plate tracks, the tile holds {len(tracks.elements)}")
+            raise BuildError(f"row {row} needs {len(in_row)} bottom-plate tracks, a tile of "
+                             f"{tile.unit_side * kit.dbu_um:g} um holds {len(tracks.elements)}")
         reach = {}
         for column in range(full):
-            tile = tiles.get((column, row))
-            if tile is None:
+            here = tiles.get((column, row))
+            if here is None:
                 continue
-            instance = grid.place(template.generate(name=f"tile_{column}_{row}"), [column, row])
-            x0, y0 = (int(value) for value in instance.xy)
-            track_y = y0 + int(tracks[in_row.index(tile.bottom)][0])
-            _, via_right = draw_unit_tile(side, kit, x0, y0, stubs=tile.stubs, tie=tile.dummy, exit_y=track_y)
-            reach[tile.bottom] = max(reach.get(tile.bottom, via_right), via_right)
-        for net, right in reach.items():
-            y = row * kit.PITCH + int(tracks[in_row.index(net)][0])
-            x = lane_x[net]
-            side.rect(kit.BOTTOM_ROUTE, x - lane_half, y - track_half, right + 100, y + track_half)
-            side.rect("via1", x - via1 // 2, y - via1 // 2, x + via1 // 2, y + via1 // 2)
-            lane_top[net] = max(lane_top[net], y + via1 // 2 + 100)
+            x0, y0 = (int(value) for value in grid[column, row])
+            layout.place(side, dummy if here.dummy else unit, x0, y0)
+            for direction in here.joins:
+                layout.place(side, join[direction], x0, y0)
 
-    # vss rail over the top of the array, joined to its mirror image on the block axis
-    rail_y = full * kit.PITCH
-    axis = full * kit.PITCH + kit.SIDE_SEPARATION // 2
-    side.rect(kit.BOTTOM_ROUTE, lane_x["vss"] - lane_half, rail_y, axis, rail_y + kit.TRACK_WIDTH)
-    side.rect("via1", lane_x["vss"] - via1 // 2, rail_y + track_half - via1 // 2,
-              lane_x["vss"] + via1 // 2, rail_y + track_half + via1 // 2)
-    lane_top["vss"] = rail_y + kit.TRACK_WIDTH + 100
+            # bottom-plate exit onto the row's track of its net
+            track_y = y0 + int(tracks[in_row.index(here.bottom)][0])
+            via_left = x0 + tile.plate[0] + kit.exit_via_offset
+            layout.place(side, exit_via, via_left + exit_size // 2, track_y)
+            reach[here.bottom] = max(reach.get(here.bottom, 0), via_left + exit_size)
+        for role, right in reach.items():
+            y = row * tile.pitch + int(tracks[in_row.index(role)][0])
+            x = lane_x[role]
+            layout.rect(side, kit.bottom_route, x - lane_half, y - track_half, right + kit.clearance, y + track_half)
+            layout.place(side, lane_via, x, y)
+            lane_top[role] = max(lane_top[role], y + lane_size // 2 + kit.clearance)
 
-    for net in collectors:
-        x = lane_x[net]
-        side.rect(kit.COLLECTOR, x - lane_half, bottom_edge, x + lane_half, lane_top[net])
-        pin = f"{net}p" if net in ("top", "vss") else f"{net}_p"
-        side.pin("vss" if net == "vss" else pin, kit.COLLECTOR, x - lane_half, bottom_edge,
-                 x + lane_half, bottom_edge + kit.PIN_LENGTH)
+    # ground rail over the top of the array, joined to its mirror image on the block axis
+    rail_y = full * tile.pitch
+    axis = full * tile.pitch + kit.side_separation // 2
+    layout.rect(side, kit.bottom_route, lane_x[GROUND] - lane_half, rail_y, axis, rail_y + kit.track_width)
+    layout.place(side, lane_via, lane_x[GROUND], rail_y + track_half)
+    lane_top[GROUND] = rail_y + kit.track_width + kit.clearance
 
-    frame = tile_frame(kit)
-    stub_half = kit.STUB_WIDTH // 2
-    for route in routes:
-        x_centre = (route.gap + 1) * kit.PITCH
-        strap_bottom = route.row * kit.PITCH + frame["centre"] - stub_half
-        shield_top = strap_bottom - kit.RULES["met4.wide_space"]
-        low, high = draw_shielded_route(side, kit, x_centre, route.row * kit.PITCH + frame["centre"],
-                                        bottom_edge, shield_top)
-        half = kit.ROUTE_WIDTH // 2
-        side.pin(f"{route.net}p", kit.TOP_PLATE, x_centre - half, bottom_edge, x_centre + half,
-                 bottom_edge + kit.PIN_LENGTH)
+    for role in collectors:
+        x = lane_x[role]
+        layout.rect(side, kit.collector, x - lane_half, bottom_edge, x + lane_half, lane_top[role])
+        pins.append(Pin(role, kit.collector, (x - lane_half, bottom_edge, x + lane_half, bottom_edge + kit.pin_length)))
+
+    stub_half = kit.stub_width // 2
+    top_low, top_high = tile.top
+    for route in array.routes:
+        x_centre = (route.gap + 1) * tile.pitch
+        route_top = route.row * tile.pitch + tile.centre
+        shield_top = route_top - stub_half - kit.top_plate_wide_space
+        layout.place(side, primitives.shielded_route(kit, route_top - bottom_edge, shield_top - bottom_edge),
+                     x_centre, bottom_edge)
+        half = kit.route_width // 2
+        pins.append(Pin(route.node, kit.top_plate, (x_centre - half, bottom_edge, x_centre + half,
+                                                    bottom_edge + kit.pin_length)))
 
         # shield lines tie into the dummy tiles of the lowest row
-        top_low, top_high = frame["top"]
-        for column, x_from, x_to in ((route.gap, route.gap * kit.PITCH + top_high, low),
-                                     (route.gap + 1, high, (route.gap + 1) * kit.PITCH + top_low)):
-            tile = tiles.get((column, 0))
-            if tile is not None and tile.dummy:
-                side.rect(kit.TOP_PLATE, x_from, frame["centre"] - stub_half, x_to, frame["centre"] + stub_half)
-    return side
+        outer = half + kit.shield_gap + kit.shield_width
+        low, high = x_centre - outer, x_centre + outer
+        for column, x_from, x_to in ((route.gap, route.gap * tile.pitch + top_high, low),
+                                     (route.gap + 1, high, (route.gap + 1) * tile.pitch + top_low)):
+            neighbour = tiles.get((column, 0))
+            if neighbour is not None and neighbour.dummy:
+                layout.rect(side, kit.top_plate, x_from, tile.centre - stub_half, x_to, tile.centre + stub_half)
+    return side, pins

@@ -6,9 +6,8 @@ from pathlib import Path
 import klayout.db as kdb
 
 from culvert_grid import BuildError, kits
+from culvert_grid.blocks.plan import SIDES
 from culvert_grid.placement import parse_vector
-
-SIDES = ("p", "n")
 
 
 class CheckError(Exception):
@@ -68,16 +67,6 @@ def size(report):
     return value
 
 
-def sides(report):
-    found = field(report, "sides")
-    if not isinstance(found, dict) or not found:
-        raise CheckError("the report lists no sides")
-    unknown = sorted(set(found) - set(SIDES))
-    if unknown:
-        raise CheckError(f"the report lists unknown sides {', '.join(unknown)}; known sides: {', '.join(SIDES)}")
-    return found
-
-
 def bits(report):
     try:
         return parse_vector(field(report, "vector"))
@@ -85,13 +74,39 @@ def bits(report):
         raise CheckError(str(error)) from error
 
 
-def known_nets(report):
-    """Every net name that the array of this report may carry."""
-    names = {"vss"}
-    switched = [bit.name for bit in bits(report) if bit.name != "atten"]
+def _bit_names(data, side):
+    entries = field(data, "bits", f"side {side}")
+    if not isinstance(entries, list) or not entries:
+        raise CheckError(f"side {side} lists no bits")
+    return [field(entry, "name", f"a bit of side {side}") for entry in entries]
+
+
+def sides(report):
+    """{side: its entry} for every side of the array, each listing exactly the bits of the report's vector."""
+    found = field(report, "sides")
+    if not isinstance(found, dict) or not found:
+        raise CheckError("the report lists no sides")
+    unknown = sorted(set(found) - set(SIDES))
+    if unknown:
+        raise CheckError(f"the report lists unknown sides {', '.join(unknown)}; known sides: {', '.join(SIDES)}")
+    missing = [side for side in SIDES if side not in found]
+    if missing:
+        raise CheckError(f"the report lists no side {', '.join(missing)}; the array has sides {', '.join(SIDES)}")
+
+    vector = field(report, "vector")
+    expected = [bit.name for bit in bits(report)]
     for side in SIDES:
-        names |= {f"top{side}", f"mid{side}"} | {f"{name}_{side}" for name in switched}
-    return names
+        listed = _bit_names(found[side], side)
+        absent = [name for name in expected if name not in listed]
+        if absent:
+            raise CheckError(f"side {side} lists no bit {', '.join(absent)} of vector {vector}")
+        extra = ", ".join(repr(name) for name in listed if name not in expected)
+        if extra:
+            raise CheckError(f"side {side} lists bit {extra}, which vector {vector} does not have")
+        repeated = sorted({name for name in listed if listed.count(name) > 1})
+        if repeated:
+            raise CheckError(f"side {side} lists bit {', '.join(repeated)} more than once")
+    return {side: found[side] for side in SIDES}
 
 
 def text(report, key):

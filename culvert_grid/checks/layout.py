@@ -3,24 +3,17 @@ from fractions import Fraction
 
 import klayout.db as kdb
 
-from culvert_grid.checks.inputs import SIDES, CheckError, bits, field, load_report, pair, pitch, sides, size
+from culvert_grid.blocks.plan import GROUND, SIDES, bottom_net, top_net, top_nets
+from culvert_grid.checks.inputs import CheckError, bits, field, load_report, pair, pitch, sides, size
 from culvert_grid.checks.nets import Nets
 
 SHIELD_REACH_UM = 1.0
-TOP_PLATE_NETS = tuple(f"{node}{side}" for side in SIDES for node in ("top", "mid"))
 
 
 def _expected_units(report):
     """{bottom-plate net: (units, top-plate net)} of every bit on both sides."""
-    expected = {}
-    for side in SIDES:
-        for bit in bits(report):
-            top = f"top{side}" if bit.node == "A" else f"mid{side}"
-            if bit.name == "atten":
-                expected[f"top{side}"] = (bit.units, f"mid{side}")
-            else:
-                expected[f"{bit.name}_{side}"] = (bit.units, top)
-    return expected
+    return {bottom_net(bit.name, side): (bit.units, top_net(bit.node, side))
+            for side in SIDES for bit in bits(report)}
 
 
 def _net(name):
@@ -34,6 +27,7 @@ def _capacitors(count):
 def unit_count(gds, report, kit=None):
     """Capacitors counted on the GDS by bottom-plate net against the report's weight vector."""
     report = load_report(report)
+    sides(report)
     expected = _expected_units(report)
     nets = Nets(gds, report, kit)
     nets.require(nets.capacitor, nets.bottom_plate)
@@ -49,9 +43,9 @@ def unit_count(gds, report, kit=None):
             counts[capacitor.bottom] += 1
             if capacitor.top != expected[capacitor.bottom][1]:
                 wrong_top[capacitor.bottom, capacitor.top] += 1
-        elif capacitor.bottom == "vss":
-            if capacitor.top != "vss":
-                stray["vss", capacitor.top] += 1
+        elif capacitor.bottom == GROUND:
+            if capacitor.top != GROUND:
+                stray[GROUND, capacitor.top] += 1
         else:
             stray[capacitor.bottom, capacitor.top] += 1
 
@@ -137,44 +131,49 @@ def _side_gaps(piece, lines, reach):
 
 
 def shield(gds, report, kit=None):
-    """Every top-plate shape outside the unit tiles runs between vss lines over a vss plane.
+    """Every top-plate shape outside the unit tiles runs between ground lines over a ground plane.
 
     The unit tiles are the bottom-plate footprints and the join windows, the gaps between two facing
-    bottom plates whose top plates are on the net of the shape.
+    bottom plates whose top plates are on the net of the shape. A top-plate net without a label fails.
     """
     report = load_report(report)
+    sides(report)
     nets = Nets(gds, report, kit)
     nets.require(nets.top_plate)
-    top_nets = nets.named(lambda name: any(part in TOP_PLATE_NETS for part in name.split("+")))
-    routed = nets.region_of(top_nets, nets.top_plate)
+    expected = top_nets()
+    routes = nets.named(lambda name: any(part in expected for part in name.split("+")))
+    routed = nets.region_of(routes, nets.top_plate)
     if routed.is_empty():
         raise CheckError(f"cell {nets.name} has no {nets.top_plate} shape on a top-plate net")
 
-    vss = nets.named(lambda name: name == "vss")
-    plane = nets.region_of(vss, nets.bottom_plate)
-    lines = nets.region_of(vss, nets.top_plate)
+    ground = nets.named(lambda name: name == GROUND)
+    plane = nets.region_of(ground, nets.bottom_plate)
+    lines = nets.region_of(ground, nets.top_plate)
     plates, footprints = _footprints(nets)
     # a line whose near edge lies exactly at the limit only touches the strip, so the strip reaches 1 dbu further
     reach = round(SHIELD_REACH_UM / nets.dbu) + 1
 
-    failures = []
-    for net in sorted(top_nets, key=nets.net_name):
+    # a net that lost its label is invisible to the shape checks below, so it fails here
+    labelled = nets.label_names()
+    failures = [f"{name}: no label on cell {nets.name}, so its shield cannot be checked"
+                for name in expected if name not in labelled]
+    for net in sorted(routes, key=nets.net_name):
         name = nets.net_name(net)
         outside = nets.region_of([net], nets.top_plate) - plates - _join_windows(plates, footprints, name)
         for piece in outside.each():
             where = f"{name} {nets.top_plate} at {nets.box(piece.bbox())}"
             bare = kdb.Region(piece) - plane
             if not bare.is_empty():
-                failures.append(f"{where}: no vss {nets.bottom_plate} beneath {nets.box(bare.bbox())}")
+                failures.append(f"{where}: no {GROUND} {nets.bottom_plate} beneath {nets.box(bare.bbox())}")
             for side, start, end in _side_gaps(piece, lines, reach):
                 along = "y" if side in ("left", "right") else "x"
-                failures.append(f"{where}: no vss {nets.top_plate} within {SHIELD_REACH_UM} um on its {side} "
+                failures.append(f"{where}: no {GROUND} {nets.top_plate} within {SHIELD_REACH_UM} um on its {side} "
                                 f"from {along} = {nets.um(start)} to {nets.um(end)} um")
     return failures
 
 
 def dummy_ring(gds, report, kit=None):
-    """Every position of the ring around each side's interior holds a capacitor with both plates on vss."""
+    """Every position of the ring around each side's interior holds a capacitor with both plates on ground."""
     report = load_report(report)
     interior = size(report)
     column_pitch, row_pitch = pitch(report)
@@ -205,7 +204,7 @@ def dummy_ring(gds, report, kit=None):
                     failures.append(f"{where} holds {nets.capacitor} with no {nets.bottom_plate} bottom plate")
                 else:
                     wrong = [f"{part} plate on {_net(nets.net_name(net))}" for part, net in
-                             (("top", top), ("bottom", plate)) if nets.net_name(net) != "vss"]
+                             (("top", top), ("bottom", plate)) if nets.net_name(net) != GROUND]
                     if wrong:
-                        failures.append(f"{where} has its {' and its '.join(wrong)}, not on vss")
+                        failures.append(f"{where} has its {' and its '.join(wrong)}, not on {GROUND}")
     return failures

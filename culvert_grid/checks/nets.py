@@ -2,7 +2,9 @@ from dataclasses import dataclass
 
 import klayout.db as kdb
 
-from culvert_grid.checks.inputs import CheckError, field, kit_of, known_nets, load_cell, load_report, text
+from culvert_grid.blocks.plan import array_ports
+from culvert_grid.checks.inputs import CheckError, bits, field, kit_of, load_cell, load_report, text
+
 
 @dataclass(frozen=True)
 class Capacitor:
@@ -26,10 +28,10 @@ class Nets:
     def __init__(self, gds, report, kit=None):
         report = load_report(report)
         self.kit = kit_of(report, kit)
-        vias, self.capacitor = self.kit.VIAS, self.kit.CAPACITOR
-        self.metals = (self.kit.COLLECTOR, self.kit.BOTTOM_ROUTE, self.kit.BOTTOM_PLATE, self.kit.TOP_PLATE)
-        self.top_plate = self.kit.TOP_PLATE
-        self.bottom_plate = self.kit.BOTTOM_PLATE
+        vias, self.capacitor = self.kit.vias, self.kit.capacitor
+        self.metals = (self.kit.collector, self.kit.bottom_route, self.kit.bottom_plate, self.kit.top_plate)
+        self.top_plate = self.kit.top_plate
+        self.bottom_plate = self.kit.bottom_plate
         self.name = text(report, "cell")
         self.layout, self.cell = load_cell(gds, self.name)
         self.dbu = self.layout.dbu
@@ -58,16 +60,16 @@ class Nets:
         extractor.extract_netlist()
         self.extractor = extractor
         self.circuit = extractor.netlist().circuit_by_name(self.name)
-        self.labels = self._read_labels(known_nets(report), field(report, "vector"))
+        self.labels = self._read_labels(set(array_ports(bits(report))), field(report, "vector"))
 
     def _index(self, name):
-        layer, datatype = self.kit.LAYERS[name]
+        layer, datatype = self.kit.layers[name]
         return self.layout.layer(layer, datatype)
 
     def _read_labels(self, known, vector):
         labels = {}
         for metal in self.metals:
-            if f"{metal}.label" not in self.kit.LAYERS:
+            if f"{metal}.label" not in self.kit.layers:
                 continue
             for shape in self.cell.shapes(self._index(f"{metal}.label")).each():
                 if not shape.is_text():
@@ -82,6 +84,9 @@ class Nets:
                 labels.setdefault(net.cluster_id, set()).add(label)
         return labels
 
+    def label_names(self):
+        return set().union(*self.labels.values())
+
     def flat(self, name):
         """Every shape of a layer, merged."""
         if name not in self._flat:
@@ -91,7 +96,7 @@ class Nets:
     def require(self, *names):
         for name in names:
             if self.flat(name).is_empty():
-                layer, datatype = self.kit.LAYERS[name]
+                layer, datatype = self.kit.layers[name]
                 raise CheckError(f"cell {self.name} has no {name} shapes ({layer}/{datatype})")
 
     def net_at(self, layer, point):

@@ -1,17 +1,13 @@
-from culvert_grid.checks.inputs import CheckError, field, load_report, pair, pitch, sides
+from collections import Counter
+
+from culvert_grid.checks.inputs import CheckError, bits, field, load_report, pair, pitch, sides
 from culvert_grid.views.report import NEIGHBOURS
 
 CENTROID_INTENT = "common-centroid"
 
 
 def _listed_bits(report):
-    listed = {}
-    for side, data in sides(report).items():
-        entries = field(data, "bits", f"side {side}")
-        if not isinstance(entries, list) or not entries:
-            raise CheckError(f"side {side} lists no bits")
-        listed[side] = [field(entry, "name", f"a bit of side {side}") for entry in entries]
-    return listed
+    return {side: [entry["name"] for entry in data["bits"]] for side, data in sides(report).items()}
 
 
 def _units(report, listed):
@@ -31,10 +27,25 @@ def _units(report, listed):
     return found
 
 
+def _unit_shortfalls(report, listed, units):
+    """A message for each bit of each side whose units in the report differ in number from the vector's."""
+    counted = Counter((unit["side"], unit["bit"]) for _, unit in units)
+    vector = {bit.name: bit.units for bit in bits(report)}
+    messages = []
+    for side, names in listed.items():
+        for name in names:
+            count, wanted = counted[side, name], vector[name]
+            if count != wanted:
+                messages.append(f"side {side} bit {name}: {count} unit{'' if count == 1 else 's'} in the report, "
+                                f"the vector gives {wanted}")
+    return messages
+
+
 def centroid(report):
     """Every bit's centroid lies within one column pitch in x and one row pitch in y of its side's array centroid.
 
-    Failures come worst first, ranked by the larger of the two offsets in pitches.
+    Failures come worst first, ranked by the larger of the two offsets in pitches. A bit whose units differ in
+    number from the vector's ranks before them all.
     """
     report = load_report(report)
     intent = field(report, "intent")
@@ -42,19 +53,19 @@ def centroid(report):
         raise CheckError(f"the centroid invariant holds on {CENTROID_INTENT} builds only, not on intent {intent!r}")
     column_pitch, row_pitch = pitch(report)
     listed = _listed_bits(report)
+    units = _units(report, listed)
     centres = {}
-    for where, unit in _units(report, listed):
+    for where, unit in units:
         centre = pair(field(unit, "centre_nm", where), f"centre_nm of {where}")
         centres.setdefault((unit["side"], unit["bit"]), []).append(centre)
 
-    found = []
+    found = [(float("inf"), message) for message in _unit_shortfalls(report, listed, units)]
     for side, names in listed.items():
         where = f"side {side}"
         array_x, array_y = pair(field(sides(report)[side], "centroid_nm", where), f"centroid_nm of {where}")
         for name in names:
             group = centres.get((side, name))
             if not group:
-                found.append((float("inf"), f"{where} bit {name}: no units, so its centroid is undefined"))
                 continue
             offset_x = sum(x for x, _ in group) / len(group) - array_x
             offset_y = sum(y for _, y in group) / len(group) - array_y
@@ -70,12 +81,16 @@ def centroid(report):
 
 
 def neighbours(report):
-    """Every active unit has a tile, active or dummy, in each of its eight neighbouring positions."""
+    """Every active unit has a tile, active or dummy, in each of its eight neighbouring positions.
+
+    A bit whose units differ in number from the vector's fails as well, since its missing units go unchecked.
+    """
     report = load_report(report)
     listed = _listed_bits(report)
+    units = _units(report, listed)
 
-    failures = []
-    for where, unit in _units(report, listed):
+    failures = _unit_shortfalls(report, listed, units)
+    for where, unit in units:
         around = field(unit, "neighbours", where)
         allowed = set(listed[unit["side"]]) | {"dummy", "none"}
         missing = []

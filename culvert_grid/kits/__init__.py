@@ -1,11 +1,162 @@
+import dataclasses
 import importlib
+from dataclasses import dataclass
+
+import numpy as np
+from laygo2.object.grid import OneDimGrid, PlacementGrid
 
 from culvert_grid import BuildError
 
 KNOWN = {"sky130": "culvert_grid.kits.sky130"}
 
 
+@dataclass(frozen=True)
+class Tile:
+    """Edges of the bottom plate, capacitor and top plate inside one pitch cell, in database units."""
+
+    unit_side: int
+    pitch: int
+    plate: tuple
+    capacitor: tuple
+    top: tuple
+    centre: int
+
+
+@dataclass(frozen=True)
+class Kit:
+    """Every layer, rule, grid and dimension that the library draws with on one process; lengths in nm."""
+
+    name: str
+    signoff_kit: str
+    dbu_um: float
+    layers: dict
+    lef_layers: dict
+
+    # roles of the metal stack in the capacitor array
+    top_plate: str
+    bottom_plate: str
+    shield_plane: str
+    bottom_route: str
+    collector: str
+    capacitor: str
+    vias: tuple
+    boundary: str
+    capacitor_model: str
+
+    # rules
+    via_size: dict
+    via_enclosure: int
+    plate_space: int
+    top_plate_wide_space: int
+    clearance: int
+
+    # capacitor tile
+    unit_side: int
+    unit_side_min: int
+    plate_margin: int
+    top_inset: int
+    top_via_pitch: int
+    top_via_margin: int
+    stub_width: int
+    exit_via_offset: int
+    tie_via_offset: int
+    tie_via_pitch: int
+    tie_strap_half: int
+    tie_strap_overlap: int
+
+    # shielded top-plate route
+    route_width: int
+    shield_gap: int
+    shield_width: int
+    shield_via_pitch: int
+    shield_via_margin: int
+
+    # bottom-plate tracks, collectors and the cell frame
+    track_width: int
+    track_pitch: int
+    track_first: int
+    track_count: int
+    collector_width: int
+    collector_pitch: int
+    collector_first: int
+    edge_margin: int
+    pin_length: int
+    side_separation: int
+
+    def __post_init__(self):
+        roles = [self.top_plate, self.bottom_plate, self.shield_plane, self.bottom_route, self.collector,
+                 self.capacitor, self.boundary, *self.vias, *self.lef_layers]
+        missing = sorted({layer for layer in roles if layer not in self.layers})
+        if missing:
+            raise BuildError(f"kit {self.name} names layers it does not define: {', '.join(missing)}")
+        missing = sorted(set(self.vias) - set(self.via_size))
+        if missing:
+            raise BuildError(f"kit {self.name} gives no size for {', '.join(missing)}")
+        if self.unit_side < self.unit_side_min:
+            raise BuildError(f"kit {self.name} sizes its unit below its own minimum side")
+
+    def layer(self, name):
+        if name not in self.layers:
+            raise BuildError(f"layer {name} is not in kit {self.name}")
+        return self.layers[name]
+
+    @property
+    def shield_span(self):
+        return self.route_width + 2 * (self.shield_gap + self.shield_width)
+
+    @property
+    def gap(self):
+        """Space between bottom plates: a shielded route with its plane, clear of the plate spacing rule."""
+        return self.shield_span + 2 * (self.plate_space + self.clearance)
+
+    def tile(self, unit_side=None):
+        """Tile frame for a capacitor of the given side in nm, the kit's sized unit by default."""
+        side = self.unit_side if unit_side is None else unit_side
+        if isinstance(side, bool) or not isinstance(side, int):
+            raise BuildError(f"the unit side must be a whole number of nm, not {side!r}")
+        if side < self.unit_side_min:
+            raise BuildError(f"a unit side of {side * self.dbu_um:g} um is below the {self.name} minimum of "
+                             f"{self.unit_side_min * self.dbu_um:g} um")
+        plate = self.gap // 2
+        capacitor = plate + self.plate_margin
+        return Tile(unit_side=side, pitch=side + 2 * self.plate_margin + self.gap,
+                    plate=(plate, plate + side + 2 * self.plate_margin), capacitor=(capacitor, capacitor + side),
+                    top=(capacitor + self.top_inset, capacitor + side - self.top_inset),
+                    centre=capacitor + side // 2)
+
+    def placement_grid(self, pitch):
+        horizontal = OneDimGrid(name="tile_x", scope=[0, pitch], elements=[0])
+        vertical = OneDimGrid(name="tile_y", scope=[0, pitch], elements=[0])
+        return PlacementGrid(name=f"{self.name}_tiles", vgrid=horizontal, hgrid=vertical)
+
+    def track_grid(self, tile):
+        """Bottom-plate track positions of one tile, as many as keep their exit vias inside the plate."""
+        reach = tile.plate[1] - self.via_size[self.vias[1]] // 2 - self.via_enclosure
+        positions = [self.track_first + self.track_pitch * index for index in range(self.track_count)]
+        return OneDimGrid(name=f"{self.name}_{self.bottom_route}_tracks", scope=[0, tile.pitch],
+                          elements=np.array([position for position in positions if position <= reach]))
+
+    def collector_grid(self, count):
+        span = self.collector_first + self.collector_pitch * count
+        return OneDimGrid(name=f"{self.name}_{self.collector}_collectors", scope=[0, span],
+                          elements=np.array([self.collector_first + self.collector_pitch * index
+                                             for index in range(count)]))
+
+
+def make(**entries):
+    """A kit from its entries; a missing or unknown entry stops the load."""
+    names = {entry.name for entry in dataclasses.fields(Kit)}
+    kit_name = entries.get("name", "unnamed")
+    missing = sorted(names - set(entries))
+    if missing:
+        raise BuildError(f"kit {kit_name} lacks entries: {', '.join(missing)}")
+    unknown = sorted(set(entries) - names)
+    if unknown:
+        raise BuildError(f"kit {kit_name} has unknown entries: {', '.join(unknown)}")
+    return Kit(**entries)
+
+
 def load(name):
     if name not in KNOWN:
         raise BuildError(f"unknown kit '{name}'; known kits: {', '.join(sorted(KNOWN))}")
-    return importlib.import_module(KNOWN[name])
+    return importlib.import_module(KNOWN[name]).KIT

@@ -1,87 +1,66 @@
-import numpy as np
-from laygo2.object.grid import OneDimGrid, PlacementGrid
+from culvert_grid.kits import make
 
-NAME = "sky130"
-SIGNOFF_KIT = "sky130"
-DBU_UM = 0.001
+KIT = make(
+    name="sky130",
+    signoff_kit="sky130",
+    dbu_um=0.001,
+    layers={
+        "met1": (68, 20), "met1.pin": (68, 16), "met1.label": (68, 5),
+        "via1": (68, 44),
+        "met2": (69, 20), "met2.pin": (69, 16), "met2.label": (69, 5),
+        "via2": (69, 44),
+        "met3": (70, 20), "met3.pin": (70, 16), "met3.label": (70, 5),
+        "via3": (70, 44),
+        "met4": (71, 20), "met4.pin": (71, 16), "met4.label": (71, 5),
+        "capm": (89, 44),
+        "boundary": (235, 4),
+    },
+    lef_layers={"met1": "met1", "met2": "met2", "met3": "met3", "met4": "met4"},
 
-LAYERS = {
-    "met1": (68, 20), "met1.pin": (68, 16), "met1.label": (68, 5),
-    "via1": (68, 44),
-    "met2": (69, 20), "met2.pin": (69, 16), "met2.label": (69, 5),
-    "via2": (69, 44),
-    "met3": (70, 20), "met3.pin": (70, 16), "met3.label": (70, 5),
-    "via3": (70, 44),
-    "met4": (71, 20), "met4.pin": (71, 16), "met4.label": (71, 5),
-    "capm": (89, 44),
-    "boundary": (235, 4),
-}
+    top_plate="met4",
+    bottom_plate="met3",
+    shield_plane="met3",
+    bottom_route="met2",
+    collector="met1",
+    capacitor="capm",
+    vias=("via1", "via2", "via3"),
+    boundary="boundary",
+    capacitor_model="sky130_fd_pr__cap_mim_m3_1",
 
-LEF_LAYERS = {"met1": "met1", "met2": "met2", "met3": "met3", "met4": "met4"}
+    via_size={"via1": 150, "via2": 200, "via3": 200},
+    via_enclosure=65,
+    plate_space=1200,
+    top_plate_wide_space=400,
+    clearance=100,
 
-# roles of the metal stack in the capacitor array
-TOP_PLATE = "met4"
-BOTTOM_PLATE = "met3"
-SHIELD_PLANE = "met3"
-BOTTOM_ROUTE = "met2"
-COLLECTOR = "met1"
-CAPACITOR = "capm"
-VIAS = ("via1", "via2", "via3")
+    # the 8 um unit comes from the unit sizing study
+    unit_side=8000,
+    unit_side_min=4000,
+    plate_margin=500,
+    top_inset=400,
+    top_via_pitch=1600,
+    top_via_margin=300,
+    stub_width=2000,
+    exit_via_offset=150,
+    tie_via_offset=150,
+    tie_via_pitch=2000,
+    tie_strap_half=2200,
+    tie_strap_overlap=100,
 
-CAPACITOR_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+    route_width=400,
+    shield_gap=400,
+    shield_width=400,
+    shield_via_pitch=2000,
+    shield_via_margin=300,
 
-# every length below is in database units (1 nm)
-RULES = {
-    "bottom_plate.space": 1200,
-    "met4.wide_space": 400,
-    "via1.size": 150,
-    "via2.size": 200,
-    "via3.size": 200,
-}
-
-# shielded top-plate route
-ROUTE_WIDTH = 400
-SHIELD_GAP = 400
-SHIELD_WIDTH = 400
-SHIELD_VIA_PITCH = 2000
-SHIELD_SPAN = ROUTE_WIDTH + 2 * (SHIELD_GAP + SHIELD_WIDTH)
-
-# capacitor tile
-UNIT_SIDE = 8000
-PLATE_MARGIN = 500
-TOP_INSET = 400
-VIA3_PITCH = 1600
-STUB_WIDTH = 2000
-EXIT_VIA_OFFSET = 150
-TIE_VIA_OFFSET = 150
-
-# a route with its shield plane fits between any two bottom plates, 100 nm clear of the plate spacing rule
-GAP = SHIELD_SPAN + 2 * (RULES["bottom_plate.space"] + 100)
-PITCH = UNIT_SIDE + 2 * PLATE_MARGIN + GAP
-
-# bottom-plate tracks and collectors
-TRACK_WIDTH = 340
-TRACK_PITCH = 700
-TRACK_FIRST = 2700
-COLLECTOR_WIDTH = 340
-COLLECTOR_PITCH = 700
-COLLECTOR_FIRST = 1000
-EDGE_MARGIN = 1000
-PIN_LENGTH = 400
-SIDE_SEPARATION = 4000
-
-def placement_grid(pitch=PITCH):
-    horizontal = OneDimGrid(name="tile_x", scope=[0, pitch], elements=[0])
-    vertical = OneDimGrid(name="tile_y", scope=[0, pitch], elements=[0])
-    return PlacementGrid(name="sky130_tiles", vgrid=horizontal, hgrid=vertical)
-
-
-def track_grid(pitch=PITCH, count=12):
-    return OneDimGrid(name="sky130_met2_tracks", scope=[0, pitch],
-                      elements=np.array([TRACK_FIRST + TRACK_PITCH * index for index in range(count)]))
-
-
-def collector_grid(count):
-    span = COLLECTOR_FIRST + COLLECTOR_PITCH * count
-    return OneDimGrid(name="sky130_met1_collectors", scope=[0, span],
-                      elements=np.array([COLLECTOR_FIRST + COLLECTOR_PITCH * index for index in range(count)]))
+    track_width=340,
+    track_pitch=700,
+    track_first=2700,
+    track_count=12,
+    collector_width=340,
+    collector_pitch=700,
+    collector_first=1000,
+    edge_margin=1000,
+    pin_length=400,
+    side_separation=4000,
+)

@@ -1,105 +1,116 @@
 import numpy as np
-from laygo2.object.physical import Pin, VirtualInstance
+from laygo2.object.physical import Pin, Rect, VirtualInstance
 from laygo2.object.template import UserDefinedTemplate
 
 
-def tile_frame(kit):
-    """Edges of the bottom plate, capacitor and top plate inside one pitch cell."""
-    plate = kit.GAP // 2
-    capacitor = plate + kit.PLATE_MARGIN
-    return {
-        "plate": (plate, plate + kit.UNIT_SIDE + 2 * kit.PLATE_MARGIN),
-        "capacitor": (capacitor, capacitor + kit.UNIT_SIDE),
-        "top": (capacitor + kit.TOP_INSET, capacitor + kit.UNIT_SIDE - kit.TOP_INSET),
-        "centre": capacitor + kit.UNIT_SIDE // 2,
-    }
+def box(layer, x1, y1, x2, y2):
+    left, right = sorted((int(x1), int(x2)))
+    bottom, top = sorted((int(y1), int(y2)))
+    if left == right or bottom == top:
+        raise ValueError(f"empty rectangle on {layer} at ({left}, {bottom})")
+    return Rect(xy=np.array([[left, bottom], [right, top]]), layer=[layer, "drawing"])
 
 
-def unit_tile_template(kit):
-    """laygo2 template of the unit tile: one pitch cell with the top-plate pin in its centre."""
-    frame = tile_frame(kit)
-    low, high = frame["top"]
+def template(cell, extent, shapes, pins=None):
+    """A laygo2 template whose instances carry their rectangles as native elements of one cell."""
+    pins = pins or {}
 
     def bbox(params=None):
-        return np.array([[0, 0], [kit.PITCH, kit.PITCH]])
+        return np.array(extent)
 
-    def pins(params=None):
-        return {"top": Pin(xy=np.array([[low, low], [high, high]]), layer=[kit.TOP_PLATE, "pin"], netname="top")}
+    def pin_map(params=None):
+        return {name: Pin(xy=np.array(xy), layer=[layer, "pin"], netname=name) for name, (layer, xy) in pins.items()}
 
-    def generate(name=None, shape=None, pitch=None, transform="R0", params=None):
-        return VirtualInstance(name=name, xy=np.array([0, 0]), libname="culvert_grid", cellname="unit_tile",
-                               native_elements={}, transform=transform, pins=pins(params))
+    def generate(name=None, shape=None, pitch=None, transform="R0", netmap=None, params=None):
+        elements = {f"{index}_{rect.layer[0]}": rect for index, rect in enumerate(shapes)}
+        return VirtualInstance(name=name, xy=np.array([0, 0]), libname="culvert_grid", cellname=cell,
+                               native_elements=elements, transform=transform, pins=pin_map(params))
 
-    return UserDefinedTemplate(name="unit_tile", bbox_func=bbox, pins_func=pins, generate_func=generate)
+    return UserDefinedTemplate(name=cell, bbox_func=bbox, pins_func=pin_map, generate_func=generate)
 
 
-def draw_unit_tile(drawing, kit, x0, y0, stubs=(), tie=False, exit_y=None, exit_side="left"):
-    """One capacitor tile at (x0, y0); a tied tile has both plates on one net (a dummy)."""
-    frame = tile_frame(kit)
-    plate_low, plate_high = frame["plate"]
-    cap_low, cap_high = frame["capacitor"]
-    top_low, top_high = frame["top"]
-    centre = frame["centre"]
-    drawing.rect(kit.BOTTOM_PLATE, x0 + plate_low, y0 + plate_low, x0 + plate_high, y0 + plate_high)
-    drawing.rect(kit.CAPACITOR, x0 + cap_low, y0 + cap_low, x0 + cap_high, y0 + cap_high)
-    drawing.rect(kit.TOP_PLATE, x0 + top_low, y0 + top_low, x0 + top_high, y0 + top_high)
+def _plates(kit, tile):
+    plate_low, plate_high = tile.plate
+    cap_low, cap_high = tile.capacitor
+    top_low, top_high = tile.top
+    shapes = [box(kit.bottom_plate, plate_low, plate_low, plate_high, plate_high),
+              box(kit.capacitor, cap_low, cap_low, cap_high, cap_high),
+              box(kit.top_plate, top_low, top_low, top_high, top_high)]
 
     # top-plate contacts
-    via = kit.RULES["via3.size"]
-    reach = (kit.UNIT_SIDE - 2 * kit.TOP_INSET - 2 * 300 - via) // kit.VIA3_PITCH
+    via = kit.vias[-1]
+    size = kit.via_size[via]
+    reach = (tile.unit_side - 2 * kit.top_inset - 2 * kit.top_via_margin - size) // kit.top_via_pitch
     for i in range(-(reach // 2), reach // 2 + 1):
         for j in range(-(reach // 2), reach // 2 + 1):
-            x = x0 + centre + i * kit.VIA3_PITCH
-            y = y0 + centre + j * kit.VIA3_PITCH
-            drawing.rect("via3", x - via // 2, y - via // 2, x + via // 2, y + via // 2)
-
-    # joins to the neighbouring tiles
-    half = kit.STUB_WIDTH // 2
-    for side in stubs:
-        if side == "left":
-            drawing.rect(kit.TOP_PLATE, x0, y0 + centre - half, x0 + top_low, y0 + centre + half)
-        elif side == "right":
-            drawing.rect(kit.TOP_PLATE, x0 + top_high, y0 + centre - half, x0 + kit.PITCH, y0 + centre + half)
-        elif side == "bottom":
-            drawing.rect(kit.TOP_PLATE, x0 + centre - half, y0, x0 + centre + half, y0 + top_low)
-        elif side == "top":
-            drawing.rect(kit.TOP_PLATE, x0 + centre - half, y0 + top_high, x0 + centre + half, y0 + kit.PITCH)
-        else:
-            raise ValueError(f"unknown stub side {side}")
-
-    # dummy tie: top plate down to the bottom plate in the upper margin
-    if tie:
-        y_via = y0 + cap_high + kit.TIE_VIA_OFFSET
-        for x in (centre - 2000, centre, centre + 2000):
-            drawing.rect("via3", x0 + x - via // 2, y_via, x0 + x + via // 2, y_via + via)
-        drawing.rect(kit.TOP_PLATE, x0 + centre - 2200, y0 + top_high - 100, x0 + centre + 2200, y_via + via + 100)
-
-    # bottom-plate exit onto its track
-    if exit_y is not None:
-        size = kit.RULES["via2.size"]
-        if exit_side == "left":
-            x = x0 + plate_low + kit.EXIT_VIA_OFFSET
-        else:
-            x = x0 + plate_high - kit.EXIT_VIA_OFFSET - size
-        drawing.rect("via2", x, exit_y - size // 2, x + size, exit_y + size // 2)
-        return x, x + size
-    return None
+            x = tile.centre + i * kit.top_via_pitch
+            y = tile.centre + j * kit.top_via_pitch
+            shapes.append(box(via, x - size // 2, y - size // 2, x + size // 2, y + size // 2))
+    return shapes
 
 
-def draw_shielded_route(drawing, kit, x_centre, y_top, y_bottom, shield_top):
-    """A vertical top-plate route with a shield line on each side and a shield plane under it."""
-    half = kit.ROUTE_WIDTH // 2
-    inner = half + kit.SHIELD_GAP
-    outer = inner + kit.SHIELD_WIDTH
-    drawing.rect(kit.TOP_PLATE, x_centre - half, y_bottom, x_centre + half, y_top)
-    drawing.rect(kit.SHIELD_PLANE, x_centre - outer, y_bottom, x_centre + outer, shield_top)
-    via = kit.RULES["via3.size"]
+def unit_tile(kit, tile):
+    """One unit capacitor in its pitch cell, with the top-plate pin over the capacitor."""
+    low, high = tile.top
+    return template("unit_tile", [[0, 0], [tile.pitch, tile.pitch]], _plates(kit, tile),
+                    pins={"top": (kit.top_plate, [[low, low], [high, high]])})
+
+
+def dummy_tile(kit, tile):
+    """A unit capacitor whose top plate is strapped down to its bottom plate in the upper margin."""
+    shapes = _plates(kit, tile)
+    via = kit.vias[-1]
+    size = kit.via_size[via]
+    strap_half = min(kit.tie_strap_half, (tile.top[1] - tile.top[0]) // 2)
+    count = (strap_half - size // 2 - kit.via_enclosure) // kit.tie_via_pitch
+    y_via = tile.capacitor[1] + kit.tie_via_offset
+    for k in range(-count, count + 1):
+        x = tile.centre + k * kit.tie_via_pitch
+        shapes.append(box(via, x - size // 2, y_via, x + size // 2, y_via + size))
+    shapes.append(box(kit.top_plate, tile.centre - strap_half, tile.top[1] - kit.tie_strap_overlap,
+                      tile.centre + strap_half, y_via + size + kit.tie_strap_overlap))
+    return template("dummy_tile", [[0, 0], [tile.pitch, tile.pitch]], shapes)
+
+
+def join(kit, tile, direction):
+    """Top-plate strap from a tile to its right or upper neighbour, placed at the first tile's origin."""
+    half = kit.stub_width // 2
+    low, high = tile.top
+    if direction == "right":
+        strap = box(kit.top_plate, high, tile.centre - half, tile.pitch + low, tile.centre + half)
+    elif direction == "up":
+        strap = box(kit.top_plate, tile.centre - half, high, tile.centre + half, tile.pitch + low)
+    else:
+        raise ValueError(f"unknown join direction {direction}")
+    return template(f"join_{direction}", [[0, 0], [tile.pitch, tile.pitch]], [strap])
+
+
+def via(kit, name):
+    """One via cut centred on the origin."""
+    half = kit.via_size[name] // 2
+    return template(f"{name}_cut", [[-half, -half], [half, half]], [box(name, -half, -half, half, half)])
+
+
+def shielded_route(kit, length, shield_length):
+    """A vertical top-plate route up from the origin, a shield line each side and a shield plane under it.
+
+    The shield reaches shield_length, which may stop short of the route's own end where the route meets
+    a strap.
+    """
+    half = kit.route_width // 2
+    inner = half + kit.shield_gap
+    outer = inner + kit.shield_width
+    shapes = [box(kit.top_plate, -half, 0, half, length),
+              box(kit.shield_plane, -outer, 0, outer, shield_length)]
+    via = kit.vias[-1]
+    size = kit.via_size[via]
     for sign in (-1, 1):
-        left, right = sorted((x_centre + sign * inner, x_centre + sign * outer))
-        drawing.rect(kit.TOP_PLATE, left, y_bottom, right, shield_top)
+        left, right = sorted((sign * inner, sign * outer))
+        shapes.append(box(kit.top_plate, left, 0, right, shield_length))
         middle = (left + right) // 2
-        y = shield_top - 300 - via
-        while y >= y_bottom + 300:
-            drawing.rect("via3", middle - via // 2, y, middle + via // 2, y + via)
-            y -= kit.SHIELD_VIA_PITCH
-    return x_centre - outer, x_centre + outer
+        y = shield_length - kit.shield_via_margin - size
+        while y >= kit.shield_via_margin:
+            shapes.append(box(via, middle - size // 2, y, middle + size // 2, y + size))
+            y -= kit.shield_via_pitch
+    return template(f"shielded_route_{length}_{shield_length}", [[-outer, 0], [outer, max(length, shield_length)]],
+                    shapes, pins={"route": (kit.top_plate, [[-half, 0], [half, length]])})

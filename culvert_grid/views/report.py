@@ -1,5 +1,8 @@
 import json
 
+from culvert_grid.blocks.plan import SIDES
+
+GENERATOR = "culvert_grid.views.report from the unit map; edit the generator, not this file"
 NEIGHBOURS = (("n", 0, 1), ("ne", 1, 1), ("e", 1, 0), ("se", 1, -1),
               ("s", 0, -1), ("sw", -1, -1), ("w", -1, 0), ("nw", -1, 1))
 
@@ -8,7 +11,7 @@ def placement(array):
     kit = array.kit
     units = []
     sides = {}
-    for side in ("p", "n"):
+    for side in SIDES:
         positions = {}
         for (column, row), tile in sorted(array.tiles.items(), key=lambda item: (item[0][1], item[0][0])):
             if tile.dummy:
@@ -30,12 +33,14 @@ def placement(array):
             spot = (sum(x for x, _ in group) / len(group), sum(y for _, y in group) / len(group))
             bits.append({"name": bit.name, "node": bit.node, "units": len(group),
                          "centroid_nm": [round(spot[0], 3), round(spot[1], 3)],
-                         "offset_pitches": [round((spot[0] - middle[0]) / kit.PITCH, 4),
-                                            round((spot[1] - middle[1]) / kit.PITCH, 4)]})
+                         "offset_pitches": [round((spot[0] - middle[0]) / array.tile.pitch, 4),
+                                            round((spot[1] - middle[1]) / array.tile.pitch, 4)]})
         sides[side] = {"centroid_nm": [round(middle[0], 3), round(middle[1], 3)], "bits": bits}
     return {
-        "cell": array.drawing.name, "kit": kit.NAME, "vector": array.vector, "intent": array.intent,
-        "size": array.size, "pitch_nm": [kit.PITCH, kit.PITCH], "unit_um": kit.UNIT_SIDE * kit.DBU_UM,
+        "generated_by": GENERATOR,
+        "cell": array.name, "kit": kit.name, "vector": array.vector, "intent": array.intent,
+        "size": array.size, "pitch_nm": [array.tile.pitch, array.tile.pitch],
+        "unit_um": round(array.tile.unit_side * kit.dbu_um, 6),
         "sides": sides, "units": units,
     }
 

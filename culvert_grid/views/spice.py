@@ -2,6 +2,8 @@ from pathlib import Path
 
 import jinja2
 
+from culvert_grid.blocks.plan import SIDES, net
+
 TEMPLATES = Path(__file__).parent / "templates"
 
 
@@ -13,17 +15,12 @@ def _environment():
 def array_netlist(array):
     kit = array.kit
     devices = []
-    for side in ("p", "n"):
+    for side in SIDES:
         for (column, row), tile in sorted(array.tiles.items(), key=lambda item: (item[0][1], item[0][0])):
-            if tile.dummy:
-                top = bottom = "vss"
-                label = "dummy"
-            else:
-                top = f"{tile.top}{side}"
-                bottom = f"{tile.bottom}{side}" if tile.bottom == "top" else f"{tile.bottom}_{side}"
-                label = tile.bit
-            devices.append({"name": f"{label}_{side}_{column}_{row}", "top": top, "bottom": bottom})
-    side_um = kit.UNIT_SIDE * kit.DBU_UM
+            label = "dummy" if tile.dummy else tile.bit
+            devices.append({"name": f"{label}_{side}_{column}_{row}", "top": net(tile.top, side),
+                            "bottom": net(tile.bottom, side)})
+    side_um = array.tile.unit_side * kit.dbu_um
     return _environment().get_template("array.spice.j2").render(
-        name=array.drawing.name, ports=array.ports, devices=devices, model=kit.CAPACITOR_MODEL,
+        name=array.name, ports=array.ports, devices=devices, model=kit.capacitor_model,
         width=f"{side_um:g}", length=f"{side_um:g}")

@@ -34,6 +34,22 @@ Adjacent tiles whose top plates are on the same node are joined directly by met4
 
 Each row has one met2 track for every bottom-plate net in it, under the bottom plates. The tracks run to met1 collectors on the outer side of each array, one per net, which end in labelled pins at the bottom edge. A met2 rail over the top of both arrays joins the two `vss` collectors.
 
+## Cell hierarchy
+
+The GDS is a cell hierarchy. Each laygo2 template of `culvert_grid.primitives` gives one cell, which the side cell places on the kit's grids, and the top cell holds the P side and its mirror image as two instances of the side cell.
+
+| cell | contents |
+|---|---|
+| `cdac8_array` | the two instances of the side cell, the pins and the boundary |
+| `cdac8_array_side` | one side: tiles, joins, tracks, collectors, routes and shields |
+| `unit_tile` | one unit capacitor with its top-plate contacts |
+| `dummy_tile` | a unit capacitor with both plates strapped together |
+| `join_right`, `join_up` | a met4 strap to the next tile |
+| `shielded_route_L_S` | a met4 route of length L nm between shield lines of length S nm |
+| `via1_cut`, `via2_cut` | one via cut |
+
+Pins and labels are drawn in the top cell, each with the net name of its own side, so the side cell carries no names. The kit object of `culvert_grid.kits` holds every layer, rule and dimension that these cells use, and the unit side is an input of the build (see the README).
+
 ## Ports
 
 Every pin sits at the bottom edge of the cell. Names ending in `_p` or `p` belong to the P side, those ending in `_n` or `n` to the N side.
