@@ -6,10 +6,10 @@ from pathlib import Path
 
 from culvert_grid import BuildError, kits
 from culvert_grid.blocks.cdac8 import build_array, plan_array
-from culvert_grid.blocks.plan import VECTOR
+from culvert_grid.blocks.plan import ARRAYS
 from culvert_grid.views import lef, report, spice
 
-BLOCKS = ("cdac8_array",)
+BLOCKS = tuple(ARRAYS)
 
 
 def unit_side_nm(kit, unit_side_um):
@@ -24,12 +24,13 @@ def unit_side_nm(kit, unit_side_um):
     return nm
 
 
-def views(kit_name, block, vector=VECTOR, size=None, intent="common-centroid", placement_only=False,
+def views(kit_name, block, vector=None, size=None, intent="common-centroid", placement_only=False,
           unit_side=None):
     """Every view of one block as {relative path: bytes}, made in memory before anything is written."""
     kit = kits.load(kit_name)
     if block not in BLOCKS:
         raise BuildError(f"unknown block '{block}'; known blocks: {', '.join(BLOCKS)}")
+    vector = vector or ARRAYS[block]
     side = unit_side_nm(kit, unit_side)
     if placement_only:
         placed = report.placement(plan_array(kit, vector=vector, size=size, intent=intent, name=block,
@@ -74,7 +75,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m culvert_grid")
     parser.add_argument("--kit", required=True)
     parser.add_argument("--block", default="cdac8_array")
-    parser.add_argument("--vector", default=VECTOR)
+    parser.add_argument("--vector", help="weight vector, the block's own by default")
     parser.add_argument("--size", type=int)
     parser.add_argument("--intent", default="common-centroid")
     parser.add_argument("--out", required=True)

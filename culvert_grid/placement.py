@@ -45,13 +45,25 @@ def partner(position):
     return (-position[0], -position[1])
 
 
-def _inner_first(position):
-    return (ring(position), position[0] ** 2 + position[1] ** 2, math.atan2(position[1], position[0]))
+# pairs next to the centre go first beside the centre unit, then beside the units above and below it
+CENTRE_ORDER = [(0, 0), (1, 0), (-1, 0), (-1, 1), (1, -1), (1, 1), (-1, -1), (0, 1), (0, -1)]
+
+
+def _sweep(position):
+    """Ring first, then the angle counterclockwise from straight down.
+
+    Taken in this order, the pairs of a ring grow as two arcs, one from the bottom centre up the right side
+    and its image from the top centre down the left side, so each node stays in few pieces.
+    """
+    if ring(position) <= 1:
+        return (ring(position), CENTRE_ORDER.index(position))
+    angle = math.atan2(position[0], -position[1]) % (2 * math.pi)
+    return (ring(position), round(angle, 9))
 
 
 # odd units of node B sit at the centre and above it, those of node A below it, so that node A keeps a way out
 ODD_ORDER = {
-    "B": [(0, 0), (1, 1), (0, 1), (-1, 1), (1, 0), (-1, 0), (1, -1), (0, -1), (-1, -1)],
+    "B": [(0, 0), (0, 1), (1, 1), (-1, 1), (1, 0), (-1, 0), (1, -1), (0, -1), (-1, -1)],
     "A": [(0, -1), (-1, -1), (1, -1), (-1, 0), (1, 0), (-1, 1), (0, 1), (1, 1), (0, 0)],
 }
 
@@ -89,7 +101,8 @@ def _common_centroid(bits, size):
                 continue
             spot = next((position for position in ODD_ORDER[node] if position in free), None)
             if spot is None:
-                raise BuildError(f"no free position next to the centre for the odd unit of {bit.name}")
+                raise BuildError(f"no free position within one pitch of the centre for the odd unit of {bit.name}; "
+                                 f"the {len(ODD_ORDER[node])} positions there hold at most that many odd unit counts")
             take(spot, bit.name)
             if node == "A":
                 odd_a.append(spot)
@@ -115,18 +128,31 @@ def _common_centroid(bits, size):
             take(position, name)
             take(partner(position), name)
 
-    def fill(candidates, order):
-        for position in order:
-            if position in free and partner(position) in free and position != partner(position):
-                name = next_pair(candidates)
-                if name is None:
-                    return
-                take(position, name)
-                take(partner(position), name)
+    def touches(position, node):
+        x, y = position
+        return any(units.get(spot) in members[node] for spot in ((x + 1, y), (x - 1, y), (x, y + 1), (x, y - 1)))
 
-    inward = sorted(free, key=_inner_first)
-    fill(node_b, inward)
-    fill(node_a[::-1], inward[::-1])
+    def fill(candidates, node):
+        """Pairs ring by ring outward, each beside units of its node where the ring allows."""
+        while True:
+            pairs = sorted((position for position in free
+                            if partner(position) in free and position != partner(position)), key=_sweep)
+            if not pairs:
+                return
+            inner = [position for position in pairs if ring(position) == ring(pairs[0])]
+            both = [position for position in inner if touches(position, node) and touches(partner(position), node)]
+            either = [position for position in inner if touches(position, node) or touches(partner(position), node)]
+            spot = (both or either or inner)[0]
+            name = next_pair(candidates)
+            if name is None:
+                return
+            take(spot, name)
+            take(partner(spot), name)
+
+    # node B fills the rings outward from the centre, then node A, and dummies take what is left outside
+    members = {node: {bit.name for bit in bits if bit.node == node} for node in ("A", "B")}
+    fill(node_b, "B")
+    fill(node_a, "A")
 
     if any(remaining.values()):
         short = ", ".join(name for name, count in remaining.items() if count)

@@ -30,7 +30,7 @@ This table follows each finding of the design review of the cdac8 plan, and each
      - high
      - With node B bits spread through the array the node B tree is 93 to 150 um long, 25 to 37 fF at 240 aF/um, against a 24 fF limit with a 4 x 4 um unit.
      - Node B bits take the innermost positions, adjacent node B plates are joined directly, node B leaves each side once and the unit is 8 x 8 um.
-     - ``tests/test_placement.py`` asserts that node B is innermost. The ``array_lsb_top_parasitic`` row of ``signoff run signoff/cdac8_sky130.toml`` measures 1.70 % at ff_cold on the extracted array. The whole-block ``lsb_top_parasitic`` row is open under ``cdac8_sky130:spec:lsb_top_parasitic``.
+     - ``tests/test_placement.py`` asserts that node B is innermost. The ``array_lsb_top_parasitic`` row of ``signoff run signoff/cdac8_sky130.toml`` measures 1.51 % at ff_cold on the extracted array. The whole-block ``lsb_top_parasitic`` row is open under ``cdac8_sky130:spec:lsb_top_parasitic``.
    * - 4
      - INL, not DNL, sets the node B parasitic budget.
      - high
@@ -42,7 +42,7 @@ This table follows each finding of the design review of the cdac8 plan, and each
      - medium
      - A 4 x 4 um MIM is 34.45 fF at tt and 29.27 fF at the low corner, and extracted wiring does not scale, so 21 fF of node B wiring reads 4.35 % at tt and 5.12 % at ff_cold.
      - C0 comes from the kit model, and every percentage is stated at the low-capacitance corner.
-     - The unit sizing study reads C0 from the kit's parameter files and checks one value in ngspice. The ``array_lsb_top_parasitic`` row runs at every corner, and ff_cold is the worst at 1.70 % against 1.49 % at tt.
+     - The unit sizing study reads C0 from the kit's parameter files and checks one value in ngspice. The ``array_lsb_top_parasitic`` row runs at every corner, and ff_cold is the worst at 1.51 % against 1.32 % at tt.
    * - 6
      - The centroid invariant cannot hold on a clustered or interleaved build.
      - medium
@@ -79,6 +79,18 @@ This table follows each finding of the design review of the cdac8 plan, and each
      - If the SAR logic holds the last requests until sample falls and the LSB switches follow the requests alone, the requests clear while nodes A and B float, and every result carries an error of up to 7 LSB set by the previous code. Benches that start with the requests low pass.
      - cdac8 is to force every LSB pair into the recycling state while ``sample`` is high, whatever ``up`` and ``dn`` are, and its port table is to say so.
      - Not built yet. The switch drivers come with the whole cdac8, to be tested with requests held from a previous code. The rule is kept in the reason of ``cdac8_sky130:spec:msb_settling``, the row of the switches.
+   * - 13
+     - A centroid limit taken as a distance forces node A into the centre.
+     - high
+     - Only the centre and its four edge neighbours lie within one pitch. With four single units, every placement of the 7 x 7 interior in which nodes A and B each join tile to tile put an MSB unit at the centre and node B round a spine of MSB tiles, so node A and node B faced each other along the spine, to save about 0.001 LSB under a gradient of 0.1 % per 100 um.
+     - The invariant stays one pitch in x and one in y, the 3 x 3 block about the centre, for every vector including odd attenuation counts. The placement report gives each bit's distance from the array centroid and its error in LSB under a linear gradient of 0.1 % per 100 um in x and in y.
+     - The centroid check on every vector of ``tests/test_vectors.py``. ``test_gradient_error_matches_a_hand_calculation`` compares the gradient figure of msb1a, msb1b and lsb1b in cdac8 with a hand calculation on both sides. The largest gradient error in cdac8 is 5.4e-4 LSB (``views/sky130/cdac8_array.placement.md``).
+   * - 16
+     - Four of six other series-split vectors could not be drawn.
+     - medium
+     - The router joined only side-by-side tiles of one node with one exit a node, so 4:2:1/2/4:2:1 and three other vectors stopped with "the top plates fall into N pieces" while their placements succeeded. Of the 120 vectors with one to six MSB pairs, one to four attenuation units and one to five LSB pairs, 18 got through that router.
+     - The placement keeps each node in few pieces, and a router joins the pieces of each node by a shielded tree along the gap lines. Every one of the 120 vectors builds. A vector past a limit of the drawing stops with an error that names it, and the README lists the limits. A second array, ``cdac10_array`` (16:8:4:2:1/2/8:4:2:1), is signed off beside ``cdac8_array``.
+     - ``tests/test_vectors.py`` builds ten vectors of six resolutions and three splits, odd attenuation counts and odd MSB halves among them, and runs the five checks and a connectivity test on each, and two vectors past the limits. ``signoff run signoff/cdac8_sky130.toml`` passes drc, lvs, pex, lef and rebuilt on both arrays and measures the second array's node B parasitic in the ``array10_lsb_top_parasitic`` row.
    * - 17
      - Three checks passed on partial input.
      - medium

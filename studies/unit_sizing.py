@@ -14,7 +14,7 @@ import numpy as np
 from scipy import stats
 
 from culvert_grid import kits, model
-from culvert_grid.blocks import cdac8, plan
+from culvert_grid.blocks import cdac8, plan, routing
 from culvert_grid.placement import parse_vector
 
 KIT = kits.load("sky130")
@@ -49,7 +49,7 @@ class Limits:
 @dataclass(frozen=True)
 class Placement:
     tiles_per_row: int
-    exit_row: int
+    route_pitches: float
     node_b_joins: int
     node_b_tiles: int
 
@@ -185,19 +185,21 @@ def pitch(size):
 
 
 def array_placement():
-    """Tiles per row of one side, and the exit row, joins and tiles of its node B, from the cdac8 placement."""
+    """Tiles per row of one side, and the route length, joins and tiles of its node B, from the cdac8 placement.
+
+    The route is counted in pitches from its strap down through the dummy row, to which the edge margin adds.
+    """
     array = cdac8.plan_array(KIT)
     full = array.size + 2
-    joins = cdac8.find_joins(array.tiles)
-    routes = cdac8.exit_routes(array.tiles, joins, full)
+    routes, joins = routing.route_array(array.tiles, full)
     return Placement(tiles_per_row=full,
-                     exit_row=next(route.row for route in routes if route.node == "B"),
+                     route_pitches=next(route.length() for route in routes if route.node == "B") + 1,
                      node_b_joins=sum(1 for _, column, row in joins if array.tiles[column, row].top == "B"),
                      node_b_tiles=sum(1 for tile in array.tiles.values() if tile.top == "B"))
 
 
 def node_b_parasitic(placement, size):
-    route = (placement.exit_row + 0.5) * pitch(size) + KIT.edge_margin * KIT.dbu_um
+    route = placement.route_pitches * pitch(size) + KIT.edge_margin * KIT.dbu_um
     route_ff = route * ROUTE_AF_PER_UM / 1000
     joins_ff = placement.node_b_joins * JOIN_FF
     fringe_ff = placement.node_b_tiles * FRINGE_FF_PER_TILE

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-DECK = ROOT / "benches/sky130/array_parasitic.sp"
+DECK = ROOT / "benches/sky130/cdac8_array_parasitic.sp"
 GENERATOR = ROOT / "benches/sky130/array_parasitic.py"
 sys.path.insert(0, str(ROOT / "tests/cases"))
 
@@ -55,9 +55,10 @@ def test_bench_without_the_cell_prints_no_figure(tmp_path):
     assert re.search(r"error|unknown subckt|could not find", done.stdout + done.stderr, re.I)
 
 
-def test_committed_deck_is_the_generator_output():
+@pytest.mark.parametrize("cell", ["cdac8_array", "cdac10_array"])
+def test_committed_deck_is_the_generator_output(cell):
     spec = importlib.util.spec_from_file_location("array_parasitic", GENERATOR)
     generator = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(generator)
 
-    assert DECK.read_text() == generator.deck()
+    assert generator.path(cell).read_text() == generator.deck(cell)

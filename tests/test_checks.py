@@ -1,5 +1,6 @@
 import json
 
+import klayout.db as kdb
 import pytest
 
 from culvert_grid.blocks.plan import SIDES
@@ -335,6 +336,42 @@ def test_shield_lines_one_nm_short_fail(sketch, tmp_path):
     failures = shield(gds, SHIELD_REPORT)
     assert len(failures) == 2
     assert all(f"from y = {(LENGTH - 1) / 1000:.3f} to {LENGTH / 1000:.3f} um" in failure for failure in failures)
+
+
+def bent_route(sketch, path, notch=False):
+    """A midp route up from (0, 0) that turns right at (0, LENGTH), with its shield drawn as the router does.
+
+    With notch, the inner line is broken at the turn.
+    """
+    case = sketch("shield_case")
+    for column, name in enumerate(("topp", "topn", "midn"), start=4):
+        case.tile(column, 0, top=name)
+    legs = [((0, 0), (0, LENGTH)), ((0, LENGTH), (LENGTH, LENGTH))]
+    wire, cover, clear = kdb.Region(), kdb.Region(), kdb.Region()
+    for (x1, y1), (x2, y2) in legs:
+        for region, grow in ((wire, 200), (cover, 1000), (clear, 600)):
+            region.insert(kdb.Box(x1 - grow, y1 - (grow if y1 else 0), x2 + (grow if x2 != LENGTH else 0), y2 + grow))
+    lines = cover - clear
+    if notch:
+        lines -= kdb.Region(kdb.Box(600, LENGTH - 1200, 1200, LENGTH - 600))
+    for region, layer in ((wire, "met4"), (cover, "met3"), (lines, "met4")):
+        for polygon in region.decompose_trapezoids_to_region().each():
+            box = polygon.bbox()
+            case.box(layer, box.left, box.bottom, box.right, box.top)
+    case.box("via3", -900, 1000, -700, 1200).box("via3", 700, 1000, 900, 1200)
+    case.label("met4", "midp", 0, 200).label("met4", "vss", -800, 200)
+    return case.write(path)
+
+
+def test_shield_follows_a_route_round_its_turn(sketch, tmp_path):
+    assert shield(bent_route(sketch, tmp_path / "shield.gds"), SHIELD_REPORT) == []
+
+
+def test_shield_sees_a_line_missing_at_the_inner_corner(sketch, tmp_path):
+    failures = shield(bent_route(sketch, tmp_path / "shield.gds", notch=True), SHIELD_REPORT)
+
+    assert failures
+    assert all("no vss met4 within 1.0 um" in failure for failure in failures)
 
 
 def join_window_route(sketch, path, plates):

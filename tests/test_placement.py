@@ -1,7 +1,8 @@
 import pytest
 
 from culvert_grid import build, kits
-from culvert_grid.blocks.cdac8 import VECTOR, plan_array
+from culvert_grid.blocks.cdac8 import plan_array
+from culvert_grid.blocks.plan import VECTOR
 from culvert_grid.placement import parse_vector, place
 from culvert_grid.views.report import placement
 
@@ -76,11 +77,11 @@ def test_odd_bits_place_their_last_unit_next_to_the_centre(vector, odd):
 
 
 def test_report_offsets_match_a_hand_calculation():
-    # 10 units per side give a 5 x 5 array, in which the placement rules put lsb1a in the centre, lsb1b at (1, 1),
-    # msb1a at (0, -1), msb1b at (-1, -1), atten on the pair (-1, 0) and (1, 0), msb2b on the corners (-2, 2)
-    # and (2, -2) and msb2a on the corners (2, 2) and (-2, -2)
+    # 10 units per side give a 5 x 5 array, in which the placement rules put lsb1a in the centre, lsb1b at (0, 1),
+    # msb1a at (0, -1), msb1b at (-1, -1), atten on the pair (-1, 0) and (1, 0), msb2a on (-1, 1) and (1, -1)
+    # and msb2b on (1, -2) and (-1, 2)
     offsets_p = {"msb2a": (0, 0), "msb2b": (0, 0), "msb1a": (0, -1), "msb1b": (-1, -1),
-                 "atten": (0, 0), "lsb1a": (0, 0), "lsb1b": (1, 1)}
+                 "atten": (0, 0), "lsb1a": (0, 0), "lsb1b": (0, 1)}
     # the middle tile (3, 3) has its centre 3 x 13.6 + 6.8 = 47.6 um from the first tile's corner, which lies
     # 1.0 + 0.7 x 7 + 0.17 = 6.07 um right of and 1.0 um above the cell origin, and side N mirrors side P
     # about x = 7 x 13.6 + 2.0 = 97.2 um in the tile frame
@@ -115,13 +116,3 @@ def test_bad_input_stops_the_build_and_writes_nothing(mode, arguments, message, 
     assert status == 2
     assert message in capsys.readouterr().err
     assert list(out.iterdir()) == []
-
-
-@pytest.mark.xfail(strict=True, reason="the array router only joins side-by-side tiles of one node; with 14 MSB units "
-                                       "in a 7 x 7 interior the outer ring has gaps and node A has no join in the "
-                                       "lowest unit row to leave from")
-def test_array_builds_for_a_smaller_msb_vector():
-    from culvert_grid.blocks.cdac8 import build_array
-
-    array = build_array(kits.load("sky130"), vector="4:2:1/2/4:2:1")
-    assert array.routes

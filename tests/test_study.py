@@ -47,8 +47,8 @@ def test_node_b_estimate_follows_the_placement():
     placement = unit_sizing.array_placement()
 
     assert placement.tiles_per_row == 9
-    assert placement.exit_row == 3
-    assert placement.node_b_joins == 18
+    assert placement.route_pitches == 2.5
+    assert placement.node_b_joins == 20
     assert placement.node_b_tiles == unit_sizing.NODE_B_UNITS == 16
     assert unit_sizing.LSB_UNITS == 14
 

@@ -4,6 +4,7 @@ import klayout.db as kdb
 
 from culvert_grid import BuildError, primitives
 from culvert_grid.blocks.plan import ATTENUATION, GROUND, VECTOR, array_ports, net, switched
+from culvert_grid.blocks.routing import route_array
 from culvert_grid.placement import parse_vector, place
 from culvert_grid.views.gds import Layout
 
@@ -22,13 +23,6 @@ class Tile:
     @property
     def dummy(self):
         return self.bit is None
-
-
-@dataclass
-class Route:
-    node: str
-    gap: int
-    row: int
 
 
 @dataclass
@@ -108,14 +102,8 @@ def build_array(kit, vector=VECTOR, size=None, intent="common-centroid", name="c
     tiles = array.tiles
     full = array.size + 2
 
-    joins = find_joins(tiles)
-    array.routes = exit_routes(tiles, joins, full)
-    for route in array.routes:
-        for row in range(route.row):
-            joins.discard(("h", route.gap, row))
-    for node in ("A", "B"):
-        _assert_connected(tiles, joins, node)
-    for kind, column, row in joins:
+    array.routes, joins = route_array(tiles, full)
+    for kind, column, row in sorted(joins):
         tiles[column, row].joins.append("right" if kind == "h" else "up")
 
     layout = Layout(kit)
@@ -142,61 +130,6 @@ def build_array(kit, vector=VECTOR, size=None, intent="common-centroid", name="c
     layout.rect(top, kit.boundary, 0, 0, axis_x2 - 2 * left, extent.top - bottom)
     array.layout, array.cell = layout, top
     return array
-
-
-def find_joins(tiles):
-    joins = set()
-    for (column, row), tile in tiles.items():
-        if tile.dummy:
-            continue
-        right = tiles.get((column + 1, row))
-        if right is not None and not right.dummy and right.top == tile.top:
-            joins.add(("h", column, row))
-        above = tiles.get((column, row + 1))
-        if above is not None and not above.dummy and above.top == tile.top:
-            joins.add(("v", column, row))
-    return joins
-
-
-def exit_routes(tiles, joins, full):
-    """Node B leaves from its lowest horizontal join, node A from one in the lowest unit row."""
-    middle = (full - 2) / 2
-
-    def candidates(node, rows):
-        found = [(row, abs(column - middle), column) for kind, column, row in joins
-                 if kind == "h" and tiles[column, row].top == node and row in rows]
-        return sorted(found)
-
-    inner = candidates("B", range(full))
-    if not inner:
-        raise BuildError("node B has no pair of side-by-side tiles to leave the array from")
-    row_b, _, gap_b = inner[0]
-    outer = [entry for entry in candidates("A", [1]) if abs(entry[2] - gap_b) >= 2]
-    if not outer:
-        raise BuildError("node A has no join in the lowest unit row away from the node B exit")
-    _, _, gap_a = outer[0]
-    return [Route("B", gap_b, row_b), Route("A", gap_a, 1)]
-
-
-def _assert_connected(tiles, joins, node):
-    members = [key for key, tile in tiles.items() if not tile.dummy and tile.top == node]
-    parent = {key: key for key in members}
-
-    def root(key):
-        while parent[key] != key:
-            parent[key] = parent[parent[key]]
-            key = parent[key]
-        return key
-
-    for kind, column, row in joins:
-        first = (column, row)
-        second = (column + 1, row) if kind == "h" else (column, row + 1)
-        if first in parent and second in parent:
-            parent[root(first)] = root(second)
-    pieces = {root(key) for key in members}
-    if len(pieces) > 1:
-        raise BuildError(f"the node {node} plates fall into {len(pieces)} pieces; "
-                         "the placement leaves no join between them")
 
 
 def _draw_side(layout, array, name):
@@ -262,11 +195,9 @@ def _draw_side(layout, array, name):
     stub_half = kit.stub_width // 2
     top_low, top_high = tile.top
     for route in array.routes:
-        x_centre = (route.gap + 1) * tile.pitch
-        route_top = route.row * tile.pitch + tile.centre
-        shield_top = route_top - stub_half - kit.top_plate_wide_space
-        layout.place(side, primitives.shielded_route(kit, route_top - bottom_edge, shield_top - bottom_edge),
-                     x_centre, bottom_edge)
+        x_centre = route.exit * tile.pitch
+        tree = primitives.route_tree(kit, tile, route, bottom_edge, f"{name}_route_{route.node.lower()}")
+        layout.place(side, tree, 0, 0)
         half = kit.route_width // 2
         pins.append(Pin(route.node, kit.top_plate, (x_centre - half, bottom_edge, x_centre + half,
                                                     bottom_edge + kit.pin_length)))
@@ -274,8 +205,8 @@ def _draw_side(layout, array, name):
         # shield lines tie into the dummy tiles of the lowest row
         outer = half + kit.shield_gap + kit.shield_width
         low, high = x_centre - outer, x_centre + outer
-        for column, x_from, x_to in ((route.gap, route.gap * tile.pitch + top_high, low),
-                                     (route.gap + 1, high, (route.gap + 1) * tile.pitch + top_low)):
+        for column, x_from, x_to in ((route.exit - 1, (route.exit - 1) * tile.pitch + top_high, low),
+                                     (route.exit, high, route.exit * tile.pitch + top_low)):
             neighbour = tiles.get((column, 0))
             if neighbour is not None and neighbour.dummy:
                 layout.rect(side, kit.top_plate, x_from, tile.centre - stub_half, x_to, tile.centre + stub_half)

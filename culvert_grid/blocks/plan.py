@@ -1,6 +1,8 @@
 from culvert_grid.placement import parse_vector
 
-VECTOR = "8:4:2:1/2/4:2:1"
+# capacitor arrays by cell, each with its weight vector; cdac8's is the block's own
+ARRAYS = {"cdac8_array": "8:4:2:1/2/4:2:1", "cdac10_array": "16:8:4:2:1/2/8:4:2:1"}
+VECTOR = ARRAYS["cdac8_array"]
 SIDES = ("p", "n")
 GROUND = "vss"
 ATTENUATION = "atten"

@@ -106,26 +106,89 @@ def _uncovered(intervals, low, high):
     return [(start, end) for start, end in gaps if start < end]
 
 
-def _side_gaps(piece, lines, reach):
-    """Stretches of each long side of a piece with no shield line within reach, as (side, low, high)."""
-    box = piece.bbox()
+def _turn(first, corner, second):
+    return (corner.x - first.x) * (second.y - corner.y) - (corner.y - first.y) * (second.x - corner.x)
+
+
+def _outside(start, end):
+    """Unit normal on the outside of a clockwise hull edge, which is its left."""
+    dx, dy = end.x - start.x, end.y - start.y
+    return (-(dy > 0) + (dy < 0), (dx > 0) - (dx < 0))
+
+
+def _edges(piece):
+    """Each hull edge of a piece, whether it is a cap, and its inward corners at start and end.
+
+    A cap is an edge between two outward corners that is shorter than both edges next to it, such as the
+    end of a straight route.
+    """
+    points = list(piece.each_point_hull())
+    count = len(points)
+    for index in range(count):
+        before, start, end, after = (points[(index + offset) % count] for offset in (-1, 0, 1, 2))
+        length = start.distance(end)
+        # hulls run clockwise, so an outward corner turns right and an inward one left
+        cap = (_turn(before, start, end) < 0 and _turn(start, end, after) < 0
+               and length < before.distance(start) and length < end.distance(after))
+        inward = {}
+        if _turn(before, start, end) > 0:
+            inward[start] = _outside(before, start)
+        if _turn(start, end, after) > 0:
+            inward[end] = _outside(end, after)
+        yield kdb.Edge(start, end), cap, inward
+
+
+def _reaches(box, corner, direction, reach):
+    """Whether a box touches the far side of a corner square in one direction."""
+    if direction[0]:
+        return (box.right if direction[0] > 0 else box.left) == corner.x + reach * direction[0]
+    return (box.top if direction[1] > 0 else box.bottom) == corner.y + reach * direction[1]
+
+
+def _corner_closed(lines, corner, normal, other, reach):
+    """Whether one line turns through the square outside an inward corner, joining the lines of both edges."""
+    square = kdb.Region(kdb.Box(corner, kdb.Point(corner.x + reach * (normal[0] + other[0]),
+                                                  corner.y + reach * (normal[1] + other[1]))))
+    for part in (lines & square).merged().each():
+        box = part.bbox()
+        if _reaches(box, corner, normal, reach) and _reaches(box, corner, other, reach):
+            return True
+    return False
+
+
+def _side_gaps(piece, lines, reach, cut):
+    """Stretches of the sides of a piece with no shield line within reach, as (side, low, high).
+
+    An edge where the piece was cut from a tile or a join window, or where it meets the cell's edge, is an
+    end rather than a side and needs no line, as is a cap. Next to an inward corner the line turns with the
+    route, so the last reach of an edge there is shielded when a line fills the corner's square.
+    """
     gaps = []
-    for edge in piece.each_edge():
-        # hulls run clockwise, so the outside of an edge lies on its left
-        if edge.dx() == 0 and box.height() >= box.width():
+    for edge, cap, inward in _edges(piece):
+        if edge.dx() == 0:
             low, high = sorted((edge.p1.y, edge.p2.y))
             x = edge.p1.x
-            side, strip = (("left", kdb.Box(x - reach, low, x, high)) if edge.dy() > 0
-                           else ("right", kdb.Box(x, low, x + reach, high)))
-            spans = [(part.bbox().bottom, part.bbox().top) for part in (lines & kdb.Region(strip)).each()]
-        elif edge.dy() == 0 and box.width() >= box.height():
+            side, strip, rim = (("left", kdb.Box(x - reach, low, x, high), kdb.Box(x - 1, low, x, high))
+                                if edge.dy() > 0 else
+                                ("right", kdb.Box(x, low, x + reach, high), kdb.Box(x, low, x + 1, high)))
+        elif edge.dy() == 0:
             low, high = sorted((edge.p1.x, edge.p2.x))
             y = edge.p1.y
-            side, strip = (("above", kdb.Box(low, y, high, y + reach)) if edge.dx() > 0
-                           else ("below", kdb.Box(low, y - reach, high, y)))
-            spans = [(part.bbox().left, part.bbox().right) for part in (lines & kdb.Region(strip)).each()]
+            side, strip, rim = (("above", kdb.Box(low, y, high, y + reach), kdb.Box(low, y, high, y + 1))
+                                if edge.dx() > 0 else
+                                ("below", kdb.Box(low, y - reach, high, y), kdb.Box(low, y - 1, high, y)))
         else:
+            raise CheckError(f"a top-plate shape has an edge at an angle, from {edge.p1} to {edge.p2}")
+        if cap or (kdb.Region(rim) - cut).is_empty():
             continue
+        vertical = edge.dx() == 0
+        spans = [(part.bbox().bottom, part.bbox().top) if vertical else (part.bbox().left, part.bbox().right)
+                 for part in (lines & kdb.Region(strip)).each()]
+        normal = _outside(edge.p1, edge.p2)
+        for corner, other in inward.items():
+            if _corner_closed(lines, corner, normal, other, reach):
+                position = corner.y if vertical else corner.x
+                spans.append((position - reach, position) if position == high else (position, position + reach))
         gaps += [(side, start, end) for start, end in _uncovered(spans, low, high)]
     return gaps
 
@@ -157,15 +220,19 @@ def shield(gds, report, kit=None):
     labelled = nets.label_names()
     failures = [f"{name}: no label on cell {nets.name}, so its shield cannot be checked"
                 for name in expected if name not in labelled]
+    # beyond the cell's edge lies the pin end of a route
+    frame = kdb.Region(nets.cell.bbox().enlarged(1, 1)) - kdb.Region(nets.cell.bbox())
     for net in sorted(routes, key=nets.net_name):
         name = nets.net_name(net)
-        outside = nets.region_of([net], nets.top_plate) - plates - _join_windows(plates, footprints, name)
+        tiles = plates + _join_windows(plates, footprints, name)
+        outside = nets.region_of([net], nets.top_plate) - tiles
+        ends = tiles + frame
         for piece in outside.each():
             where = f"{name} {nets.top_plate} at {nets.box(piece.bbox())}"
             bare = kdb.Region(piece) - plane
             if not bare.is_empty():
                 failures.append(f"{where}: no {GROUND} {nets.bottom_plate} beneath {nets.box(bare.bbox())}")
-            for side, start, end in _side_gaps(piece, lines, reach):
+            for side, start, end in _side_gaps(piece, lines, reach, ends):
                 along = "y" if side in ("left", "right") else "x"
                 failures.append(f"{where}: no {GROUND} {nets.top_plate} within {SHIELD_REACH_UM} um on its {side} "
                                 f"from {along} = {nets.um(start)} to {nets.um(end)} um")

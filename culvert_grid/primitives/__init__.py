@@ -1,3 +1,4 @@
+import klayout.db as kdb
 import numpy as np
 from laygo2.object.physical import Pin, Rect, VirtualInstance
 from laygo2.object.template import UserDefinedTemplate
@@ -91,26 +92,78 @@ def via(kit, name):
     return template(f"{name}_cut", [[-half, -half], [half, half]], [box(name, -half, -half, half, half)])
 
 
-def shielded_route(kit, length, shield_length):
-    """A vertical top-plate route up from the origin, a shield line each side and a shield plane under it.
+def _stretch(start, end, side, before, after):
+    """A box along the axis from start to end, widened by side and lengthened by before and after."""
+    (x1, y1), (x2, y2) = start, end
+    if x1 == x2:
+        sign = 1 if y2 >= y1 else -1
+        low, high = sorted((y1 - sign * before, y2 + sign * after))
+        return kdb.Box(x1 - side, low, x1 + side, high)
+    sign = 1 if x2 >= x1 else -1
+    low, high = sorted((x1 - sign * before, x2 + sign * after))
+    return kdb.Box(low, y1 - side, high, y1 + side)
 
-    The shield reaches shield_length, which may stop short of the route's own end where the route meets
-    a strap.
+
+def _boxes(region):
+    return [polygon.bbox() for polygon in region.decompose_trapezoids_to_region().each()]
+
+
+def route_tree(kit, tile, route, bottom_edge, cell):
+    """A node's route along the gap lines, with a shield line each side and a shield plane under it.
+
+    The shield stops short of each strap that the route ends on, and is open at the bottom edge.
     """
+    pitch = tile.pitch
     half = kit.route_width // 2
     inner = half + kit.shield_gap
     outer = inner + kit.shield_width
-    shapes = [box(kit.top_plate, -half, 0, half, length),
-              box(kit.shield_plane, -outer, 0, outer, shield_length)]
+    trim = kit.stub_width // 2 + kit.top_plate_wide_space
+    wire, cover, clear = kdb.Region(), kdb.Region(), kdb.Region()
+
+    for kind, i, j in sorted(route.edges):
+        start = (i * pitch, j * pitch)
+        end = (i * pitch, (j + 1) * pitch) if kind == "up" else ((i + 1) * pitch, j * pitch)
+        wire.insert(_stretch(start, end, half, half, half))
+        cover.insert(_stretch(start, end, outer, outer, outer))
+        clear.insert(_stretch(start, end, inner, inner, inner))
+
+    start, end = (route.exit * pitch, pitch), (route.exit * pitch, bottom_edge)
+    wire.insert(_stretch(start, end, half, half, 0))
+    cover.insert(_stretch(start, end, outer, outer, 0))
+    clear.insert(_stretch(start, end, inner, inner, outer))
+
+    for (kind, column, row), (i, j) in route.taps:
+        middle = (((column + 1) * pitch, row * pitch + tile.centre) if kind == "h"
+                  else (column * pitch + tile.centre, (row + 1) * pitch))
+        start = (i * pitch, j * pitch)
+        wire.insert(_stretch(start, middle, half, half, 0))
+        cover.insert(_stretch(start, middle, outer, outer, -trim))
+        clear.insert(_stretch(start, middle, inner, inner, trim + outer))
+
+    wire.merge()
+    cover.merge()
+    lines = cover - clear
+    shapes = [box(kit.top_plate, item.left, item.bottom, item.right, item.top) for item in _boxes(wire)]
+    shapes += [box(kit.shield_plane, item.left, item.bottom, item.right, item.top) for item in _boxes(cover)]
+
+    # shield vias along each straight piece of line, down to the plane
     via = kit.vias[-1]
     size = kit.via_size[via]
-    for sign in (-1, 1):
-        left, right = sorted((sign * inner, sign * outer))
-        shapes.append(box(kit.top_plate, left, 0, right, shield_length))
-        middle = (left + right) // 2
-        y = shield_length - kit.shield_via_margin - size
-        while y >= kit.shield_via_margin:
-            shapes.append(box(via, middle - size // 2, y, middle + size // 2, y + size))
-            y -= kit.shield_via_pitch
-    return template(f"shielded_route_{length}_{shield_length}", [[-outer, 0], [outer, max(length, shield_length)]],
-                    shapes, pins={"route": (kit.top_plate, [[-half, 0], [half, length]])})
+    for item in _boxes(lines):
+        shapes.append(box(kit.top_plate, item.left, item.bottom, item.right, item.top))
+        vertical = item.width() == kit.shield_width and item.height() > item.width()
+        horizontal = item.height() == kit.shield_width and item.width() > item.height()
+        if not (vertical or horizontal):
+            continue
+        low, high = (item.bottom, item.top) if vertical else (item.left, item.right)
+        middle = (item.left + item.right) // 2 if vertical else (item.bottom + item.top) // 2
+        position = low + kit.shield_via_margin
+        while position + size + kit.shield_via_margin <= high:
+            if vertical:
+                shapes.append(box(via, middle - size // 2, position, middle + size // 2, position + size))
+            else:
+                shapes.append(box(via, position, middle - size // 2, position + size, middle + size // 2))
+            position += kit.shield_via_pitch
+
+    extent = (wire + cover).bbox()
+    return template(cell, [[extent.left, extent.bottom], [extent.right, extent.top]], shapes)

@@ -26,11 +26,15 @@ The unit size comes from the unit sizing study in `unit_sizing.md`. The gap is s
 
 Each side is a 7 x 7 interior inside a complete ring of dummy tiles, 9 x 9 tiles in all, so every active tile has eight tile neighbours. The interior holds 46 units and three dummies. Dummy tiles have both plates tied to `vss` inside the tile.
 
-The placement is common-centroid. Bits sit in point-symmetric pairs about the centre tile. The node B bits (atten, lsb3, lsb2, lsb1) fill the rings nearest the centre and the MSB bits fill the interior from the outside in. A bit with an odd unit count places its last unit in the ring around the centre, node B's first. The two single MSB units sit below the centre, and each is joined to the outer MSB ring by the MSB pair placed straight below it, so node A stays in one piece without a route through node B. The build stops if no such position is free. The unit map of each side is in `views/sky130/cdac8_array.placement.md`.
+The placement is common-centroid. Bits sit in point-symmetric pairs about the centre tile. A bit with an odd unit count places its last unit within one pitch of the centre, node B's at and above the centre and node A's below it. The MSB pairs straight below the single MSB units lead node A out through node B. Node B then fills the rings from the centre outward, and node A the rings beyond it. Within a ring the pairs grow as two arcs, one from the bottom centre counterclockwise and its image from the top centre, and each pair goes next to units of its own node where the ring allows. Dummy tiles take the positions left over at the outside. The unit map of each side is in `views/sky130/cdac8_array.placement.md`, with each bit's distance from the array centroid and its error under a linear gradient of 0.1 % per 100 um in x and in y.
+
+The centroid of every bit lies within one pitch of the centre tile in x and in y. A tighter limit would force node A into the centre, with node B wrapped round a spine of MSB tiles and facing node A along it, to save about 0.001 LSB under the gradient. The largest gradient error in cdac8 is 5.4e-4 LSB, that of msb1a and msb1b.
 
 ## Routing
 
-Adjacent tiles whose top plates are on the same node are joined directly by met4 straps across the gap. Node B leaves each side once, from its lowest strap, through a met4 route in a vertical gap down to the bottom edge. Node A leaves the same way from a strap in the lowest unit row, at least two columns away from node B. Each route runs between two `vss` met4 shield lines and over a `vss` met3 plane, and the shield lines tie into the dummy tiles of the lowest row. Node A and node B never run side by side.
+Adjacent tiles whose top plates are on the same node are joined directly by met4 straps across the gap. Each node then has one routing tree along the gap lines between the tiles. A tree leaves the side at the bottom edge, through the dummy row, and reaches every piece of its node that the straps leave apart, ending on the middle of one of the piece's straps. The router takes the shortest tree that cuts the fewest straps, routes node B before node A and keeps the two trees at least one gap line apart, so node A and node B never run side by side. A strap that a tree crosses is left out, and the build stops if either node would fall apart.
+
+Each tree runs between two `vss` met4 shield lines over a `vss` met3 plane. The lines turn with the route at its corners, stop short of the straps the tree ends on and tie into the dummy tiles of the lowest row. In cdac8 each tree is a single exit. Node B leaves from a strap in row 2 and node A from a strap in the lowest unit row.
 
 Each row has one met2 track for every bottom-plate net in it, under the bottom plates. The tracks run to met1 collectors on the outer side of each array, one per net, which end in labelled pins at the bottom edge. A met2 rail over the top of both arrays joins the two `vss` collectors.
 
@@ -45,7 +49,7 @@ The GDS is a cell hierarchy. Each laygo2 template of `culvert_grid.primitives` g
 | `unit_tile` | one unit capacitor with its top-plate contacts |
 | `dummy_tile` | a unit capacitor with both plates strapped together |
 | `join_right`, `join_up` | a met4 strap to the next tile |
-| `shielded_route_L_S` | a met4 route of length L nm between shield lines of length S nm |
+| `cdac8_array_route_a`, `cdac8_array_route_b` | the routing tree of node A or node B, with its shield lines, shield plane and vias |
 | `via1_cut`, `via2_cut` | one via cut |
 
 Pins and labels are drawn in the top cell, each with the net name of its own side, so the side cell carries no names. The kit object of `culvert_grid.kits` holds every layer, rule and dimension that these cells use, and the unit side is an input of the build (see the README).
@@ -65,15 +69,28 @@ Every pin sits at the bottom edge of the cell. Names ending in `_p` or `p` belon
 
 ## Results
 
-The figures below come from `signoff run signoff/cdac8_sky130.toml` on the views built by `make`, with Magic's extraction of the layout. The node B figures are the `array_parasitic` bench (`benches/sky130/array_parasitic.sp`), which drives node B, the LSB bottom plates and node A in turn on separate copies of the extracted array and takes the parasitic Cp as the remainder.
+The figures below come from `signoff run signoff/cdac8_sky130.toml` on the views built by `make`, with Magic's extraction of the layout. The node B figures are the `array_parasitic` bench (`benches/sky130/cdac8_array_parasitic.sp`), which drives node B, the LSB bottom plates and node A in turn on separate copies of the extracted array and takes the parasitic Cp as the remainder.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | LSB array at node B (fF) | 1948.4 | 2210.9 | 1705.5 |
-| attenuation capacitor (fF) | 279.5 | 317.0 | 244.8 |
-| node B parasitic Cp (fF) | 29.0 | 29.0 | 29.0 |
-| Cp as a share of the LSB array (%) | 1.49 | 1.31 | 1.70 |
+| attenuation capacitor (fF) | 280.6 | 318.1 | 245.9 |
+| node B parasitic Cp (fF) | 25.7 | 25.7 | 25.7 |
+| Cp as a share of the LSB array (%) | 1.32 | 1.16 | 1.51 |
 
-Cp is worst at ff_cold, where the MIM capacitance is lowest and the extracted wiring stays the same. At 1.70 % it meets the 2 % design target and the 5 % limit of the specification. The sum of the capacitances from `midp` to every net but the LSB bottom plates and node A in the extracted netlist (`build/signoff/cdac8_sky130/netlists/cdac8_array.spice`) is 13.51 fF to the substrate, 14.96 fF to `vss` and 0.54 fF to the MSB bottom plates, 29.00 fF in all, which agrees with the bench. The same netlist holds a further 2.04 fF between node A and node B, which the bench counts with the attenuation capacitor.
+Cp is worst at ff_cold, where the MIM capacitance is lowest and the extracted wiring stays the same. At 1.51 % it meets the 2 % design target and the 5 % limit of the specification. The sum of the capacitances from `midp` to every net but the LSB bottom plates and node A in the extracted netlist (`build/signoff/cdac8_sky130/netlists/cdac8_array.spice`) is 14.54 fF to the substrate, 10.49 fF to `vss` and 0.69 fF to the MSB bottom plates, 25.72 fF in all, which agrees with the bench. The same netlist holds a further 14.91 fF between node A and node B, mostly from the wiring of the attenuation capacitor's bottom plate, which the bench counts with the attenuation capacitor.
 
 The cell measures 272.14 x 123.84 um, 33,702 um2 for both sides (the `cdac8_array.area_um2` figure of the sign-off run), or 16,851 um2 per side with the collectors.
+
+## Second array
+
+`cdac10_array` is built by the same code from the vector 16:8:4:2:1/2/8:4:2:1, five MSB pairs and four LSB pairs of a 10-bit DAC, in an 11 x 11 interior. It is signed off as its own cell in the same configuration, and its node B parasitic is measured by the `array10_parasitic` bench (`benches/sky130/cdac10_array_parasitic.sp`).
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| LSB array at node B (fF) | 4179.2 | 4741.7 | 3658.6 |
+| attenuation capacitor (fF) | 281.8 | 319.3 | 247.1 |
+| node B parasitic Cp (fF) | 59.5 | 59.5 | 59.5 |
+| Cp as a share of the LSB array (%) | 1.42 | 1.26 | 1.63 |
+
+The extracted netlist gives 59.51 fF from `midp` to the substrate, `vss` and the MSB bottom plates, the same as the bench. The cell has 68,897 um2 for both sides.

@@ -74,24 +74,24 @@ The estimate has three parts.
 
 | part | estimate |
 |---|---|
-| shielded exit route | from the centre of the node B exit row (row 3 of the 9 x 9 grid) to the cell edge, 3.5 P + 1.0 um long at 240 aF/um, where P = s + 1.0 + 4.6 um is the tile pitch for a capm side s |
-| direct joins | the 18 joins of the cdac8 placement at 0.1 fF each |
+| shielded exit route | node B's route from its strap in row 2 of the 9 x 9 grid to the cell edge, 2.5 P + 1.0 um long at 240 aF/um, where P = s + 1.0 + 4.6 um is the tile pitch for a capm side s |
+| direct joins | the 20 node B joins of the cdac8 placement at 0.1 fF each |
 | top-plate fringe | 1.1 fF for each of the 16 node B tiles |
 
-The exit row and the join count come from the placement and routing rules of `culvert_grid.blocks.cdac8`. The fringe figure is an input to the script, taken from a Magic extraction of a single 8 x 8 um tile, and is applied unchanged to every size.
+The route length and the join count come from the placement of `culvert_grid.placement` and the router of `culvert_grid.blocks.routing`. The fringe figure is an input to the script, taken from a Magic extraction of a single 8 x 8 um tile, and is applied unchanged to every size.
 
 | side (um) | pitch (um) | route (um) | route (fF) | joins (fF) | fringe (fF) | Cp (fF) | Cp (% of 14 C0) | status | DNL from Cp (LSB) | INL from Cp (LSB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 4 | 9.6 | 34.6 | 8.3 | 1.8 | 17.6 | 27.7 | 6.761 | over limit | 0.391 | 0.782 |
-| 6 | 11.6 | 41.6 | 10.0 | 1.8 | 17.6 | 29.4 | 3.216 | within limit | 0.192 | 0.383 |
-| 8 | 13.6 | 48.6 | 11.7 | 1.8 | 17.6 | 31.1 | 1.921 | within target | 0.116 | 0.231 |
-| 10 | 15.6 | 55.6 | 13.3 | 1.8 | 17.6 | 32.7 | 1.300 | within target | 0.079 | 0.157 |
+| 4 | 9.6 | 25.0 | 6.0 | 2.0 | 17.6 | 25.6 | 6.248 | over limit | 0.363 | 0.726 |
+| 6 | 11.6 | 30.0 | 7.2 | 2.0 | 17.6 | 26.8 | 2.933 | within limit | 0.175 | 0.350 |
+| 8 | 13.6 | 35.0 | 8.4 | 2.0 | 17.6 | 28.0 | 1.732 | within target | 0.104 | 0.209 |
+| 10 | 15.6 | 40.0 | 9.6 | 2.0 | 17.6 | 29.2 | 1.159 | within target | 0.070 | 0.141 |
 
 Source: studies/unit_sizing.py, run with seed 1.
 
 Cp grows only slowly with the unit, because the fringe and the joins do not depend on the side in this estimate, so a larger unit lowers the percentage almost in proportion to its area.
 
-The built 8 x 8 um array was extracted afterwards. The `array_lsb_top_parasitic` row of `signoff run signoff/cdac8_sky130.toml` measured Cp = 29.0 fF, 1.70 % of the LSB array at ff_cold (see `cdac8_array.md`), 2.1 fF below this estimate.
+The built 8 x 8 um array was extracted afterwards. The `array_lsb_top_parasitic` row of `signoff run signoff/cdac8_sky130.toml` measured Cp = 25.7 fF, 1.51 % of the LSB array at ff_cold (see `cdac8_array.md`), 2.3 fF below this estimate.
 
 ## Area
 
@@ -112,11 +112,11 @@ The unit is sized against the larger mismatch figure, that of sky130_fd_pr. The 
 
 | side (um) | 3 sigma DNL (LSB) | 40-sample set passes | Cp (% of 14 C0) | area per side (um2) | mismatch | parasitic | area |
 |---|---|---|---|---|---|---|---|
-| 4 | 0.469 | 0.514 | 6.761 | 8,502 | no | no | yes |
-| 6 | 0.312 | 0.980 | 3.216 | 12,152 | no | no | yes |
-| 8 | 0.234 | 1.000 | 1.921 | 16,451 | yes | yes | yes |
-| 10 | 0.187 | 1.000 | 1.300 | 21,397 | yes | yes | yes |
+| 4 | 0.469 | 0.514 | 6.248 | 8,502 | no | no | yes |
+| 6 | 0.312 | 0.980 | 2.933 | 12,152 | no | no | yes |
+| 8 | 0.234 | 1.000 | 1.732 | 16,451 | yes | yes | yes |
+| 10 | 0.187 | 1.000 | 1.159 | 21,397 | yes | yes | yes |
 
 Source: studies/unit_sizing.py, run with seed 1 and 2000 samples.
 
-The unit is 8 x 8 um, 132.84 fF at the typical corner and 115.49 fF at the low corner. It is the smallest side that meets both the mismatch criterion and the parasitic target. A 6 x 6 um unit misses both, with 0.312 LSB of 3 sigma DNL and 3.216 % of parasitic. The 8 x 8 um estimate of 1.921 % leaves little margin on the target, and the extracted array measured 1.70 %. A 10 x 10 um unit also meets every criterion and takes 30 % more area per side.
+The unit is 8 x 8 um, 132.84 fF at the typical corner and 115.49 fF at the low corner. It is the smallest side that meets both the mismatch criterion and the parasitic target. A 6 x 6 um unit misses both, with 0.312 LSB of 3 sigma DNL and 2.933 % of parasitic. The 8 x 8 um estimate is 1.732 %, and the extracted array measured 1.51 %. A 10 x 10 um unit also meets every criterion and takes 30 % more area per side.
