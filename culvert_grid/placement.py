@@ -154,6 +154,25 @@ def _common_centroid(bits, size):
     fill(node_b, "B")
     fill(node_a, "A")
 
+    # the attenuation capacitor's bottom plate joins node A, so each of its pairs swaps places with a pair of
+    # another node B bit where it has no node A neighbour
+    def beside_a(position):
+        return touches(position, "A") and touches(partner(position), "A")
+
+    for position in sorted(units, key=_sweep):
+        if units[position] != "atten" or units.get(partner(position)) != "atten" or beside_a(position):
+            continue
+        swap = next((other for other in sorted(units, key=_sweep)
+                     if units[other] in members["B"] and units[other] != "atten"
+                     and units.get(partner(other)) == units[other] and other != partner(other) and beside_a(other)),
+                    None)
+        if swap is not None:
+            name = units[swap]
+            take(swap, "atten")
+            take(partner(swap), "atten")
+            take(position, name)
+            take(partner(position), name)
+
     if any(remaining.values()):
         short = ", ".join(name for name, count in remaining.items() if count)
         raise BuildError(f"no point-symmetric positions left for {short} in a {size} x {size} array")

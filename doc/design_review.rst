@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table follows each finding of the design review of the cdac8 plan, and each case of the second reading of the plan, through to the fix that the project carries and the test or run that covers it. Where the part that the finding concerns is not built yet, the last column names the step that will cover it and the row of ``signoff/pending`` that keeps it open.
+This table follows each finding of the design review of the cdac8 plan, and each case of the second reading of the plan, through to the fix that the project carries and the test or run that covers it. Findings 11 to 17 come from the review of the first array, and R1 is a case of the second reading. Where the part that the finding concerns is not built yet, the last column names the step that will cover it and the row of ``signoff/pending`` that keeps it open.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,7 @@ This table follows each finding of the design review of the cdac8 plan, and each
      - high
      - With node B bits spread through the array the node B tree is 93 to 150 um long, 25 to 37 fF at 240 aF/um, against a 24 fF limit with a 4 x 4 um unit.
      - Node B bits take the innermost positions, adjacent node B plates are joined directly, node B leaves each side once and the unit is 8 x 8 um.
-     - ``tests/test_placement.py`` asserts that node B is innermost. The ``array_lsb_top_parasitic`` row of ``signoff run signoff/cdac8_sky130.toml`` measures 1.51 % at ff_cold on the extracted array. The whole-block ``lsb_top_parasitic`` row is open under ``cdac8_sky130:spec:lsb_top_parasitic``.
+     - ``tests/test_placement.py`` asserts that node B is innermost. The ``array_lsb_top_parasitic`` row of ``signoff run signoff/cdac8_sky130.toml`` measures 1.75 % at ff_cold on the extracted array. The whole-block ``lsb_top_parasitic`` row is open under ``cdac8_sky130:spec:lsb_top_parasitic``.
    * - 4
      - INL, not DNL, sets the node B parasitic budget.
      - high
@@ -42,7 +42,7 @@ This table follows each finding of the design review of the cdac8 plan, and each
      - medium
      - A 4 x 4 um MIM is 34.45 fF at tt and 29.27 fF at the low corner, and extracted wiring does not scale, so 21 fF of node B wiring reads 4.35 % at tt and 5.12 % at ff_cold.
      - C0 comes from the kit model, and every percentage is stated at the low-capacitance corner.
-     - The unit sizing study reads C0 from the kit's parameter files and checks one value in ngspice. The ``array_lsb_top_parasitic`` row runs at every corner, and ff_cold is the worst at 1.51 % against 1.32 % at tt.
+     - The unit sizing study reads C0 from the kit's parameter files and checks one value in ngspice. The ``array_lsb_top_parasitic`` row runs at every corner, and ff_cold is the worst at 1.75 % against 1.53 % at tt.
    * - 6
      - The centroid invariant cannot hold on a clustered or interleaved build.
      - medium
@@ -73,12 +73,30 @@ This table follows each finding of the design review of the cdac8 plan, and each
      - A stand-in with 92 MIM units and 116 switches took 6 s at a 20 ps step but 24 to 55 s at 5 ps.
      - Transient benches use a fixed largest time step, and the CI time is measured whenever a bench is added.
      - The README records the CI time of each run. The transient benches are not written yet.
-   * - 11
+   * - R1
      - Nothing says who returns the LSB array to the recycling state before sampling ends.
      - medium
      - If the SAR logic holds the last requests until sample falls and the LSB switches follow the requests alone, the requests clear while nodes A and B float, and every result carries an error of up to 7 LSB set by the previous code. Benches that start with the requests low pass.
      - cdac8 is to force every LSB pair into the recycling state while ``sample`` is high, whatever ``up`` and ``dn`` are, and its port table is to say so.
      - Not built yet. The switch drivers come with the whole cdac8, to be tested with requests held from a previous code. The rule is kept in the reason of ``cdac8_sky130:spec:msb_settling``, the row of the switches.
+   * - 11
+     - The attenuation capacitor's bottom plate ran unshielded among the bit tracks.
+     - high
+     - It is node A but ran as a met2 track and met1 collector beside the bit nets, 13.1 fF of it beside msb4a_p. The pair weights of the first array were 64.450, 32.038, 16.100, 8, 3.993, 2.037 and 0.996 LSB, 0.31 LSB of wiring DNL and 0.40 LSB of wiring INL at tt with no mismatch.
+     - Each attenuation unit sits next to a node A tile and its bottom plate is tied to that tile's top plate inside the array, so node A needs no track, collector or ``joined`` entry. Tracks pass under an attenuation unit on met1 beneath a ground shield. The shield check now fails any node A or node B shape outside the tiles other than shielded top-plate metal.
+     - The ``array_weights`` bench and the rows ``array_wiring_dnl`` and ``array_wiring_inl``, 0.014 and 0.021 LSB at ff_cold in ``signoff run signoff/cdac8_sky130.toml``. The fault ``atten_plate_unshielded`` puts the track and collector back and fails ``array_wiring_dnl`` at 0.46 LSB. ``test_shield_fails_node_a_on_a_lower_metal_outside_the_tiles``. Vectors whose MSB segment is too small to hold the attenuation units beside it stop, listed under ``culvert:miss:attenuation_beside_a_small_msb_segment``.
+   * - 12
+     - The wiring row would also have measured node B's parasitic.
+     - high
+     - With pair weights taken as extracted, Cp at the 2 % target alone gives 0.12 LSB of DNL and 0.23 LSB of INL at ff_cold, so a 0.1 LSB row would fail with perfect wiring.
+     - The post step scales the LSB halves of each side by one factor so that the LSB pairs weigh 7 LSB before it takes DNL and INL, and the rows hold 0.05 LSB. The segment's gain is printed as ``lsb_gain_error_lsb``.
+     - ``tests/test_array_weights.py``: a node B parasitic alone gives no wiring error, a heavy pair 7 gives the hand-calculated DNL and INL on both sides of 0.05 LSB, 13 fF planted onto node A weighs as 64 (1 + 13 fF / 16 C0) in ngspice, and a missing or garbled line fails. ``studies/array_weights_matrix.py`` agrees with the bench within 2.8e-6 on every pair.
+   * - 15
+     - Equal stubs would add node B parasitic and face node A.
+     - medium
+     - A routable placement leaves many unjoined node B stubs, most of them tip to tip with node A stubs, and 1 fF from node A to node B moves INL by 0.05 LSB.
+     - Every unit carries four stubs over its own bottom-plate margin, so their capacitance joins the unit's own, and a ground bar over a ground plane stands between every pair of facing node A and node B stubs that no route separates. The node B budget counts the stubs and bars.
+     - The ``array_lsb_top_parasitic`` row measures 1.75 % of the LSB array and 1.85 % of 14 C0 at ff_cold. The wiring per unit to its own node lies between 6.45 and 6.75 fF for every bit (``studies/array_wiring.py``), and node A to node B beside the attenuation units is 14.48 fF, most of it the same wiring as every unit has, in ``cdac8_array.md``.
    * - 13
      - A centroid limit taken as a distance forces node A into the centre.
      - high

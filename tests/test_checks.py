@@ -338,6 +338,17 @@ def test_shield_lines_one_nm_short_fail(sketch, tmp_path):
     assert all(f"from y = {(LENGTH - 1) / 1000:.3f} to {LENGTH / 1000:.3f} um" in failure for failure in failures)
 
 
+def test_shield_fails_node_a_on_a_lower_metal_outside_the_tiles(sketch, tmp_path):
+    case = sketch("shield_case")
+    case.box("met2", -3000, 0, -2660, LENGTH).label("met2", "topp", -2830, 200)
+    gds = shielded_route(sketch, tmp_path / "shield.gds", case=case)
+
+    failures = shield(gds, SHIELD_REPORT)
+
+    assert len(failures) == 1
+    assert failures[0].startswith("topp met2 at (-3.000, 0.000; -2.660, 20.000) um: outside the tiles")
+
+
 def bent_route(sketch, path, notch=False):
     """A midp route up from (0, 0) that turns right at (0, LENGTH), with its shield drawn as the router does.
 

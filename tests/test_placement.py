@@ -83,16 +83,16 @@ def test_report_offsets_match_a_hand_calculation():
     offsets_p = {"msb2a": (0, 0), "msb2b": (0, 0), "msb1a": (0, -1), "msb1b": (-1, -1),
                  "atten": (0, 0), "lsb1a": (0, 0), "lsb1b": (0, 1)}
     # the middle tile (3, 3) has its centre 3 x 13.6 + 6.8 = 47.6 um from the first tile's corner, which lies
-    # 1.0 + 0.7 x 7 + 0.17 = 6.07 um right of and 1.0 um above the cell origin, and side N mirrors side P
+    # 1.0 + 0.7 x 6 + 0.17 = 5.37 um right of and 1.0 um above the cell origin, and side N mirrors side P
     # about x = 7 x 13.6 + 2.0 = 97.2 um in the tile frame
-    centroid_p = (47600 + 6070, 47600 + 1000)
-    centroid_n = (2 * 97200 - 47600 + 6070, 47600 + 1000)
+    centroid_p = (47600 + 5370, 47600 + 1000)
+    centroid_n = (2 * 97200 - 47600 + 5370, 47600 + 1000)
 
     report = placement(plan_array(kits.load("sky130"), "2:1/2/1"))
 
     assert report["size"] == 5
-    assert report["sides"]["p"]["centroid_nm"] == [53670, 48600] == list(centroid_p)
-    assert report["sides"]["n"]["centroid_nm"] == [152870, 48600] == list(centroid_n)
+    assert report["sides"]["p"]["centroid_nm"] == [52970, 48600] == list(centroid_p)
+    assert report["sides"]["n"]["centroid_nm"] == [152170, 48600] == list(centroid_n)
     for side, centre, mirror in (("p", centroid_p, 1), ("n", centroid_n, -1)):
         for bit in report["sides"][side]["bits"]:
             x, y = offsets_p[bit["name"]]

@@ -1,6 +1,6 @@
 import pytest
 
-from culvert_grid import build, kits
+from culvert_grid import BuildError, build, kits
 from culvert_grid.blocks.cdac8 import build_array, plan_array
 from culvert_grid.blocks.routing import pieces
 from culvert_grid.checks.cli import CHECKS
@@ -81,3 +81,11 @@ def test_gradient_error_matches_a_hand_calculation():
     assert report["sides"]["p"]["bits"][7]["name"] == "msb1b"
     assert report["sides"]["p"]["bits"][7]["gradient_lsb"][0] == pytest.approx(-5.44e-4, rel=1e-6)
     assert report["sides"]["n"]["bits"][7]["gradient_lsb"][0] == pytest.approx(5.44e-4, rel=1e-6)
+
+
+@pytest.mark.xfail(strict=True, raises=BuildError,
+                   reason="node A of a single MSB pair is two units beside the centre, so no point-symmetric pair "
+                          "of places lies next to it for the attenuation units, whose bottom plates tie to node A")
+@pytest.mark.parametrize("vector", ["1/2/4:2:1", "2:1/4/2:1"])
+def test_attenuation_units_find_node_a_beside_a_small_msb_segment(vector):
+    build_array(kits.load("sky130"), vector=vector)

@@ -4,9 +4,12 @@ import klayout.db as kdb
 
 from culvert_grid import BuildError, primitives
 from culvert_grid.blocks.plan import ATTENUATION, GROUND, VECTOR, array_ports, net, switched
-from culvert_grid.blocks.routing import route_array
+from culvert_grid.blocks.routing import route_array, strap_edge
 from culvert_grid.placement import parse_vector, place
 from culvert_grid.views.gds import Layout
+
+
+TIE_DIRECTIONS = (("left", (-1, 0)), ("right", (1, 0)), ("down", (0, -1)), ("up", (0, 1)))
 
 
 @dataclass
@@ -19,6 +22,7 @@ class Tile:
     top: str
     bottom: str
     joins: list = field(default_factory=list)
+    tie: str | None = None
 
     @property
     def dummy(self):
@@ -79,7 +83,17 @@ def plan_array(kit, vector=VECTOR, size=None, intent="common-centroid", name="cd
             if column in (0, full - 1) or row in (0, full - 1):
                 tiles[column, row] = Tile(column, row, None, GROUND, GROUND)
 
-    collectors = [GROUND, "A"] + [bit.name for bit in switched(bits)]
+    # the attenuation capacitor's bottom plate is node A, tied to the top plate of a node A neighbour
+    for (column, row), here in sorted(tiles.items()):
+        if here.bit == ATTENUATION:
+            here.tie = next((direction for direction, (dx, dy) in TIE_DIRECTIONS
+                             if not tiles[column + dx, row + dy].dummy and tiles[column + dx, row + dy].top == "A"),
+                            None)
+            if here.tie is None:
+                raise BuildError(f"the attenuation unit at column {column}, row {row} has no node A neighbour "
+                                 "to tie its bottom plate to")
+
+    collectors = [GROUND] + [bit.name for bit in switched(bits)]
     left, bottom = frame_origin(kit, collectors)
     axis_x2 = 2 * (full * tile.pitch) + kit.side_separation
     centres = {}
@@ -89,6 +103,12 @@ def plan_array(kit, vector=VECTOR, size=None, intent="common-centroid", name="cd
         centres["p", column, row] = (x - left, y - bottom)
         centres["n", column, row] = (axis_x2 - x - left, y - bottom)
     return Array(name, kit, tile, bits, size, intent, vector, tiles, collectors, centres)
+
+
+def tie_edge(column, row, direction):
+    """The gap edge that a tie from the tile at column, row crosses."""
+    return {"left": ("up", column, row), "right": ("up", column + 1, row),
+            "down": ("right", column, row), "up": ("right", column, row + 1)}[direction]
 
 
 def frame_origin(kit, collectors):
@@ -102,7 +122,9 @@ def build_array(kit, vector=VECTOR, size=None, intent="common-centroid", name="c
     tiles = array.tiles
     full = array.size + 2
 
-    array.routes, joins = route_array(tiles, full)
+    # a tie crosses the gap towards its node A neighbour, where no route may run
+    ties = {tie_edge(column, row, here.tie) for (column, row), here in tiles.items() if here.tie is not None}
+    array.routes, joins = route_array(tiles, full, ties)
     for kind, column, row in sorted(joins):
         tiles[column, row].joins.append("right" if kind == "h" else "up")
 
@@ -152,12 +174,17 @@ def _draw_side(layout, array, name):
     lane_x = {role: -int(lanes[index][0]) for index, role in enumerate(collectors)}
     lane_top = {role: bottom_edge + kit.pin_length for role in collectors}
 
+    ground_track = {}
     for row in range(full):
-        in_row = sorted({tiles[column, row].bottom for column in range(full) if (column, row) in tiles},
-                        key=collectors.index)
+        in_row = sorted({tiles[column, row].bottom for column in range(full)
+                         if (column, row) in tiles and tiles[column, row].tie is None}, key=collectors.index)
         if len(in_row) > len(tracks.elements):
             raise BuildError(f"row {row} needs {len(in_row)} bottom-plate tracks, a tile of "
                              f"{tile.unit_side * kit.dbu_um:g} um holds {len(tracks.elements)}")
+
+        track_of = {role: int(tracks[in_row.index(role)][0]) for role in in_row}
+        if GROUND in track_of:
+            ground_track[row] = track_of[GROUND]
         reach = {}
         for column in range(full):
             here = tiles.get((column, row))
@@ -167,16 +194,46 @@ def _draw_side(layout, array, name):
             layout.place(side, dummy if here.dummy else unit, x0, y0)
             for direction in here.joins:
                 layout.place(side, join[direction], x0, y0)
+            if here.tie is not None:
+                layout.place(side, primitives.bottom_tie(kit, tile, here.tie), x0, y0)
+                continue
 
             # bottom-plate exit onto the row's track of its net
-            track_y = y0 + int(tracks[in_row.index(here.bottom)][0])
+            track_y = y0 + track_of[here.bottom]
             via_left = x0 + tile.plate[0] + kit.exit_via_offset
             layout.place(side, exit_via, via_left + exit_size // 2, track_y)
             reach[here.bottom] = max(reach.get(here.bottom, 0), via_left + exit_size)
+
+        # a ground shield covers the track layer under each tied bottom plate, which is node A
+        shields = []
+        for column in range(full):
+            if (column, row) in tiles and tiles[column, row].tie is not None:
+                low = column * tile.pitch + tile.plate[0] - kit.underpass_margin
+                high = column * tile.pitch + tile.plate[1] + kit.underpass_margin
+                if shields and low <= shields[-1][1] + 2 * kit.underpass_space:
+                    low = shields.pop()[0]
+                shields.append((low, high))
+        for low, high in shields:
+            layout.rect(side, kit.bottom_route, low, row * tile.pitch + tile.plate[0], high,
+                        row * tile.pitch + tile.plate[1])
+
         for role, right in reach.items():
-            y = row * tile.pitch + int(tracks[in_row.index(role)][0])
+            y = row * tile.pitch + track_of[role]
             x = lane_x[role]
-            layout.rect(side, kit.bottom_route, x - lane_half, y - track_half, right + kit.clearance, y + track_half)
+            start = x - lane_half
+            for low, high in shields:
+                if role == GROUND or right < low:
+                    continue
+                end, resume = low - kit.underpass_space, high + kit.underpass_space
+                before = end - kit.clearance - lane_size // 2
+                after = resume + kit.clearance + lane_size // 2
+                layout.rect(side, kit.bottom_route, start, y - track_half, end, y + track_half)
+                layout.place(side, lane_via, before, y)
+                layout.place(side, lane_via, after, y)
+                layout.rect(side, kit.collector, before - lane_size // 2 - kit.clearance, y - track_half,
+                            after + lane_size // 2 + kit.clearance, y + track_half)
+                start = resume
+            layout.rect(side, kit.bottom_route, start, y - track_half, right + kit.clearance, y + track_half)
             layout.place(side, lane_via, x, y)
             lane_top[role] = max(lane_top[role], y + lane_size // 2 + kit.clearance)
 
@@ -210,4 +267,24 @@ def _draw_side(layout, array, name):
             neighbour = tiles.get((column, 0))
             if neighbour is not None and neighbour.dummy:
                 layout.rect(side, kit.top_plate, x_from, tile.centre - stub_half, x_to, tile.centre + stub_half)
+
+    # ground between every pair of facing node A and node B stubs that no shielded route separates
+    occupied = set()
+    for route in array.routes:
+        occupied |= route.edges | {strap_edge(join) for join, _ in route.taps}
+    for (column, row), here in sorted(tiles.items()):
+        if here.dummy:
+            continue
+        for kind, (dx, dy), edge in (("vertical", (1, 0), ("up", column + 1, row)),
+                                     ("horizontal", (0, 1), ("right", column, row + 1))):
+            other = tiles.get((column + dx, row + dy))
+            # a row without a ground track has lost its dummy ring, which the dummy ring check reports
+            if other is None or other.dummy or other.top == here.top or edge in occupied or row not in ground_track:
+                continue
+            if kind == "vertical":
+                layout.place(side, primitives.fence(kit, tile, kind, ground_track[row]),
+                             (column + 1) * tile.pitch, row * tile.pitch)
+            else:
+                layout.place(side, primitives.fence(kit, tile, kind, ground_track[row]),
+                             column * tile.pitch, (row + 1) * tile.pitch)
     return side, pins

@@ -94,8 +94,10 @@ def pieces(tiles, joins, node):
     return sorted(groups.values(), key=min)
 
 
-def route_array(tiles, full):
+def route_array(tiles, full, blocked=frozenset()):
     """Routes of node B and node A that leave every node in one piece, and the straps that remain.
+
+    No route runs along a blocked edge, where something else crosses the gap.
 
     Node B is routed first, so that it takes the shortest way out; where that leaves node A no way, node A
     goes first.
@@ -111,7 +113,7 @@ def route_array(tiles, full):
                     others = set()
                     for other in routes.values():
                         others |= other.crossings
-                    routes[node] = _route_node(tiles, joins, full, node, others, forbidden)
+                    routes[node] = _route_node(tiles, joins, full, node, others, forbidden, blocked)
             except BuildError as error:
                 failure = failure or error
                 break
@@ -150,7 +152,7 @@ def _neighbours(point):
     return {(i, j), (i + 1, j), (i - 1, j), (i, j + 1), (i, j - 1)}
 
 
-def _route_node(tiles, joins, full, node, others, forbidden):
+def _route_node(tiles, joins, full, node, others, forbidden, blocked_edges):
     """A tree from the bottom edge to a strap of every piece of the node, clear of the other node's routes."""
     groups = pieces(tiles, joins, node)
     if not groups:
@@ -193,7 +195,8 @@ def _route_node(tiles, joins, full, node, others, forbidden):
             if index not in reached and join not in crossed:
                 for end in edge_ends(strap_edge(join)):
                     goals.setdefault(end, join)
-        path = _search(start, goals, joins, forbidden | {join for join, _ in route.taps}, open_point)
+        path = _search(start, goals, joins, forbidden | {join for join, _ in route.taps}, open_point,
+                       blocked_edges)
         if path is None:
             column, row = min(next(group for index, group in enumerate(groups) if index not in reached))
             raise BuildError(f"no free gap leads to the node {node} piece at column {column}, row {row}")
@@ -213,7 +216,7 @@ def _route_node(tiles, joins, full, node, others, forbidden):
     return route
 
 
-def _search(start, goals, joins, forbidden, open_point):
+def _search(start, goals, joins, forbidden, open_point, blocked_edges):
     """Cheapest path of steps from the start points to a goal crossing, ending with the goal's strap."""
     order = 0
     queue = []
@@ -234,7 +237,7 @@ def _search(start, goals, joins, forbidden, open_point):
             first, second = edge_ends(edge)
             other = second if first == point else first
             strap = crossed_strap(edge)
-            if not open_point(other) or other in done or strap in forbidden:
+            if not open_point(other) or other in done or strap in forbidden or edge in blocked_edges:
                 continue
             order += 1
             step = 1.0 + (CUT_COST if strap in joins else 0.0)

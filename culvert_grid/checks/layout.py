@@ -62,21 +62,26 @@ def unit_count(gds, report, kit=None):
 
 
 def _footprints(nets):
-    """Bottom plates under capacitors, each with the name of its top-plate net (None if unnamed or mixed)."""
+    """Bottom plates under capacitors, each with the names of the nets on its plates.
+
+    A plate under capacitors whose top plates differ carries no top-plate name.
+    """
     plates = nets.flat(nets.bottom_plate).overlapping(nets.flat(nets.capacitor))
     capacitors = nets.capacitors()
     found = []
     for polygon in plates.each():
-        tops = {capacitor.top for capacitor in capacitors if polygon.inside(capacitor.box.center())}
-        found.append((polygon.bbox(), tops.pop() if len(tops) == 1 else None))
+        under = [capacitor for capacitor in capacitors if polygon.inside(capacitor.box.center())]
+        tops = {capacitor.top for capacitor in under}
+        names = ({tops.pop()} if len(tops) == 1 else set()) | {capacitor.bottom for capacitor in under}
+        found.append((polygon.bbox(), names - {None}))
     return plates, found
 
 
 def _join_windows(plates, footprints, name):
-    """Gaps between facing bottom plates whose top plates are both on the named net."""
+    """Gaps between facing bottom plates whose tiles both carry the named net, on either plate."""
     windows = kdb.Region()
     windows.merged_semantics = False
-    ours = [box for box, top in footprints if top == name]
+    ours = [box for box, names in footprints if name in names]
     for first in ours:
         for second in ours:
             low_x, high_x = max(first.left, second.left), min(first.right, second.right)
@@ -194,10 +199,11 @@ def _side_gaps(piece, lines, reach, cut):
 
 
 def shield(gds, report, kit=None):
-    """Every top-plate shape outside the unit tiles runs between ground lines over a ground plane.
+    """Every shape of node A or node B outside the unit tiles is top plate that runs between ground lines
+    over a ground plane.
 
     The unit tiles are the bottom-plate footprints and the join windows, the gaps between two facing
-    bottom plates whose top plates are on the net of the shape. A top-plate net without a label fails.
+    bottom plates whose tiles both carry the net of the shape. A node without a label fails.
     """
     report = load_report(report)
     sides(report)
@@ -227,6 +233,12 @@ def shield(gds, report, kit=None):
         tiles = plates + _join_windows(plates, footprints, name)
         outside = nets.region_of([net], nets.top_plate) - tiles
         ends = tiles + frame
+        for layer in nets.metals:
+            if layer == nets.top_plate:
+                continue
+            for piece in (nets.region_of([net], layer) - plates).each():
+                failures.append(f"{name} {layer} at {nets.box(piece.bbox())}: outside the tiles the node runs "
+                                f"on {nets.top_plate} only, inside its shield")
         for piece in outside.each():
             where = f"{name} {nets.top_plate} at {nets.box(piece.bbox())}"
             bare = kdb.Region(piece) - plane

@@ -82,6 +82,8 @@ class Kit:
     edge_margin: int
     pin_length: int
     side_separation: int
+    underpass_margin: int
+    underpass_space: int
 
     def __post_init__(self):
         roles = [self.top_plate, self.bottom_plate, self.shield_plane, self.bottom_route, self.collector,

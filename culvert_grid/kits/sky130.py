@@ -63,4 +63,8 @@ KIT = make(
     edge_margin=1000,
     pin_length=400,
     side_separation=4000,
+
+    # a track that passes under a node A bottom plate drops to met1 beneath a ground met2 shield
+    underpass_margin=1000,
+    underpass_space=300,
 )

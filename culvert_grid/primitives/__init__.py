@@ -30,7 +30,7 @@ def template(cell, extent, shapes, pins=None):
     return UserDefinedTemplate(name=cell, bbox_func=bbox, pins_func=pin_map, generate_func=generate)
 
 
-def _plates(kit, tile):
+def plates(kit, tile):
     plate_low, plate_high = tile.plate
     cap_low, cap_high = tile.capacitor
     top_low, top_high = tile.top
@@ -51,15 +51,25 @@ def _plates(kit, tile):
 
 
 def unit_tile(kit, tile):
-    """One unit capacitor in its pitch cell, with the top-plate pin over the capacitor."""
+    """One unit capacitor in its pitch cell, with the top-plate pin over the capacitor.
+
+    A stub runs from the top plate to the bottom plate's edge on every side, joined or not, so that every
+    unit has the same top plate over its own bottom plate whatever its neighbours are.
+    """
     low, high = tile.top
-    return template("unit_tile", [[0, 0], [tile.pitch, tile.pitch]], _plates(kit, tile),
+    half = kit.stub_width // 2
+    edge_low, edge_high = tile.plate
+    stubs = [box(kit.top_plate, high, tile.centre - half, edge_high, tile.centre + half),
+             box(kit.top_plate, edge_low, tile.centre - half, low, tile.centre + half),
+             box(kit.top_plate, tile.centre - half, high, tile.centre + half, edge_high),
+             box(kit.top_plate, tile.centre - half, edge_low, tile.centre + half, low)]
+    return template("unit_tile", [[0, 0], [tile.pitch, tile.pitch]], plates(kit, tile) + stubs,
                     pins={"top": (kit.top_plate, [[low, low], [high, high]])})
 
 
 def dummy_tile(kit, tile):
     """A unit capacitor whose top plate is strapped down to its bottom plate in the upper margin."""
-    shapes = _plates(kit, tile)
+    shapes = plates(kit, tile)
     via = kit.vias[-1]
     size = kit.via_size[via]
     strap_half = min(kit.tie_strap_half, (tile.top[1] - tile.top[0]) // 2)
@@ -77,6 +87,8 @@ def join(kit, tile, direction):
     """Top-plate strap from a tile to its right or upper neighbour, placed at the first tile's origin."""
     half = kit.stub_width // 2
     low, high = tile.top
+    # the tiles' own stubs reach their plate edges, so the strap spans the gap between them
+    low, high = tile.plate
     if direction == "right":
         strap = box(kit.top_plate, high, tile.centre - half, tile.pitch + low, tile.centre + half)
     elif direction == "up":
@@ -84,6 +96,75 @@ def join(kit, tile, direction):
     else:
         raise ValueError(f"unknown join direction {direction}")
     return template(f"join_{direction}", [[0, 0], [tile.pitch, tile.pitch]], [strap])
+
+
+def bottom_tie(kit, tile, direction):
+    """A narrow top-plate strap from the neighbouring tile in the given direction down onto this tile's
+    bottom plate.
+
+    The strap leaves the neighbour's top plate near its corner, clear of the stubs on the tiles' centre
+    lines, and ends over the bottom-plate margin beside the capacitor, where a via takes it down.
+    """
+    half = kit.route_width // 2
+    via = kit.vias[-1]
+    size = kit.via_size[via]
+    low, high = tile.top
+    middle = low + half
+    # drawn for a neighbour on the right, then turned
+    via_low = tile.capacitor[1] + kit.tie_via_offset
+    shapes = [(kit.top_plate, via_low - kit.via_enclosure, middle - half, tile.pitch + low, middle + half),
+              (via, via_low, middle - size // 2, via_low + size, middle + size // 2)]
+    turn = {"right": lambda x, y: (x, y), "left": lambda x, y: (tile.pitch - x, y),
+            "up": lambda x, y: (y, x), "down": lambda x, y: (y, tile.pitch - x)}
+    if direction not in turn:
+        raise ValueError(f"unknown tie direction {direction}")
+    rects = []
+    for layer, x1, y1, x2, y2 in shapes:
+        (a, b), (c, d) = turn[direction](x1, y1), turn[direction](x2, y2)
+        rects.append(box(layer, a, b, c, d))
+    return template(f"bottom_tie_{direction}", [[0, 0], [tile.pitch, tile.pitch]], rects)
+
+
+def fence(kit, tile, kind, drop):
+    """A ground bar in the gap between facing stubs of node A and node B, over a ground plane that runs to
+    the ground track of a row and drops onto it.
+
+    A vertical fence is placed at the gap line's crossing with the bottom of its row, and drop is that row's
+    ground track. A horizontal fence is placed at the left end of its gap line segment, and drop is the
+    ground track of the row below, which the plane reaches down the gap line at the segment's left end.
+    """
+    half = kit.shield_width // 2
+    reach = kit.stub_width // 2 + kit.shield_gap
+    plane = kit.shield_span // 2
+    via3, via2 = kit.vias[-1], kit.vias[-2]
+    size3, size2 = kit.via_size[via3], kit.via_size[via2]
+    if kit.shield_via_pitch < size3 + kit.shield_gap:
+        raise ValueError("the shield via pitch leaves no room between vias")
+    if kind == "vertical":
+        bar = (-half, tile.centre - reach, half, tile.centre + reach)
+        planes = [(-plane, min(bar[1], drop - plane), plane, max(bar[3], drop + plane))]
+        landing = (0, drop)
+    elif kind == "horizontal":
+        bar = (tile.centre - reach, -half, tile.centre + reach, half)
+        planes = [(-plane, -plane, bar[2], plane), (-plane, drop - tile.pitch - plane, plane, plane)]
+        landing = (0, drop - tile.pitch)
+    else:
+        raise ValueError(f"unknown fence kind {kind}")
+
+    shapes = [box(kit.top_plate, *bar)] + [box(kit.shield_plane, *piece) for piece in planes]
+    shapes.append(box(via2, landing[0] - size2 // 2, landing[1] - size2 // 2, landing[0] + size2 // 2,
+                      landing[1] + size2 // 2))
+    along = (bar[1], bar[3]) if kind == "vertical" else (bar[0], bar[2])
+    position = along[0] + kit.shield_via_margin
+    while position + size3 + kit.shield_via_margin <= along[1]:
+        if kind == "vertical":
+            shapes.append(box(via3, -size3 // 2, position, size3 // 2, position + size3))
+        else:
+            shapes.append(box(via3, position, -size3 // 2, position + size3, size3 // 2))
+        position += kit.shield_via_pitch
+    extent = [min(shape.xy[0][0] for shape in shapes), min(shape.xy[0][1] for shape in shapes),
+              max(shape.xy[1][0] for shape in shapes), max(shape.xy[1][1] for shape in shapes)]
+    return template(f"fence_{kind}_{drop}", [extent[:2], extent[2:]], shapes)
 
 
 def via(kit, name):

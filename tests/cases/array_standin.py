@@ -5,9 +5,11 @@ BITS = parse_vector(plan.VECTOR)
 PORTS = plan.array_ports(BITS)
 
 
-def standin(unit_ff, atten_ff, parasitic_ff):
-    """A cdac8_array subcircuit; parasitic_ff maps each side to its node B capacitance to vss."""
+def standin(unit_ff, atten_ff, parasitic_ff, extra=()):
+    """A cdac8_array subcircuit; parasitic_ff maps each side to its node B capacitance to vss, and extra
+    holds more capacitors as (net, net, fF)."""
     lines = [f".subckt cdac8_array {' '.join(PORTS)}"]
+    lines += [f"Cextra{index} {first} {second} {value}f" for index, (first, second, value) in enumerate(extra)]
     for side in plan.SIDES:
         node_b = plan.top_net("B", side)
         for bit in plan.switched(BITS):

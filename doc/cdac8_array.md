@@ -17,10 +17,11 @@ Every capacitor is a whole number of unit tiles. A tile is one pitch cell of the
 | gap between bottom plates | 4.6 um |
 | pitch | 13.6 um in x and y |
 | top-plate contacts | 5 x 5 via3 on capm, under a 7.2 x 7.2 um met4 plate |
-| join to a neighbour | met4 stub 2 um wide from the plate to the cell edge |
+| stubs | met4, 2 um wide, from the top plate to the bottom plate's edge on all four sides |
+| join to a neighbour | met4 strap 2 um wide across the gap between two stubs |
 | bottom-plate exit | one via2 in the outer 0.5 um margin, onto a met2 track |
 
-The unit size comes from the unit sizing study in `unit_sizing.md`. The gap is set by the 1.2 um spacing that the kit demands between separate MIM bottom plates and other met3, plus a 2 um shield plane, so that a shielded route fits between any two tiles.
+Every unit carries its four stubs whether they are joined or not, so that each unit has the same top plate over its own bottom plate and the same wiring capacitance to its node. The unit size comes from the unit sizing study in `unit_sizing.md`. The gap is set by the 1.2 um spacing that the kit demands between separate MIM bottom plates and other met3, plus a 2 um shield plane, so that a shielded route fits between any two tiles.
 
 ## Placement
 
@@ -36,7 +37,11 @@ Adjacent tiles whose top plates are on the same node are joined directly by met4
 
 Each tree runs between two `vss` met4 shield lines over a `vss` met3 plane. The lines turn with the route at its corners, stop short of the straps the tree ends on and tie into the dummy tiles of the lowest row. In cdac8 each tree is a single exit. Node B leaves from a strap in row 2 and node A from a strap in the lowest unit row.
 
-Each row has one met2 track for every bottom-plate net in it, under the bottom plates. The tracks run to met1 collectors on the outer side of each array, one per net, which end in labelled pins at the bottom edge. A met2 rail over the top of both arrays joins the two `vss` collectors.
+The attenuation capacitor's bottom plate is node A. Each attenuation unit sits next to a node A tile, and a 0.4 um met4 tie leaves that tile's top plate near its corner, crosses the gap and drops through a via3 onto the attenuation unit's bottom-plate margin. Node A thus has no wire outside its tiles and its shielded route. No route runs along a gap that a tie crosses.
+
+Wherever a node A tile and a node B tile face each other across a gap that no route runs along, a `vss` met4 bar stands in the gap between their stubs, over a `vss` met3 plane that drops through a via2 onto the row's ground track.
+
+Each row has one met2 track for every bottom-plate net in it, under the bottom plates. The tracks run to met1 collectors on the outer side of each array, one per net, which end in labelled pins at the bottom edge. A met2 rail over the top of both arrays joins the two `vss` collectors. Under an attenuation unit every track but ground drops to met1 for the width of the tile, beneath a `vss` met2 shield that covers the tile, so that no bit net sees node A's bottom plate.
 
 ## Cell hierarchy
 
@@ -50,6 +55,8 @@ The GDS is a cell hierarchy. Each laygo2 template of `culvert_grid.primitives` g
 | `dummy_tile` | a unit capacitor with both plates strapped together |
 | `join_right`, `join_up` | a met4 strap to the next tile |
 | `cdac8_array_route_a`, `cdac8_array_route_b` | the routing tree of node A or node B, with its shield lines, shield plane and vias |
+| `bottom_tie_DIRECTION` | the tie from a node A neighbour onto an attenuation unit's bottom plate |
+| `fence_vertical_Y`, `fence_horizontal_Y` | a ground bar between facing node A and node B stubs, dropping onto the ground track at Y nm |
 | `via1_cut`, `via2_cut` | one via cut |
 
 Pins and labels are drawn in the top cell, each with the net name of its own side, so the side cell carries no names. The kit object of `culvert_grid.kits` holds every layer, rule and dimension that these cells use, and the unit side is an input of the build (see the README).
@@ -61,7 +68,6 @@ Every pin sits at the bottom edge of the cell. Names ending in `_p` or `p` belon
 | port | layer | meaning |
 |---|---|---|
 | topp, topn | met4 | node A, the top plates of the MSB array |
-| topp, topn | met1 | bottom plates of the attenuation capacitor, joined to node A by the level above |
 | midp, midn | met4 | node B, the top plates of the LSB array and of the attenuation capacitor |
 | msb4a_p ... msb1b_p, msb4a_n ... msb1b_n | met1 | bottom plates of the MSB halves |
 | lsb3a_p ... lsb1b_p, lsb3a_n ... lsb1b_n | met1 | bottom plates of the LSB halves |
@@ -73,14 +79,73 @@ The figures below come from `signoff run signoff/cdac8_sky130.toml` on the views
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| LSB array at node B (fF) | 1948.4 | 2210.9 | 1705.5 |
-| attenuation capacitor (fF) | 280.6 | 318.1 | 245.9 |
-| node B parasitic Cp (fF) | 25.7 | 25.7 | 25.7 |
-| Cp as a share of the LSB array (%) | 1.32 | 1.16 | 1.51 |
+| LSB array at node B (fF) | 1952.1 | 2214.6 | 1709.1 |
+| attenuation capacitor (fF) | 280.2 | 317.7 | 245.5 |
+| node B parasitic Cp (fF) | 29.9 | 29.9 | 29.9 |
+| Cp as a share of the LSB array (%) | 1.53 | 1.35 | 1.75 |
+| Cp as a share of 14 C0 (%) | 1.61 | 1.41 | 1.85 |
 
-Cp is worst at ff_cold, where the MIM capacitance is lowest and the extracted wiring stays the same. At 1.51 % it meets the 2 % design target and the 5 % limit of the specification. The sum of the capacitances from `midp` to every net but the LSB bottom plates and node A in the extracted netlist (`build/signoff/cdac8_sky130/netlists/cdac8_array.spice`) is 14.54 fF to the substrate, 10.49 fF to `vss` and 0.69 fF to the MSB bottom plates, 25.72 fF in all, which agrees with the bench. The same netlist holds a further 14.91 fF between node A and node B, mostly from the wiring of the attenuation capacitor's bottom plate, which the bench counts with the attenuation capacitor.
+Cp is worst at ff_cold, where the MIM capacitance is lowest and the extracted wiring stays the same. At 1.85 % of 14 C0 (C0 = 115.49 fF) it meets the 2 % design target and the 5 % limit of the specification. The measured LSB array holds 14 C0 and the wiring of its units beside the MIM device, about 6.5 fF a unit.
 
-The cell measures 272.14 x 123.84 um, 33,702 um2 for both sides (the `cdac8_array.area_um2` figure of the sign-off run), or 16,851 um2 per side with the collectors.
+The cell measures 33,528 um2 for both sides (the `cdac8_array.area_um2` figure of the sign-off run).
+
+## Array weights
+
+The `array_weights` bench (`benches/sky130/cdac8_array_weights.sp`, written by `benches/sky130/array_weights.py`) drives the bottom plate of each half in turn on its own copy of the extracted array, with nodes A and B floating and every other plate at ground, and reads node A. A post step in the same script turns the 14 steps of each side into the figures below. The pair weights are relative to pair 4 at 8 LSB. For `wiring_dnl_lsb` and `wiring_inl_lsb` the LSB halves of each side are scaled by one factor so that the LSB pairs weigh 7 LSB, because the segment's common gain belongs to the node B parasitic and the attenuation capacitor. DNL and INL then come from all 255 thresholds of the SAR with an endpoint fit. The rows `array_wiring_dnl` and `array_wiring_inl` hold them to 0.05 LSB.
+
+| pair | 7 | 6 | 5 | 4 | 3 | 2 | 1 |
+|---|---|---|---|---|---|---|---|
+| ideal (LSB) | 64 | 32 | 16 | 8 | 4 | 2 | 1 |
+| first array at tt (LSB) | 64.450 | 32.038 | 16.100 | 8 | 3.993 | 2.037 | 0.996 |
+| this array at tt (LSB) | 64.028 | 32.015 | 16.013 | 8 | 3.991 | 1.992 | 0.993 |
+
+| figure | tt | ss_hot | ff_cold | first array, tt |
+|---|---|---|---|---|
+| wiring DNL (LSB) | 0.012 | 0.011 | 0.014 | 0.305 |
+| wiring INL (LSB) | 0.018 | 0.016 | 0.021 | 0.397 |
+| LSB segment gain error (LSB) | -0.023 | -0.021 | -0.027 | 0.026 |
+| node A to node B beside the attenuation units (fF) | 14.48 | 14.48 | 14.48 | 13.85 |
+
+The first array's figures come from the same bench on the layout of the first cell-hierarchy commit, and match the extraction analysis of the design review. Three changes took the error out. The attenuation capacitor's bottom plate no longer runs as a met2 track and met1 collector among the bit nets, the tracks under an attenuation unit pass beneath a ground shield, and every unit carries all four stubs. The LSB gain error is the node B parasitic's, which its own rows judge.
+
+The pair weights were computed a second time by `studies/array_weights_matrix.py`, which solves the capacitance matrix of the extracted netlist at tt with nodes A and B floating and the MIM units at the bench's C0. Every pair of both sides agrees with the bench within 2.8e-6 of its weight.
+
+The wiring of each bit, from `studies/array_wiring.py` on the extracted netlist of the same run, side P:
+
+| bit | units | to its own node per unit (fF) | to the other node (fF) |
+|---|---|---|---|
+| msb4a | 8 | 6.58 | 0.232 |
+| msb4b | 8 | 6.56 | 0.104 |
+| msb3a | 4 | 6.61 | 0.035 |
+| msb3b | 4 | 6.54 | 0.012 |
+| msb2a | 2 | 6.61 | 0.041 |
+| msb2b | 2 | 6.63 | 0.037 |
+| msb1a | 1 | 6.52 | 0.016 |
+| msb1b | 1 | 6.50 | 0.014 |
+| lsb3a | 4 | 6.63 | 0.376 |
+| lsb3b | 4 | 6.52 | 0.517 |
+| lsb2a | 2 | 6.68 | 0.286 |
+| lsb2b | 2 | 6.45 | 0.060 |
+| lsb1a | 1 | 6.75 | 0.018 |
+| lsb1b | 1 | 6.59 | 0.034 |
+
+The largest coupling left onto node A is that of lsb3b, 0.52 fF, which moves the weight of pair 3 by about 0.016 LSB. lsb3b, lsb3a and lsb2a sit next to the attenuation units, whose bottom plates face theirs across the gaps.
+
+The node A to node B figure is mostly the same wiring beside the device as every unit has, here on the two attenuation units, and it scales the attenuation capacitor as every unit's wiring scales its own.
+
+### Wiring beside the MIM device
+
+Magic extracts each unit as a MIM device and, beside it, about 6.3 fF between its top and bottom plates. `studies/unit_fringe.py` extracts one unit tile on its own in five variants to find where it comes from.
+
+| variant | top to bottom beside the device (fF) |
+|---|---|
+| drawn unit with its four stubs | 6.34 |
+| drawn unit without stubs | 5.63 |
+| top plate inset 2.0 um, no stubs | 2.31 |
+| bottom-plate margin 0.2 um, no stubs | 5.38 |
+| top plate inset 2.0 um, margin 0.2 um, no stubs | 2.28 |
+
+The stubs over the bottom-plate margin add 0.70 fF. The met4 top plate, 0.4 um inside the edge of capm, adds 3.3 fF of fringe down to the met3 margin. About 2.3 fF stays whatever the top plate and the margin are. It is the fringe of the capm edge onto the bottom plate, the edge effect that the model's dw term describes (ca (16 um x dw + dw x dw), 4.8 fF at tt), so where dw stands for that fringe, Magic's extraction beside the kit's MIM model counts it a second time. Whether the met4 part is also in the model cannot be read from the model files, which give no layout for their fit. The part is the same for every unit, so it scales every weight alike and cancels in the pair ratios, but it adds about 2 % to the LSB array in the node B figures above.
 
 ## Second array
 
@@ -88,9 +153,9 @@ The cell measures 272.14 x 123.84 um, 33,702 um2 for both sides (the `cdac8_arra
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| LSB array at node B (fF) | 4179.2 | 4741.7 | 3658.6 |
-| attenuation capacitor (fF) | 281.8 | 319.3 | 247.1 |
-| node B parasitic Cp (fF) | 59.5 | 59.5 | 59.5 |
-| Cp as a share of the LSB array (%) | 1.42 | 1.26 | 1.63 |
+| LSB array at node B (fF) | 4184.7 | 4747.3 | 3664.1 |
+| attenuation capacitor (fF) | 280.9 | 318.4 | 246.2 |
+| node B parasitic Cp (fF) | 66.3 | 66.3 | 66.3 |
+| Cp as a share of the LSB array (%) | 1.59 | 1.40 | 1.81 |
 
-The extracted netlist gives 59.51 fF from `midp` to the substrate, `vss` and the MSB bottom plates, the same as the bench. The cell has 68,897 um2 for both sides.
+The cell has 68,647 um2 for both sides.

@@ -91,7 +91,7 @@ Source: studies/unit_sizing.py, run with seed 1.
 
 Cp grows only slowly with the unit, because the fringe and the joins do not depend on the side in this estimate, so a larger unit lowers the percentage almost in proportion to its area.
 
-The built 8 x 8 um array was extracted afterwards. The `array_lsb_top_parasitic` row of `signoff run signoff/cdac8_sky130.toml` measured Cp = 25.7 fF, 1.51 % of the LSB array at ff_cold (see `cdac8_array.md`), 2.3 fF below this estimate.
+The built 8 x 8 um array was extracted afterwards. The `array_lsb_top_parasitic` row of `signoff run signoff/cdac8_sky130.toml` measured Cp = 29.9 fF, 1.75 % of the LSB array at ff_cold (see `cdac8_array.md`), 1.9 fF above this estimate, which leaves out the stubs on every unit and the ground bars between facing nodes.
 
 ## Area
 
@@ -119,4 +119,4 @@ The unit is sized against the larger mismatch figure, that of sky130_fd_pr. The 
 
 Source: studies/unit_sizing.py, run with seed 1 and 2000 samples.
 
-The unit is 8 x 8 um, 132.84 fF at the typical corner and 115.49 fF at the low corner. It is the smallest side that meets both the mismatch criterion and the parasitic target. A 6 x 6 um unit misses both, with 0.312 LSB of 3 sigma DNL and 2.933 % of parasitic. The 8 x 8 um estimate is 1.732 %, and the extracted array measured 1.51 %. A 10 x 10 um unit also meets every criterion and takes 30 % more area per side.
+The unit is 8 x 8 um, 132.84 fF at the typical corner and 115.49 fF at the low corner. It is the smallest side that meets both the mismatch criterion and the parasitic target. A 6 x 6 um unit misses both, with 0.312 LSB of 3 sigma DNL and 2.933 % of parasitic. The 8 x 8 um estimate is 1.732 %, and the extracted array measured 1.85 % of 14 C0. A 10 x 10 um unit also meets every criterion and takes 30 % more area per side.
