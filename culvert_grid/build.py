@@ -6,10 +6,11 @@ from pathlib import Path
 
 from culvert_grid import BuildError, kits
 from culvert_grid.blocks.cdac8 import build_array, plan_array
+from culvert_grid.blocks.devices import DEVICE_CELLS, build_device_cell, device_cell_netlist
 from culvert_grid.blocks.plan import ARRAYS
 from culvert_grid.views import lef, report, spice
 
-BLOCKS = tuple(ARRAYS)
+BLOCKS = tuple(ARRAYS) + tuple(DEVICE_CELLS)
 
 
 def unit_side_nm(kit, unit_side_um):
@@ -24,12 +25,24 @@ def unit_side_nm(kit, unit_side_um):
     return nm
 
 
+def _gds(built, block):
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / f"{block}.gds"
+        built.write_gds(path)
+        return path.read_bytes()
+
+
 def views(kit_name, block, vector=None, size=None, intent="common-centroid", placement_only=False,
           unit_side=None):
     """Every view of one block as {relative path: bytes}, made in memory before anything is written."""
     kit = kits.load(kit_name)
     if block not in BLOCKS:
         raise BuildError(f"unknown block '{block}'; known blocks: {', '.join(BLOCKS)}")
+    if block in DEVICE_CELLS:
+        if placement_only:
+            return {}
+        test = build_device_cell(kit, block)
+        return {f"gds/{block}.gds": _gds(test, block), f"views/{block}.spice": device_cell_netlist(test).encode()}
     vector = vector or ARRAYS[block]
     side = unit_side_nm(kit, unit_side)
     if placement_only:
@@ -39,12 +52,8 @@ def views(kit_name, block, vector=None, size=None, intent="common-centroid", pla
                 f"views/{block}.placement.md": report.placement_markdown(placed).encode()}
     array = build_array(kit, vector=vector, size=size, intent=intent, name=block, unit_side=side)
     placed = report.placement(array)
-    with tempfile.TemporaryDirectory() as folder:
-        path = Path(folder) / f"{block}.gds"
-        array.write_gds(path)
-        gds = path.read_bytes()
     return {
-        f"gds/{block}.gds": gds,
+        f"gds/{block}.gds": _gds(array, block),
         f"views/{block}.spice": spice.array_netlist(array).encode(),
         f"views/{block}.lef": lef.macro(array).encode(),
         f"views/{block}.placement.json": report.placement_json(placed).encode(),

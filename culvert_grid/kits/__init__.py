@@ -85,6 +85,19 @@ class Kit:
     underpass_margin: int
     underpass_space: int
 
+    # transistors, taps and their contacts
+    device_layers: dict
+    device_rules: dict
+    nfet_model: str
+    pfet_model: str
+
+    DEVICE_LAYERS = ("diff", "tap", "poly", "licon", "li", "mcon", "nwell", "nsdm", "psdm", "npc")
+    DEVICE_RULES = ("gate_length", "contact", "contact_pitch", "contact_to_gate", "diff_enclosure",
+                    "diff_enclosure_end", "tap_enclosure", "endcap", "gate_bar_gap", "gate_bar_enclosure",
+                    "li_enclosure", "li_length", "mcon", "mcon_pitch", "metal_enclosure", "metal_enclosure_end",
+                    "metal_length", "implant_enclosure", "npc_enclosure", "nwell_enclosure", "tap_space",
+                    "via_metal_enclosure")
+
     def __post_init__(self):
         roles = [self.top_plate, self.bottom_plate, self.shield_plane, self.bottom_route, self.collector,
                  self.capacitor, self.boundary, *self.vias, *self.lef_layers]
@@ -94,6 +107,13 @@ class Kit:
         missing = sorted(set(self.vias) - set(self.via_size))
         if missing:
             raise BuildError(f"kit {self.name} gives no size for {', '.join(missing)}")
+        missing = sorted(set(self.DEVICE_LAYERS) - set(self.device_layers))
+        missing += sorted(set(self.DEVICE_RULES) - set(self.device_rules))
+        if missing:
+            raise BuildError(f"kit {self.name} lacks device entries: {', '.join(missing)}")
+        missing = sorted(set(self.device_layers.values()) - set(self.layers))
+        if missing:
+            raise BuildError(f"kit {self.name} names device layers it does not define: {', '.join(missing)}")
         if self.unit_side < self.unit_side_min:
             raise BuildError(f"kit {self.name} sizes its unit below its own minimum side")
 

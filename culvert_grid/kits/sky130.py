@@ -14,6 +14,9 @@ KIT = make(
         "met4": (71, 20), "met4.pin": (71, 16), "met4.label": (71, 5),
         "capm": (89, 44),
         "boundary": (235, 4),
+        "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon1": (66, 44),
+        "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
+        "li1": (67, 20), "li1.pin": (67, 16), "li1.label": (67, 5), "mcon": (67, 44),
     },
     lef_layers={"met1": "met1", "met2": "met2", "met3": "met3", "met4": "met4"},
 
@@ -67,4 +70,18 @@ KIT = make(
     # a track that passes under a node A bottom plate drops to met1 beneath a ground met2 shield
     underpass_margin=1000,
     underpass_space=300,
+
+    device_layers={"diff": "diff", "tap": "tap", "poly": "poly", "licon": "licon1", "li": "li1", "mcon": "mcon",
+                   "nwell": "nwell", "nsdm": "nsdm", "psdm": "psdm", "npc": "npc"},
+    # contacts keep a little more than the minimum from the gate and the diffusion edge
+    device_rules={
+        "gate_length": 150, "contact": 170, "contact_pitch": 340, "contact_to_gate": 100,
+        "diff_enclosure": 100, "diff_enclosure_end": 80, "tap_enclosure": 120, "endcap": 150,
+        "gate_bar_gap": 250, "gate_bar_enclosure": 80, "li_enclosure": 80, "li_length": 500,
+        "mcon": 170, "mcon_pitch": 360, "metal_enclosure": 45, "metal_enclosure_end": 60, "metal_length": 420,
+        "implant_enclosure": 130, "npc_enclosure": 100, "nwell_enclosure": 200, "tap_space": 600,
+        "via_metal_enclosure": 90,
+    },
+    nfet_model="sky130_fd_pr__nfet_01v8",
+    pfet_model="sky130_fd_pr__pfet_01v8",
 )

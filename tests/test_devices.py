@@ -1,0 +1,59 @@
+import dataclasses
+
+import pytest
+
+from culvert_grid import BuildError, kits
+from culvert_grid.blocks.devices import DEVICE_CELLS, build_device_cell, device_cell_netlist
+from culvert_grid.primitives import devices
+
+KIT = kits.load("sky130")
+
+
+def shapes(template, layer):
+    return [element for element in template.generate().native_elements.values() if element.layer[0] == layer]
+
+
+def test_transistor_has_a_column_on_each_side_of_every_finger():
+    template, finger = devices.transistor(KIT, "nfet", 1000, 3)
+
+    assert len(finger.columns) == 4
+    assert len(finger.gates) == 3
+    assert len(shapes(template, KIT.device_layers["poly"])) == 4
+    assert finger.gate_bar[0] - finger.width == KIT.device_rules["gate_bar_gap"]
+
+
+def test_contacts_keep_their_distance_from_every_gate():
+    rules = KIT.device_rules
+    template, _ = devices.transistor(KIT, "pfet", 1000, 2)
+    gates = [element.xy for element in shapes(template, KIT.device_layers["poly"])
+             if element.xy[1][0] - element.xy[0][0] == rules["gate_length"]]
+    contacts = [element.xy for element in shapes(template, KIT.device_layers["licon"]) if element.xy[1][1] <= 1000]
+
+    gaps = [min(abs(contact[0][0] - gate[1][0]), abs(gate[0][0] - contact[1][0])) for contact in contacts
+            for gate in gates]
+    assert min(gaps) == rules["contact_to_gate"]
+
+
+@pytest.mark.parametrize("kind, fingers, message", [("jfet", 1, "unknown transistor kind"),
+                                                    ("nfet", 0, "at least one finger")])
+def test_transistor_refuses_a_bad_request(kind, fingers, message):
+    with pytest.raises(ValueError, match=message):
+        devices.transistor(KIT, kind, 1000, fingers)
+
+
+def test_kit_without_a_device_rule_stops_the_load():
+    rules = dict(KIT.device_rules)
+    del rules["contact_to_gate"]
+
+    with pytest.raises(BuildError, match="lacks device entries: contact_to_gate"):
+        dataclasses.replace(KIT, device_rules=rules)
+
+
+@pytest.mark.parametrize("name", sorted(DEVICE_CELLS))
+def test_device_cell_netlist_lists_one_instance_a_finger(name):
+    netlist = device_cell_netlist(build_device_cell(KIT, name))
+
+    kind, _, _, fingers, body = DEVICE_CELLS[name]
+    model = KIT.nfet_model if kind == "nfet" else KIT.pfet_model
+    assert netlist.count(f" d g s {body} {model} w=1 l=0.15") == fingers
+    assert f".subckt {name} d g s {body}" in netlist
