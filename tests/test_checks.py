@@ -1,12 +1,15 @@
+import dataclasses
 import json
+from types import SimpleNamespace
 
 import klayout.db as kdb
 import pytest
 
+from culvert_grid import kits
 from culvert_grid.blocks.plan import SIDES
 from culvert_grid.checks import cli
 from culvert_grid.checks.inputs import CheckError
-from culvert_grid.checks.layout import dummy_ring, shield, unit_count
+from culvert_grid.checks.layout import dummy_ring, guard_ring, shield, unit_count
 from culvert_grid.checks.placement import centroid, neighbours
 from culvert_grid.placement import parse_vector
 
@@ -495,6 +498,99 @@ def test_dummy_ring_refuses_a_layout_without_the_cell(sketch, tmp_path):
         dummy_ring(ring_layout(sketch, tmp_path / "ring.gds"), dict(RING_REPORT, cell="cdac8_array"))
 
 
+# guard ring
+
+GUARD_REPORT = {"cell": "guard_case", "kit": "sky130", "vector": VECTOR, "sides": listed_sides(VECTOR)}
+GUARD_LAYERS = {"tap": (65, 44), "licon": (66, 44), "li": (67, 20), "li.label": (67, 5), "mcon": (67, 44)}
+SKY130 = kits.load("sky130")
+GUARD_KIT = dataclasses.replace(SKY130, layers={**SKY130.layers, **GUARD_LAYERS})
+CAPACITOR_EDGES = SKY130.tile().capacitor
+RING_MARGIN, RING_WIDTH = 1000, 500
+
+
+def guard_tiles(sketch):
+    """Side P in columns 0 and 1 and side N in columns 3 and 4."""
+    case = sketch("guard_case")
+    for column in (0, 1, 3, 4):
+        case.tile(column, 0)
+    return case
+
+
+def draw(case, layer, left, bottom, right, top):
+    case.cell.shapes(case.layout.layer(*GUARD_LAYERS[layer])).insert(kdb.Box(left, bottom, right, top))
+
+
+def guard_layout(sketch, path, gap=0, reach=RING_MARGIN, net="vss"):
+    """A tap ring around each side, tied through licon, li and mcon to met1 labelled with a net.
+
+    The faults go to side P. A gap opens its ring on the right, where reach sets its inner edge from the array.
+    """
+    case = guard_tiles(sketch)
+    for first in (0, 3):
+        faulty = first == 0
+        left = first * PITCH + CAPACITOR_EDGES[0] - RING_MARGIN
+        right = (first + 1) * PITCH + CAPACITOR_EDGES[1] + (reach if faulty else RING_MARGIN)
+        bottom, top = CAPACITOR_EDGES[0] - RING_MARGIN, CAPACITOR_EDGES[1] + RING_MARGIN
+        middle = (bottom + top) // 2
+        draw(case, "tap", left - RING_WIDTH, bottom - RING_WIDTH, right + RING_WIDTH, bottom)
+        draw(case, "tap", left - RING_WIDTH, top, right + RING_WIDTH, top + RING_WIDTH)
+        draw(case, "tap", left - RING_WIDTH, bottom, left, top)
+        draw(case, "tap", right, bottom, right + RING_WIDTH, middle)
+        draw(case, "tap", right, middle + (gap if faulty else 0), right + RING_WIDTH, top)
+
+        x, y = left + 2000, bottom - RING_WIDTH // 2
+        draw(case, "licon", x - 85, y - 85, x + 85, y + 85)
+        draw(case, "li", x - 200, y - 200, x + 200, y + 200)
+        draw(case, "mcon", x - 85, y - 85, x + 85, y + 85)
+        case.box("met1", x - 200, y - 200, x + 200, y + 200)
+        label = net if faulty else "vss"
+        if label:
+            case.label("met1", label, x, y)
+    return case.write(path)
+
+
+def test_guard_ring_closed_and_tied_passes(sketch, tmp_path):
+    assert guard_ring(guard_layout(sketch, tmp_path / "guard.gds"), GUARD_REPORT, GUARD_KIT) == []
+
+
+def test_guard_ring_with_a_gap_fails(sketch, tmp_path):
+    failures = guard_ring(guard_layout(sketch, tmp_path / "guard.gds", gap=1), GUARD_REPORT, GUARD_KIT)
+
+    assert len(failures) == 1
+    assert failures[0].startswith("side p: the tap ring at ") and "is open" in failures[0]
+
+
+@pytest.mark.parametrize("net, reached", [(None, "no labelled met1"), ("topp", "met1 on topp")])
+def test_guard_ring_not_tied_to_vss_fails(sketch, tmp_path, net, reached):
+    failures = guard_ring(guard_layout(sketch, tmp_path / "guard.gds", net=net), GUARD_REPORT, GUARD_KIT)
+
+    assert len(failures) == 1
+    assert failures[0].startswith("side p: ") and failures[0].endswith(f"not tied to vss, its tap reaches {reached}")
+
+
+def test_guard_ring_one_nm_inside_the_array_fails(sketch, tmp_path):
+    failures = guard_ring(guard_layout(sketch, tmp_path / "guard.gds", reach=-1), GUARD_REPORT, GUARD_KIT)
+
+    right = PITCH + CAPACITOR_EDGES[1]
+    assert len(failures) == 1
+    assert failures[0].startswith("side p: ") and "does not enclose the array" in failures[0]
+    assert f"capm at ({(right - 1) / 1000:.3f}, " in failures[0]
+
+
+def test_guard_ring_refuses_a_layout_without_tap(sketch, tmp_path):
+    gds = guard_tiles(sketch).write(tmp_path / "guard.gds")
+
+    with pytest.raises(CheckError, match=r"no tap shapes \(65/44\)"):
+        guard_ring(gds, GUARD_REPORT, GUARD_KIT)
+
+
+def test_guard_ring_refuses_a_kit_without_tap_layers(sketch, tmp_path):
+    kit = SimpleNamespace(name="sky130", layers={"met1": (68, 20)})
+
+    with pytest.raises(CheckError, match="defines no layer tap, licon, li, mcon"):
+        guard_ring(guard_layout(sketch, tmp_path / "guard.gds"), GUARD_REPORT, kit)
+
+
 # faults planted in the library's cdac8 array
 
 def test_unit_count_sees_a_unit_erased_from_cdac8(cdac8, sketch, tmp_path):
@@ -535,7 +631,7 @@ def test_shield_sees_a_plane_erased_from_cdac8(cdac8, sketch, tmp_path, net):
 # partial reports and layouts
 
 CHECKS = {"centroid": lambda gds, report: centroid(report), "neighbours": lambda gds, report: neighbours(report),
-          "unit count": unit_count, "shield": shield, "dummy ring": dummy_ring}
+          "unit count": unit_count, "shield": shield, "dummy ring": dummy_ring, "guard ring": guard_ring}
 
 
 @pytest.mark.parametrize("check", CHECKS)
@@ -595,7 +691,8 @@ def test_command_line_passes_the_cdac8_array(cdac8, write_json, capsys):
 
     lines = capsys.readouterr().out.splitlines()
     assert status == 0
-    assert lines == ["centroid: pass", "neighbours: pass", "unit count: pass", "shield: pass", "dummy ring: pass"]
+    assert lines == ["centroid: pass", "neighbours: pass", "unit count: pass", "shield: pass", "dummy ring: pass",
+                     "guard ring: pass"]
 
 
 def test_command_line_fails_on_a_missing_layout(cdac8, write_json, tmp_path, capsys):

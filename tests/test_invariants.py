@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from culvert_grid.checks.layout import dummy_ring, shield, unit_count
+from culvert_grid.checks.layout import dummy_ring, guard_ring, shield, unit_count
 from culvert_grid.checks.placement import centroid, neighbours
 
 # views built by make; a missing view makes the check raise, so the test fails and is never skipped
@@ -31,4 +31,9 @@ def test_shield_of_built_array():
 
 def test_dummy_ring_of_built_array():
     failures = dummy_ring(GDS, REPORT, "sky130")
+    assert not failures, "\n".join(failures)
+
+
+def test_guard_ring_of_built_array():
+    failures = guard_ring(GDS, REPORT, "sky130")
     assert not failures, "\n".join(failures)

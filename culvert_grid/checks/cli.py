@@ -1,7 +1,7 @@
 import argparse
 
 from culvert_grid.checks.inputs import CheckError
-from culvert_grid.checks.layout import dummy_ring, shield, unit_count
+from culvert_grid.checks.layout import dummy_ring, guard_ring, shield, unit_count
 from culvert_grid.checks.placement import centroid, neighbours
 
 CHECKS = (
@@ -10,6 +10,7 @@ CHECKS = (
     ("unit count", lambda args: unit_count(args.gds, args.report, args.kit)),
     ("shield", lambda args: shield(args.gds, args.report, args.kit)),
     ("dummy ring", lambda args: dummy_ring(args.gds, args.report, args.kit)),
+    ("guard ring", lambda args: guard_ring(args.gds, args.report, args.kit)),
 )
 
 

@@ -5,9 +5,10 @@ import klayout.db as kdb
 
 from culvert_grid.blocks.plan import GROUND, SIDES, bottom_net, top_net, top_nets
 from culvert_grid.checks.inputs import CheckError, bits, field, load_report, pair, pitch, sides, size
-from culvert_grid.checks.nets import Nets
+from culvert_grid.checks.nets import Nets, inner_point
 
 SHIELD_REACH_UM = 1.0
+TIE_ROLES = ("tap", "licon", "li", "mcon")
 
 
 def _expected_units(report):
@@ -286,4 +287,123 @@ def dummy_ring(gds, report, kit=None):
                              (("top", top), ("bottom", plate)) if nets.net_name(net) != GROUND]
                     if wrong:
                         failures.append(f"{where} has its {' and its '.join(wrong)}, not on {GROUND}")
+    return failures
+
+
+def _tie_layers(kit):
+    """(layer, datatype) of the tap and of its contacts up to mcon, by role.
+
+    A kit that maps roles to its own layer names in device_layers is read through that map.
+    """
+    names = getattr(kit, "device_layers", None) or {}
+    found, missing = {}, []
+    for role in TIE_ROLES:
+        name = names.get(role, role)
+        if name in kit.layers:
+            found[role] = kit.layers[name]
+        else:
+            missing.append(name)
+    if missing:
+        raise CheckError(f"kit {kit.name} defines no layer {', '.join(missing)}, so the guard rings cannot be traced")
+    return found
+
+
+def _side_arrays(nets):
+    """{side: bounding box of its capm shapes}, and the x that divides the sides.
+
+    The sides divide at the widest gap between columns of capacitors. Of two equal gaps the one nearer the middle
+    divides them.
+    """
+    capacitors = nets.flat(nets.capacitor)
+    columns = []
+    for left, right in sorted((polygon.bbox().left, polygon.bbox().right) for polygon in capacitors.each()):
+        if columns and left <= columns[-1][1]:
+            columns[-1][1] = max(columns[-1][1], right)
+        else:
+            columns.append([left, right])
+    if len(columns) < 2:
+        raise CheckError(f"the {nets.capacitor} shapes of cell {nets.name} form one block, with no gap between sides")
+
+    middle = columns[0][0] + columns[-1][1]
+    gaps = [(low[1], high[0]) for low, high in zip(columns, columns[1:])]
+    start, end = max(gaps, key=lambda gap: (gap[1] - gap[0], -abs(gap[0] + gap[1] - middle)))
+    split = (start + end) // 2
+    extent = capacitors.bbox()
+    halves = (kdb.Box(extent.left, extent.bottom, split, extent.top),
+              kdb.Box(split, extent.bottom, extent.right, extent.top))
+    return {side: (capacitors & kdb.Region(half)).bbox() for side, half in zip(SIDES, halves)}, split
+
+
+def _holes(polygon):
+    return [kdb.Polygon(list(polygon.each_point_hole(index))) for index in range(polygon.holes())]
+
+
+def _unclosed(nets, taps, side, array, split):
+    """Why no tap ring closes around a side's array."""
+    centre = array.center()
+    for polygon in taps.each():
+        for hole in _holes(polygon):
+            if hole.inside(centre):
+                outside = (kdb.Region(array) - kdb.Region(hole)).bbox()
+                return (f"side {side}: the tap ring at {nets.box(polygon.bbox())} does not enclose the array, "
+                        f"{nets.capacitor} at {nets.box(outside)} lies outside its hole")
+
+    left = side == SIDES[0]
+    near = kdb.Region([polygon for polygon in taps.each() if (polygon.bbox().center().x < split) == left])
+    if near.is_empty():
+        return f"side {side}: no tap ring around the array at {nets.box(array)}"
+    return (f"side {side}: the tap ring at {nets.box(near.bbox())} is open, no tap shape closes around "
+            f"the array at {nets.box(array)}")
+
+
+def guard_ring(gds, report, kit=None):
+    """Each side's array lies inside a closed ring of substrate tap that is contacted up to met1 on ground.
+
+    A side's array is the bounding box of its capm shapes. Its ring is a tap shape with a hole that holds the whole
+    box, and the ring is tied when licon, li and mcon carry its tap to met1 labelled as ground and as no other net.
+    The kit is a name or a kit object. An object lends its layer table to the tap layers, while the metals are
+    extracted with the kit of its name.
+    """
+    report = load_report(report)
+    sides(report)
+    given = None if kit is None or isinstance(kit, str) else kit
+    nets = Nets(gds, report, kit if given is None else given.name)
+    nets.require(nets.capacitor)
+    source = given or nets.kit
+    layers = _tie_layers(source)
+    # mcon lands on the lowest metal of the stack
+    metal = nets.metals[0]
+    layers[metal] = source.layers[metal]
+
+    taps = kdb.Region(nets.cell.begin_shapes_rec(nets.layout.layer(*layers["tap"]))).merged()
+    if taps.is_empty():
+        layer, datatype = layers["tap"]
+        raise CheckError(f"cell {nets.name} has no tap shapes ({layer}/{datatype}), so no side has a guard ring")
+
+    # trace the tap up to met1
+    extractor = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(nets.layout, nets.cell, []))
+    stack = [extractor.make_layer(nets.layout.layer(*layers[role]), role) for role in TIE_ROLES + (metal,)]
+    for lower, upper in zip(stack, stack[1:]):
+        extractor.connect(lower)
+        extractor.connect(lower, upper)
+    extractor.connect(stack[-1])
+    extractor.extract_netlist()
+
+    failures = []
+    arrays, split = _side_arrays(nets)
+    for side, array in arrays.items():
+        rings = [polygon for polygon in taps.each()
+                 if any((kdb.Region(array) - kdb.Region(hole)).is_empty() for hole in _holes(polygon))]
+        if not rings:
+            failures.append(_unclosed(nets, taps, side, array, split))
+            continue
+
+        ring = rings[0]
+        net = extractor.probe_net(stack[0], inner_point(ring))
+        reached = extractor.shapes_of_net(net, stack[-1], True) if net is not None else kdb.Region()
+        names = {nets.net_name(nets.net_at(metal, inner_point(polygon))) for polygon in reached.each()} - {None}
+        if names != {GROUND}:
+            found = f"{metal} on {', '.join(sorted(names))}" if names else f"no labelled {metal}"
+            failures.append(f"side {side}: the tap ring at {nets.box(ring.bbox())} is not tied to {GROUND}, "
+                            f"its tap reaches {found}")
     return failures

@@ -90,6 +90,7 @@ class Kit:
     device_rules: dict
     nfet_model: str
     pfet_model: str
+    guard_ring_inset: int
 
     DEVICE_LAYERS = ("diff", "tap", "poly", "licon", "li", "mcon", "nwell", "nsdm", "psdm", "npc")
     DEVICE_RULES = ("gate_length", "contact", "contact_pitch", "contact_to_gate", "diff_enclosure",

@@ -84,4 +84,6 @@ KIT = make(
     },
     nfet_model="sky130_fd_pr__nfet_01v8",
     pfet_model="sky130_fd_pr__pfet_01v8",
+    # the guard ring runs in the outer half gap of the dummy ring, clear of the collectors
+    guard_ring_inset=400,
 )

@@ -120,3 +120,48 @@ def tap(kit, kind, length):
     extent = (min(shape.xy[0][0] for shape in shapes), min(shape.xy[0][1] for shape in shapes),
               max(shape.xy[1][0] for shape in shapes), max(shape.xy[1][1] for shape in shapes))
     return template(f"{kind}_tap_{length}", [list(extent[:2]), list(extent[2:])], shapes), width
+
+
+def guard_ring(kit, width, height, inset, tie):
+    """A closed substrate tap ring inset into the frame of a width x height array, its contacts and local
+    interconnect all round, and one tie at height tie on its left side up through met1 onto a met2 ground track, or none for None.
+    """
+    rules, layer = kit.device_rules, kit.device_layers
+    contact, pitch, enclosure = rules["contact"], rules["contact_pitch"], rules["tap_enclosure"]
+    band = contact + 2 * enclosure
+    low, high = inset, inset + band
+    sides = [(low, low, width - low, high), (low, height - high, width - low, height - low),
+             (low, low, high, height - low), (width - high, low, width - low, height - low)]
+    shapes = [box(layer["tap"], *side) for side in sides]
+    implant = rules["implant_enclosure"]
+    shapes += [box(layer["psdm"], left - implant, bottom - implant, right + implant, top + implant)
+               for left, bottom, right, top in sides]
+
+    # contacts and local interconnect along the middle of the band
+    middle = low + enclosure
+    shapes += [box(layer["li"], middle, middle, width - middle, middle + contact),
+               box(layer["li"], middle, height - middle - contact, width - middle, height - middle),
+               box(layer["li"], middle, middle, middle + contact, height - middle),
+               box(layer["li"], width - middle - contact, middle, width - middle, height - middle)]
+    for start, end, along_x, at in ((high, width - high, True, middle), (high, width - high, True, height - middle - contact),
+                                    (high, height - high, False, middle), (high, height - high, False, width - middle - contact)):
+        count = (end - start - contact) // pitch + 1
+        first = (start + end - (count - 1) * pitch - contact) // 2
+        for index in range(count):
+            position = first + index * pitch
+            if along_x:
+                shapes.append(box(layer["licon"], position, at, position + contact, at + contact))
+            else:
+                shapes.append(box(layer["licon"], at, position, at + contact, position + contact))
+
+    # tie onto the ground track
+    if tie is None:
+        return template(f"guard_ring_{width}_{height}_untied", [[0, 0], [width, height]], shapes)
+    mcon, via = rules["mcon"], kit.vias[0]
+    size = kit.via_size[via]
+    centre = middle + contact // 2
+    pad = max(mcon, size) // 2 + rules["via_metal_enclosure"]
+    shapes += [box(layer["mcon"], centre - mcon // 2, tie - mcon // 2, centre + mcon // 2, tie + mcon // 2),
+               box(kit.collector, centre - pad, tie - pad, centre + pad, tie + pad),
+               box(via, centre - size // 2, tie - size // 2, centre + size // 2, tie + size // 2)]
+    return template(f"guard_ring_{width}_{height}_{tie}", [[0, 0], [width, height]], shapes)

@@ -43,6 +43,10 @@ Wherever a node A tile and a node B tile face each other across a gap that no ro
 
 Each row has one met2 track for every bottom-plate net in it, under the bottom plates. The tracks run to met1 collectors on the outer side of each array, one per net, which end in labelled pins at the bottom edge. A met2 rail over the top of both arrays joins the two `vss` collectors. Under an attenuation unit every track but ground drops to met1 for the width of the tile, beneath a `vss` met2 shield that covers the tile, so that no bit net sees node A's bottom plate.
 
+## Guard ring
+
+A closed ring of p+ substrate tap, 0.41 um wide, runs round the tiles of each side in the outer half gap of the dummy ring, 0.4 um inside the tile frame and clear of the collectors. It is contacted through licon to li1 all round and tied to `vss` once, through an mcon, a met1 pad and a via1, onto the ground track of the lowest row. Tracks and routes cross it on their own layers. The guard ring check of `culvert_grid.checks` finds each side's ring closed round all its capacitors and tied to `vss`, and the fault `guard_ring_removed` must fail it.
+
 ## Cell hierarchy
 
 The GDS is a cell hierarchy. Each laygo2 template of `culvert_grid.primitives` gives one cell, which the side cell places on the kit's grids, and the top cell holds the P side and its mirror image as two instances of the side cell.
@@ -56,6 +60,7 @@ The GDS is a cell hierarchy. Each laygo2 template of `culvert_grid.primitives` g
 | `join_right`, `join_up` | a met4 strap to the next tile |
 | `cdac8_array_route_a`, `cdac8_array_route_b` | the routing tree of node A or node B, with its shield lines, shield plane and vias |
 | `bottom_tie_DIRECTION` | the tie from a node A neighbour onto an attenuation unit's bottom plate |
+| `guard_ring_W_H_Y` | the substrate guard ring round a side of W x H nm, tied at height Y nm |
 | `fence_vertical_Y`, `fence_horizontal_Y` | a ground bar between facing node A and node B stubs, dropping onto the ground track at Y nm |
 | `via1_cut`, `via2_cut` | one via cut |
 
