@@ -6,11 +6,12 @@ from pathlib import Path
 
 from culvert_grid import BuildError, kits
 from culvert_grid.blocks.cdac8 import build_array, plan_array
-from culvert_grid.blocks.devices import DEVICE_CELLS, build_device_cell, device_cell_netlist
+from culvert_grid.blocks.devices import (DEVICE_CELLS, LOGIC_CELLS, build_device_cell, build_logic_cell,
+                                         device_cell_netlist, logic_cell_netlist)
 from culvert_grid.blocks.plan import ARRAYS
 from culvert_grid.views import lef, report, spice
 
-BLOCKS = tuple(ARRAYS) + tuple(DEVICE_CELLS)
+BLOCKS = tuple(ARRAYS) + tuple(DEVICE_CELLS) + tuple(LOGIC_CELLS)
 
 
 def unit_side_nm(kit, unit_side_um):
@@ -38,6 +39,11 @@ def views(kit_name, block, vector=None, size=None, intent="common-centroid", pla
     kit = kits.load(kit_name)
     if block not in BLOCKS:
         raise BuildError(f"unknown block '{block}'; known blocks: {', '.join(BLOCKS)}")
+    if block in LOGIC_CELLS:
+        if placement_only:
+            return {}
+        built = build_logic_cell(kit, block)
+        return {f"gds/{block}.gds": _gds(built, block), f"views/{block}.spice": logic_cell_netlist(built).encode()}
     if block in DEVICE_CELLS:
         if placement_only:
             return {}

@@ -4,7 +4,7 @@ import pytest
 
 from culvert_grid import BuildError, kits
 from culvert_grid.blocks.devices import DEVICE_CELLS, build_device_cell, device_cell_netlist
-from culvert_grid.primitives import devices
+from culvert_grid.primitives import devices, logic
 
 KIT = kits.load("sky130")
 
@@ -57,3 +57,31 @@ def test_device_cell_netlist_lists_one_instance_a_finger(name):
     model = KIT.nfet_model if kind == "nfet" else KIT.pfet_model
     assert netlist.count(f" d g s {body} {model} w=1 l=0.15") == fingers
     assert f".subckt {name} d g s {body}" in netlist
+
+
+@pytest.mark.parametrize("kind, pins", [("inv", {"a", "y", "vdd", "vss"}), ("nor2", {"a", "b", "y", "vdd", "vss"}),
+                                        ("nand2", {"a", "b", "y", "vdd", "vss"}),
+                                        ("tgate", {"en", "en_b", "a", "b", "vdd", "vss"})])
+def test_logic_cell_has_its_pins_and_one_transistor_a_gate_and_row(kind, pins):
+    _, gate = logic.gate(KIT, kind, 420, 840)
+
+    assert set(gate.pins) == pins
+    assert len(gate.devices) == 2 * len(logic.GATES[kind]["gates"])
+
+
+def test_nor2_puts_its_p_devices_in_series_and_n_devices_in_parallel():
+    _, gate = logic.gate(KIT, "nor2", 420, 840)
+
+    n_devices = [device for device in gate.devices if device[0] == KIT.nfet_model]
+    p_devices = [device for device in gate.devices if device[0] == KIT.pfet_model]
+    assert all({device[1], device[3]} == {"y", "vss"} for device in n_devices)
+    assert {frozenset((device[1], device[3])) for device in p_devices} == {frozenset(("vdd", "mid")),
+                                                                           frozenset(("mid", "y"))}
+
+
+def test_kit_without_a_logic_rule_stops_the_load():
+    rules = dict(KIT.logic_rules)
+    del rules["gate_band"]
+
+    with pytest.raises(BuildError, match="lacks logic cell entries: gate_band"):
+        dataclasses.replace(KIT, logic_rules=rules)

@@ -91,6 +91,7 @@ class Kit:
     nfet_model: str
     pfet_model: str
     guard_ring_inset: int
+    logic_rules: dict
 
     DEVICE_LAYERS = ("diff", "tap", "poly", "licon", "li", "mcon", "nwell", "nsdm", "psdm", "npc")
     DEVICE_RULES = ("gate_length", "contact", "contact_pitch", "contact_to_gate", "diff_enclosure",
@@ -98,6 +99,9 @@ class Kit:
                     "li_enclosure", "li_length", "mcon", "mcon_pitch", "metal_enclosure", "metal_enclosure_end",
                     "metal_length", "implant_enclosure", "npc_enclosure", "nwell_enclosure", "tap_space",
                     "via_metal_enclosure")
+
+    LOGIC_RULES = ("rail_tap", "tap_to_diff", "gate_band", "contact_to_gate", "side_margin", "band_metal",
+                   "pad_offset", "pad_enclosure")
 
     def __post_init__(self):
         roles = [self.top_plate, self.bottom_plate, self.shield_plane, self.bottom_route, self.collector,
@@ -112,6 +116,9 @@ class Kit:
         missing += sorted(set(self.DEVICE_RULES) - set(self.device_rules))
         if missing:
             raise BuildError(f"kit {self.name} lacks device entries: {', '.join(missing)}")
+        missing = sorted(set(self.LOGIC_RULES) - set(self.logic_rules))
+        if missing:
+            raise BuildError(f"kit {self.name} lacks logic cell entries: {', '.join(missing)}")
         missing = sorted(set(self.device_layers.values()) - set(self.layers))
         if missing:
             raise BuildError(f"kit {self.name} names device layers it does not define: {', '.join(missing)}")

@@ -18,7 +18,7 @@ KIT = make(
         "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
         "li1": (67, 20), "li1.pin": (67, 16), "li1.label": (67, 5), "mcon": (67, 44),
     },
-    lef_layers={"met1": "met1", "met2": "met2", "met3": "met3", "met4": "met4"},
+    lef_layers={"li1": "li1", "met1": "met1", "met2": "met2", "met3": "met3", "met4": "met4"},
 
     top_plate="met4",
     bottom_plate="met3",
@@ -86,4 +86,7 @@ KIT = make(
     pfet_model="sky130_fd_pr__pfet_01v8",
     # the guard ring runs in the outer half gap of the dummy ring, clear of the collectors
     guard_ring_inset=400,
+    # one-row logic cells: taps under both rails, gates contacted in the band between the rows
+    logic_rules={"rail_tap": 410, "tap_to_diff": 500, "gate_band": 1600, "contact_to_gate": 220, "side_margin": 200,
+                 "band_metal": 400, "pad_offset": 200, "pad_enclosure": 50},
 )
