@@ -72,7 +72,7 @@ The figures below are those of the capacitor arrays alone. The whole cdac8, with
 | cdac10_array node B parasitic, share of the LSB array (%) | 1.59 | 1.40 | 1.81 | `array10_lsb_top_parasitic` row of the same run |
 | cdac10_array area per side (um2) | 34,324 | | | half of `cdac10_array.area_um2` of the same run |
 
-The unit capacitor is an 8 x 8 um MIM, chosen by the study in `doc/unit_sizing.md`. The array is described in `doc/cdac8_array.md`, and `doc/design_review.rst` follows each design review finding to the test or run that covers it.
+The unit capacitor is an 8 x 8 um MIM, chosen by the study in `doc/unit_sizing.md`. The array is described in `doc/cdac8_array.md`, the switch templates and their sizing in `doc/cdac8_switches.md`, and `doc/design_review.rst` follows each design review finding to the test or run that covers it.
 
 A clean clone passed `.ci/run` in 95 s held to two cores with taskset (`make test` 92 s), for pytest and one `signoff run` of both arrays with five planted faults.
 
@@ -82,7 +82,7 @@ A clean clone passed `.ci/run` in 95 s held to two cores with taskset (`make tes
 |---|---|
 | `culvert_grid.kits` | one kit object per kit, holding every layer, rule, laygo2 grid and tile dimension, checked complete when loaded |
 | `culvert_grid.placement` | unit maps from a weight vector and an intent |
-| `culvert_grid.primitives` | laygo2 templates for the unit tile, dummy tile, joins, vias and shielded routing tree, each drawn as one cell |
+| `culvert_grid.primitives` | laygo2 templates for the unit tile, dummy tile, joins, ties, fences, vias, shielded routing tree and guard ring, the SKY130 transistors and taps, and one-row logic cells, each drawn as one cell |
 | `culvert_grid.blocks` | the plan of cdac8 (vectors, net names, port order), the router of node A and node B, and the capacitor arrays |
 | `culvert_grid.views` | GDS cell hierarchy (klayout.db), SPICE (jinja2), LEF and the placement report |
 | `culvert_grid.checks` | placement invariants and layout checks on a built GDS |
