@@ -3,6 +3,7 @@ import dataclasses
 import pytest
 
 from culvert_grid import BuildError, kits
+from culvert_grid.blocks import switches
 from culvert_grid.blocks.devices import DEVICE_CELLS, build_device_cell, device_cell_netlist
 from culvert_grid.primitives import devices, logic
 
@@ -83,5 +84,29 @@ def test_kit_without_a_logic_rule_stops_the_load():
     rules = dict(KIT.logic_rules)
     del rules["gate_band"]
 
-    with pytest.raises(BuildError, match="lacks logic cell entries: gate_band"):
+    with pytest.raises(BuildError, match="lacks logic and switch cell entries: gate_band"):
         dataclasses.replace(KIT, logic_rules=rules)
+
+
+@pytest.mark.parametrize("name", sorted(switches.LSB_SWITCHES))
+def test_switch_cell_netlist_scales_the_switches_with_the_units(name):
+    built = switches.build_lsb_switch(KIT, name)
+    netlist = switches.switch_netlist(built)
+
+    units = switches.LSB_SWITCHES[name]
+    assert netlist.count(f" plate gn vrefn vss {KIT.nfet_model} w=0.42 l=0.15") == units
+    assert netlist.count(f" plate gp vrefp vdd {KIT.pfet_model} w=1 l=0.15") == units
+    assert f".subckt {name} c plate vrefp vrefn vdd vss" in netlist
+
+
+def test_driver_waits_for_each_switch_gate_through_the_other():
+    driven = {nets["y"]: (kind, nets) for _, kind, nets in switches.DRIVER}
+
+    # the n gate's NOR listens to the p gate through three inverters, the p enable to the n gate through two
+    for start, source, stages in (("gn", "gp", 3), ("pen", "gn", 2)):
+        chain, net = [], driven[start][1]["b"]
+        while net != source:
+            assert driven[net][0] == "inv", net
+            chain.append(net)
+            net = driven[net][1]["a"]
+        assert len(chain) == stages

@@ -80,10 +80,11 @@ def gate(kit, kind, n_width, p_width):
 
     # diffusions and their implants
     implant = rules["implant_enclosure"]
+    # implants run to the cell edges, so that they merge with the next cell's
     for row, name in (("n", "nsdm"), ("p", "psdm")):
         low, high = rows[row]
         shapes.append(box(layer["diff"], margin, low, margin + diff_right, high))
-        shapes.append(box(layer[name], margin - implant, low - implant, margin + diff_right + implant, high + implant))
+        shapes.append(box(layer[name], 0, low - implant, width, high + implant))
 
     # contacts in every column, each on its own li strip
     strips = {}

@@ -28,8 +28,10 @@ class Layout:
             cell.shapes(self.layer(element.layer[0])).insert(kdb.Box(int(left), int(bottom), int(right), int(top)))
         return cell
 
-    def place(self, parent, template, x, y):
-        parent.insert(kdb.CellInstArray(self.cell_of(template).cell_index(), kdb.Trans(int(x), int(y))))
+    def place(self, parent, template, x, y, mirror=False):
+        """An instance of the template's cell at x, y, mirrored about the x axis first when asked."""
+        transform = kdb.Trans(kdb.Trans.M0, int(x), int(y)) if mirror else kdb.Trans(int(x), int(y))
+        parent.insert(kdb.CellInstArray(self.cell_of(template).cell_index(), transform))
 
     def rect(self, cell, layer, x1, y1, x2, y2):
         left, right = sorted((int(x1), int(x2)))
