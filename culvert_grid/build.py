@@ -9,10 +9,10 @@ from culvert_grid.blocks.cdac8 import build_array, plan_array
 from culvert_grid.blocks.devices import (DEVICE_CELLS, LOGIC_CELLS, build_device_cell, build_logic_cell,
                                          device_cell_netlist, logic_cell_netlist)
 from culvert_grid.blocks.plan import ARRAYS
-from culvert_grid.blocks.switches import LSB_SWITCHES, build_lsb_switch, switch_netlist
+from culvert_grid.blocks.switches import SWITCH_CELLS, build_switch, switch_netlist
 from culvert_grid.views import lef, report, spice
 
-BLOCKS = tuple(ARRAYS) + tuple(DEVICE_CELLS) + tuple(LOGIC_CELLS) + tuple(LSB_SWITCHES)
+BLOCKS = tuple(ARRAYS) + tuple(DEVICE_CELLS) + tuple(LOGIC_CELLS) + tuple(SWITCH_CELLS)
 
 
 def unit_side_nm(kit, unit_side_um):
@@ -40,10 +40,10 @@ def views(kit_name, block, vector=None, size=None, intent="common-centroid", pla
     kit = kits.load(kit_name)
     if block not in BLOCKS:
         raise BuildError(f"unknown block '{block}'; known blocks: {', '.join(BLOCKS)}")
-    if block in LSB_SWITCHES:
+    if block in SWITCH_CELLS:
         if placement_only:
             return {}
-        built = build_lsb_switch(kit, block)
+        built = build_switch(kit, block)
         return {f"gds/{block}.gds": _gds(built, block), f"views/{block}.spice": switch_netlist(built).encode()}
     if block in LOGIC_CELLS:
         if placement_only:

@@ -46,7 +46,7 @@ def gate_subckts(kit):
     lines = []
     length = kit.device_rules["gate_length"] * kit.dbu_um
     for kind in ("inv", "nor2"):
-        _, cell = logic.gate(kit, kind, 420, 840)
+        _, cell = logic.gate(kit, kind, kit.switch_rules["logic_n"], kit.switch_rules["logic_p"])
         pins = sorted(cell.pins)
         lines.append(f".subckt {kind} {' '.join(pins)}")
         lines += [f"X{index} {drain} {gate} {source} {body} {model} w={width * kit.dbu_um:g} l={length:g}"

@@ -90,7 +90,7 @@ def test_kit_without_a_logic_rule_stops_the_load():
 
 @pytest.mark.parametrize("name", sorted(switches.LSB_SWITCHES))
 def test_switch_cell_netlist_scales_the_switches_with_the_units(name):
-    built = switches.build_lsb_switch(KIT, name)
+    built = switches.build_switch(KIT, name)
     netlist = switches.switch_netlist(built)
 
     units = switches.LSB_SWITCHES[name]
@@ -110,3 +110,31 @@ def test_driver_waits_for_each_switch_gate_through_the_other():
             chain.append(net)
             net = driven[net][1]["a"]
         assert len(chain) == stages
+
+
+def settle(driver, inputs):
+    """Steady values of a driver's nets for fixed inputs, iterated from all low."""
+    functions = {"inv": lambda pins: not pins["a"], "nor2": lambda pins: not (pins["a"] or pins["b"]),
+                 "nand2": lambda pins: not (pins["a"] and pins["b"])}
+    values = dict(inputs)
+    for _ in range(4 * len(driver)):
+        for _, kind, nets in driver:
+            values[nets["y"]] = functions[kind]({pin: values.get(net, False) for pin, net in nets.items() if pin != "y"})
+    return values
+
+
+@pytest.mark.parametrize("s, c, on", [(True, False, "input"), (True, True, "input"), (False, False, "vrefp"),
+                                      (False, True, "vrefn")])
+def test_msb_driver_turns_on_exactly_one_switch(s, c, on):
+    values = settle(switches.MSB_DRIVER, {"s": s, "c": c})
+
+    switched = {"input": values["gin"] and not values["gin_b"], "vrefp": not values["gp"], "vrefn": values["gn"]}
+    assert [name for name, state in switched.items() if state] == [on]
+
+
+def test_msb_switch_netlist_has_its_input_transmission_gate():
+    netlist = switches.switch_netlist(switches.build_switch(KIT, "msb_switch_8"))
+
+    assert netlist.count(f" plate gin vin vss {KIT.nfet_model} w=0.42 l=0.15") == 8
+    assert netlist.count(f" plate gin_b vin vdd {KIT.pfet_model} w=1 l=0.15") == 8
+    assert ".subckt msb_switch_8 c s vin plate vrefp vrefn vdd vss" in netlist

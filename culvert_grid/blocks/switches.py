@@ -15,8 +15,39 @@ DRIVER = (
     ("d4", "inv", {"a": "dp1", "y": "dp2"}),
     ("d5", "inv", {"a": "dp2", "y": "dp"}),
 )
-LSB_SWITCHES = {"lsb_switch_1": 1, "lsb_switch_4": 4}
-PORTS = ("c", "plate", "vrefp", "vrefn", "vdd", "vss")
+# the driver of an MSB half: the input switch samples while s is high, and each switch waits for the others
+MSB_DRIVER = (
+    ("sb", "inv", {"a": "s", "y": "sb"}),
+    ("cb", "inv", {"a": "c", "y": "cb"}),
+    ("x1", "nand2", {"a": "sb", "b": "c", "y": "x1"}),
+    ("x2", "nand2", {"a": "poff", "b": "inoff", "y": "x2"}),
+    ("n", "nor2", {"a": "x1", "b": "x2", "y": "gn"}),
+    ("x3", "nand2", {"a": "sb", "b": "cb", "y": "x3"}),
+    ("x4", "nand2", {"a": "noff", "b": "inoff", "y": "x4"}),
+    ("p", "nor2", {"a": "x3", "b": "x4", "y": "pen"}),
+    ("gp", "inv", {"a": "pen", "y": "gp"}),
+    ("x5", "nand2", {"a": "poff", "b": "noff", "y": "x5"}),
+    ("in", "nor2", {"a": "sb", "b": "x5", "y": "gin"}),
+    ("inb", "inv", {"a": "gin", "y": "gin_b"}),
+    ("p1", "inv", {"a": "gp", "y": "poff1"}),
+    ("p2", "inv", {"a": "poff1", "y": "poff"}),
+    ("n1", "inv", {"a": "gn", "y": "noff1"}),
+    ("n2", "inv", {"a": "noff1", "y": "noff2"}),
+    ("n3", "inv", {"a": "noff2", "y": "noff"}),
+    ("i1", "inv", {"a": "gin_b", "y": "inoff1"}),
+    ("i2", "inv", {"a": "inoff1", "y": "inoff"}),
+)
+# switches as (kind, gate net, source net)
+KINDS = {
+    "lsb": {"driver": DRIVER, "switches": (("nfet", "gn", "vrefn"), ("pfet", "gp", "vrefp")),
+            "ports": ("c", "plate", "vrefp", "vrefn", "vdd", "vss")},
+    "msb": {"driver": MSB_DRIVER,
+            "switches": (("nfet", "gn", "vrefn"), ("pfet", "gp", "vrefp"), ("nfet", "gin", "vin"), ("pfet", "gin_b", "vin")),
+            "ports": ("c", "s", "vin", "plate", "vrefp", "vrefn", "vdd", "vss")},
+}
+SWITCH_CELLS = {"lsb_switch_1": ("lsb", 1), "lsb_switch_4": ("lsb", 4), "msb_switch_1": ("msb", 1),
+                "msb_switch_8": ("msb", 8)}
+LSB_SWITCHES = {name: units for name, (kind, units) in SWITCH_CELLS.items() if kind == "lsb"}
 
 
 @dataclass
@@ -27,10 +58,7 @@ class SwitchCell:
     devices: list
     layout: Layout
     cell: object
-
-    @property
-    def ports(self):
-        return list(PORTS)
+    ports: tuple
 
     def write_gds(self, path):
         self.layout.write(self.cell, path)
@@ -57,6 +85,8 @@ class Channel:
         riser, reach = rules["riser_width"] // 2, rules["track_width"] // 2
         landing1 = size1 // 2 + kit.device_rules["via_metal_enclosure"]
         landing2 = size2 // 2 + kit.device_rules["via_metal_enclosure"]
+        # a net with one pin needs no track
+        self.pins = {net: pins for net, pins in self.pins.items() if len(pins) > 1}
         for index, net in enumerate(sorted(self.pins)):
             y = self.bottom + index * rules["track_pitch"] + rules["track_pitch"] // 2
             xs = [x for x, _ in self.pins[net]]
@@ -83,13 +113,14 @@ def _landing(kit, layout, cell, layer, x, y):
     layout.rect(cell, kit.collector, x - pad, y - pad, x + pad, y + pad)
 
 
-def build_lsb_switch(kit, name):
-    """The two switches of an LSB half with their break-before-make driver.
+def build_switch(kit, name):
+    """The switches of a half with their break-before-make driver.
 
     The driver is one row of logic cells. A channel of met3 tracks above it carries the driver's nets and the
     switch gates, and the switches sit above the channel, mirrored so that their gate bars face it.
     """
-    units = LSB_SWITCHES[name]
+    kind_name, units = SWITCH_CELLS[name]
+    spec = KINDS[kind_name]
     rules, srules = kit.device_rules, kit.switch_rules
     layout = Layout(kit)
     cell = layout.create(name)
@@ -99,7 +130,7 @@ def build_lsb_switch(kit, name):
     # driver row
     x = 0
     height = 0
-    for instance, kind, nets in DRIVER:
+    for instance, kind, nets in spec["driver"]:
         template, gate = logic.gate(kit, kind, srules["logic_n"], srules["logic_p"])
         layout.place(cell, template, x, 0)
         height = gate.height
@@ -116,21 +147,22 @@ def build_lsb_switch(kit, name):
     # supply risers from the rails, in the supply columns of the first two cells
     logic_rules = kit.logic_rules
     supply = logic_rules["side_margin"] + rules["diff_enclosure_end"] + rules["contact"] // 2
-    first_width = logic.gate(kit, DRIVER[0][1], srules["logic_n"], srules["logic_p"])[1].width
+    first_width = logic.gate(kit, spec["driver"][0][1], srules["logic_n"], srules["logic_p"])[1].width
     channel_pins.append(("vss", supply, logic_rules["rail_tap"] // 2))
     channel_pins.append(("vdd", first_width + supply, height - logic_rules["rail_tap"] // 2))
 
     # switches over the channel, gate bars down, their diffusions' far edges level
-    channel_nets = {net for net, _, _ in channel_pins} | {"gn", "gp"}
+    channel_nets = ({net for net, _, _ in channel_pins} | {gate_net for _, gate_net, _ in spec["switches"]}
+                    | {"vss", "vdd"})
     channel_bottom = height + srules["channel_gap"]
     channel_top = channel_bottom + len(channel_nets) * srules["track_pitch"]
-    built = {kind: devices.transistor(kit, kind, width, units)
-             for kind, width in (("nfet", srules["unit_n"]), ("pfet", srules["unit_p"]))}
+    width_of = {"nfet": srules["unit_n"], "pfet": srules["unit_p"]}
+    built = {kind: devices.transistor(kit, kind, width_of[kind], units) for kind in width_of}
     base = channel_top + srules["channel_gap"] + max(finger.gate_bar[1] for _, finger in built.values())
     left = row_width + srules["switch_left"]
     drains, sources = [], {}
-    for kind, gate_net, reference, body, tap_kind in (("nfet", "gn", "vrefn", "vss", "substrate"),
-                                                      ("pfet", "gp", "vrefp", "vdd", "well")):
+    for kind, gate_net, reference in spec["switches"]:
+        body, tap_kind = ("vss", "substrate") if kind == "nfet" else ("vdd", "well")
         template, finger = built[kind]
         tap, tap_width = devices.tap(kit, tap_kind, finger.width)
         tap_left = left if kind == "nfet" else left + finger.extent[2] + rules["tap_space"]
@@ -141,14 +173,13 @@ def build_lsb_switch(kit, name):
         channel_pins.append((gate_net, device_left + finger.gates[0], base - sum(finger.gate_bar) // 2))
         columns = [device_left + column for column in finger.columns]
         drains += columns[1::2]
-        sources[reference] = columns[0::2]
+        sources.setdefault(reference, []).extend(columns[0::2])
         if kind == "pfet":
             well = rules["nwell_enclosure"]
             layout.rect(cell, kit.device_layers["nwell"], device_left - well, base - finger.width - well,
                         tap_left + tap_width + well, base + well)
-        for _ in range(units):
-            model = kit.nfet_model if kind == "nfet" else kit.pfet_model
-            netlist.append((model, "plate", gate_net, reference, body, finger.width))
+        model = kit.nfet_model if kind == "nfet" else kit.pfet_model
+        netlist += [(model, "plate", gate_net, reference, body, finger.width)] * units
         left = max(device_left + finger.extent[2], tap_left + tap_width) + srules["switch_space"]
 
     # sources join on met1 beyond the far diffusion edge, drains on a met2 strap across both switches
@@ -164,12 +195,21 @@ def build_lsb_switch(kit, name):
     size = kit.via_size[via]
     landing = size // 2 + rules["via_metal_enclosure"]
     strap_y = base - srules["unit_n"] // 2
+    # the strap runs on the track layer, over the taps' met2 risers between the switches
+    upper = kit.vias[1]
+    upper_size = kit.via_size[upper]
+    upper_landing = upper_size // 2 + rules["via_metal_enclosure"]
+    strap = srules["track_layer"]
     for column in drains:
         layout.rect(cell, via, column - size // 2, strap_y - size // 2, column + size // 2, strap_y + size // 2)
         layout.rect(cell, kit.collector, column - landing, strap_y - landing, column + landing, strap_y + landing)
-    layout.rect(cell, kit.bottom_route, min(drains) - landing, strap_y - landing, max(drains) + landing,
-                strap_y + landing)
-    layout.label(cell, f"{kit.bottom_route}.label", "plate", min(drains), strap_y)
+        layout.rect(cell, kit.bottom_route, column - upper_landing, strap_y - upper_landing, column + upper_landing,
+                    strap_y + upper_landing)
+        layout.rect(cell, upper, column - upper_size // 2, strap_y - upper_size // 2, column + upper_size // 2,
+                    strap_y + upper_size // 2)
+    layout.rect(cell, strap, min(drains) - upper_landing, strap_y - upper_landing, max(drains) + upper_landing,
+                strap_y + upper_landing)
+    layout.label(cell, f"{strap}.label", "plate", min(drains), strap_y)
 
     channel = Channel(kit, layout, cell, channel_bottom)
     for net, pin_x, pin_y in channel_pins:
@@ -178,11 +218,13 @@ def build_lsb_switch(kit, name):
 
     # ports on the driver row
     metal = f"{kit.collector}.label"
-    c_pin = next((pin_x, pin_y) for net, pin_x, pin_y in channel_pins if net == "c")
-    layout.label(cell, metal, "c", *c_pin)
+    for port in ("c", "s"):
+        first = next(((pin_x, pin_y) for net, pin_x, pin_y in channel_pins if net == port), None)
+        if first is not None:
+            layout.label(cell, metal, port, *first)
     layout.label(cell, metal, "vss", supply, logic_rules["rail_tap"] // 2)
     layout.label(cell, metal, "vdd", supply, height - logic_rules["rail_tap"] // 2)
-    return SwitchCell(name, kit, units, netlist, layout, cell)
+    return SwitchCell(name, kit, units, netlist, layout, cell, spec["ports"])
 
 
 def switch_netlist(built):

@@ -90,7 +90,7 @@ KIT = make(
     logic_rules={"rail_tap": 410, "tap_to_diff": 500, "gate_band": 1600, "contact_to_gate": 300, "side_margin": 200,
                  "band_metal": 400, "pad_offset": 200, "pad_enclosure": 50},
     # bottom-plate switch cells: unit switch widths from the switch sizing study
-    switch_rules={"logic_n": 420, "logic_p": 1000, "unit_n": 420, "unit_p": 1000, "track_layer": "met3",
+    switch_rules={"logic_n": 840, "logic_p": 2000, "unit_n": 420, "unit_p": 1000, "track_layer": "met3",
                   "track_pitch": 800, "track_width": 400, "riser_width": 200, "channel_gap": 800, "switch_left": 1000,
                   "switch_space": 600, "source_bar_gap": 300, "source_bar": 300},
 )

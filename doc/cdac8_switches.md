@@ -1,6 +1,6 @@
 # cdac8 switches on SKY130
 
-The bottom plates of cdac8 are driven by unit-scaled switches. Each half of an MSB pair has three switches, to its side's input, to `vrefp` and to `vrefn`, and each half of an LSB pair has two, to `vrefp` and to `vrefn`. A bit of n units has n unit switches in parallel on each of its paths, so every bit settles with the same time constant. The switch cell of an LSB half is drawn and signed off, and the MSB halves' cells, the switch row and the whole cdac8 block are not drawn yet. This page records the parts that are, and the sizing study that fixes the unit switch.
+The bottom plates of cdac8 are driven by unit-scaled switches. Each half of an MSB pair has three switches, to its side's input, to `vrefp` and to `vrefn`, and each half of an LSB pair has two, to `vrefp` and to `vrefn`. A bit of n units has n unit switches in parallel on each of its paths, so every bit settles with the same time constant. The switch cells of an LSB half and of an MSB half are drawn and signed off, and the switch row and the whole cdac8 block are not drawn yet. This page records the parts that are, and the sizing study that fixes the unit switch.
 
 ## Device templates and logic cells
 
@@ -34,33 +34,43 @@ The delays are taken from the switch gates themselves rather than from the logic
 
 ## Unit switch sizing
 
-`studies/switch_sizing.py` simulates one side of cdac8 with every plate on its unit-scaled switches, the kit's MIM units, 30 fF of node B parasitic and the driver above built from the library's inverter and NOR2 netlists, at the three corners of the specification. Pair 7's a half moves from `vrefp` to `vrefn`, and the script measures the time from the request until node A stays within 0.5 LSB (1/128 of the step) of its final value, and the time between the p switch's gate reaching 0.4 V below the supply and the n switch's gate passing 0.4 V.
+`studies/switch_sizing.py` simulates one side of cdac8 with every plate on its unit-scaled switches, the kit's MIM units, 30 fF of node B parasitic and the driver above built from the library's inverter and NOR2 netlists at the switch cells' widths (n 0.84 um, p 2.0 um), at the three corners of the specification. Pair 7's a half moves from `vrefp` to `vrefn`, and the script measures the time from the request until node A stays within 0.5 LSB (1/128 of the step) of its final value, and the time between the p switch's gate reaching 0.4 V below the supply and the n switch's gate passing 0.4 V.
 
 | corner | n unit on-resistance (kOhm) | p unit on-resistance (kOhm) | pair 7 step at node A (mV) | settled to 0.5 LSB (ns) | break before make (ps) |
 |---|---|---|---|---|---|
-| tt | 2.32 | 3.62 | 453.5 | 1.95 | 85 |
-| ss_hot | 4.08 | 4.58 | 408.1 | 2.67 | 145 |
-| ff_cold | 1.55 | 3.01 | 498.8 | 1.44 | 45 |
+| tt | 2.32 | 3.62 | 453.5 | 1.84 | 80 |
+| ss_hot | 4.08 | 4.58 | 408.1 | 2.51 | 125 |
+| ff_cold | 1.55 | 3.01 | 498.8 | 1.35 | 55 |
 
-The unit switches are n 0.42 um and p 1.0 um by 0.15 um. At ss_hot pair 7's eight unit n switches give 510 Ohm, and its 8 C0 of 151.6 fF face the rest of node A's 31.8 C0, so the plate sees 6.0 C0 in series, 0.91 pF, and the time constant is 0.46 ns. Settling to 1/128 takes ln 128 = 4.85 time constants, 2.25 ns. The other 0.42 ns of the 2.67 ns simulated are the driver's delay and the return path through the other plates' switches. The specification allows 5 ns. The break-before-make margin is smallest at ff_cold, where the gates are fastest.
+The unit switches are n 0.42 um and p 1.0 um by 0.15 um. At ss_hot pair 7's eight unit n switches give 510 Ohm, and its 8 C0 of 151.6 fF face the rest of node A's 31.8 C0, so the plate sees 6.0 C0 in series, 0.91 pF, and the time constant is 0.46 ns. Settling to 1/128 takes ln 128 = 4.85 time constants, 2.25 ns. The other 0.26 ns of the 2.51 ns simulated are the driver's delay and the return path through the other plates' switches. The specification allows 5 ns. The break-before-make margin is smallest at ff_cold, where the gates are fastest.
 
-## LSB half switch cell
+## Switch cells
 
-`lsb_switch_1` and `lsb_switch_4` are the switches of an LSB half of one and four units with their break-before-make driver. The driver is one row of the library's logic cells, with n devices of 0.42 um and p devices of 1.0 um. Above it a channel of met3 tracks, one a net, carries the driver's nets, reached from each pin by a met2 riser. The two switches sit beyond the end of the row above the channel, mirrored so that their gate bars face it. Their sources join on met1 bars, the `vrefn` and `vrefp` pins, and their drains on a met2 strap, the `plate` pin. A substrate tap beside the n switch and a well tap beside the p switch are tied to the rails through the channel. Both cells pass drc, lvs and extraction in `signoff run signoff/cdac8_sky130.toml`.
+`lsb_switch_1` and `lsb_switch_4` are the switches of an LSB half of one and four units with the driver above, and `msb_switch_1` and `msb_switch_8` those of an MSB half, whose input switch is a transmission gate to `vin`. The driver is one row of the library's logic cells, with n devices of 0.84 um and p devices of 2.0 um. Above it a channel of met3 tracks, one for each net with two or more pins, carries the driver's nets, reached from each pin by a met2 riser. The switches sit beyond the end of the row above the channel, mirrored so that their gate bars face it. Their sources join on met1 bars, the reference and input pins, and their drains on a met3 strap, the `plate` pin. Each n switch has a substrate tap beside it and each p switch a well tap, tied to the rails through the channel. All four cells pass drc, lvs and extraction in `signoff run signoff/cdac8_sky130.toml`.
 
 | port | meaning |
 |---|---|
 | c | request, high for `vrefn` |
+| s | MSB cells only, sample, high while the plate follows `vin` |
+| vin | MSB cells only, the side's input |
 | plate | the half's bottom plate |
 | vrefp, vrefn | references |
 | vdd, vss | supplies of the driver, the wells and the substrate |
 
-The `lsb_switch` bench (`benches/sky130/lsb_switch.sp`) drives the extracted `lsb_switch_4` into 400 fF, four units against the rest of node A, and measures the time from each edge of c until the plate stays within 1/128 of the span from its new reference. The project row `lsb_switch_settling` holds it to the 5 ns of the MSB settling row.
+The MSB driver adds the input switch to the same rule. With sb and cb the inverses of s and c, and poff, noff and inoff high once the p, n and input switches' own gates are off (gp through two inverters, gn through three, the input switch's p gate through two):
 
-| corner | settled (ns) | charge from the reference being left (fC) |
-|---|---|---|
-| tt | 3.00 | 2.56 |
-| ss_hot | 4.13 | 2.37 |
-| ff_cold | 2.48 | 2.78 |
+| gate | function |
+|---|---|
+| gn | NOR(NAND(sb, c), NAND(poff, inoff)) |
+| gp | not NOR(NAND(sb, cb), NAND(noff, inoff)) |
+| gin, its inverse on the p device | NOR(sb, NAND(poff, noff)) |
 
-Source: `signoff sim signoff/cdac8_sky130.toml lsb_switch` at each corner. The switches alone account for less than half of the time at ss_hot: four n units give 1.02 kOhm, so 400 fF settle to 1/128 in 4.85 x 0.41 = 2.0 ns. The rest is the driver, whose minimum gates charge the switch gates slowly through the extracted wiring, so the drivers of the block's larger bits need buffers sized with their switches before pair 7 can meet the 5 ns row. The charge drawn from the reference that the plate leaves is under 0.4 % of the 720 fC that the plate moves.
+The `lsb_switch` bench (`benches/sky130/lsb_switch.sp`) drives the extracted `lsb_switch_4` into 400 fF, four units against the rest of node A, and measures the time from each edge of c until the plate stays within 1/128 of the span from its new reference. The `msb_switch` bench (`benches/sky130/msb_switch.sp`) drives the extracted `msb_switch_8` into 800 fF with `vin` at half the supply, and measures the same after s falls and after c rises. The project rows `lsb_switch_settling` and `msb_switch_settling` hold them to the 5 ns of the MSB settling row.
+
+| corner | lsb_switch_4 settled (ns) | charge from the reference being left (fC) | msb_switch_8 settled (ns) |
+|---|---|---|---|
+| tt | 2.78 | 2.57 | 2.69 |
+| ss_hot | 3.71 | 2.36 | 4.26 |
+| ff_cold | 2.33 | 2.79 | 2.17 |
+
+Source: `signoff sim signoff/cdac8_sky130.toml lsb_switch` and `msb_switch` at each corner. With minimum driver devices (n 0.42 um, p 1.0 um) `msb_switch_8` took 5.09 ns at ss_hot, so the drivers were doubled. The switches alone account for about half of the time at ss_hot: eight n units give 510 Ohm, so 800 fF settle to 1/128 in 4.85 x 0.41 = 2.0 ns, and the rest is the driver charging the switch gates through the extracted wiring. The charge drawn from the reference that the plate leaves is under 0.4 % of the 720 fC that the four-unit plate moves.
