@@ -138,3 +138,11 @@ def test_msb_switch_netlist_has_its_input_transmission_gate():
     assert netlist.count(f" plate gin vin vss {KIT.nfet_model} w=0.42 l=0.15") == 8
     assert netlist.count(f" plate gin_b vin vdd {KIT.pfet_model} w=1 l=0.15") == 8
     assert ".subckt msb_switch_8 c s vin plate vrefp vrefn vdd vss" in netlist
+
+
+def test_reset_switch_is_a_transmission_gate_on_t():
+    netlist = switches.switch_netlist(switches.build_switch(KIT, "reset_switch_8"))
+
+    assert netlist.count(f" node t vcm vss {KIT.nfet_model} w=0.42 l=0.15") == 8
+    assert netlist.count(f" node tb vcm vdd {KIT.pfet_model} w=1 l=0.15") == 8
+    assert ".subckt reset_switch_8 t node vcm vdd vss" in netlist

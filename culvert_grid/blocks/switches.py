@@ -39,14 +39,17 @@ MSB_DRIVER = (
 )
 # switches as (kind, gate net, source net)
 KINDS = {
-    "lsb": {"driver": DRIVER, "switches": (("nfet", "gn", "vrefn"), ("pfet", "gp", "vrefp")),
+    "lsb": {"driver": DRIVER, "switches": (("nfet", "gn", "vrefn"), ("pfet", "gp", "vrefp")), "drain": "plate",
             "ports": ("c", "plate", "vrefp", "vrefn", "vdd", "vss")},
     "msb": {"driver": MSB_DRIVER,
             "switches": (("nfet", "gn", "vrefn"), ("pfet", "gp", "vrefp"), ("nfet", "gin", "vin"), ("pfet", "gin_b", "vin")),
-            "ports": ("c", "s", "vin", "plate", "vrefp", "vrefn", "vdd", "vss")},
+            "drain": "plate", "ports": ("c", "s", "vin", "plate", "vrefp", "vrefn", "vdd", "vss")},
+    # a top-plate node held at vcm while t, sample_top in the block, is high
+    "reset": {"driver": (("tb", "inv", {"a": "t", "y": "tb"}),), "switches": (("nfet", "t", "vcm"), ("pfet", "tb", "vcm")),
+              "drain": "node", "ports": ("t", "node", "vcm", "vdd", "vss")},
 }
 SWITCH_CELLS = {"lsb_switch_1": ("lsb", 1), "lsb_switch_4": ("lsb", 4), "msb_switch_1": ("msb", 1),
-                "msb_switch_8": ("msb", 8)}
+                "msb_switch_8": ("msb", 8), "reset_switch_8": ("reset", 8)}
 LSB_SWITCHES = {name: units for name, (kind, units) in SWITCH_CELLS.items() if kind == "lsb"}
 
 
@@ -144,12 +147,15 @@ def build_switch(kit, name):
         x += gate.width
     row_width = x
 
-    # supply risers from the rails, in the supply columns of the first two cells
+    # supply risers from the ground rail in the first cell's supply column, and from the supply rail carried on
+    # past the end of the row
     logic_rules = kit.logic_rules
     supply = logic_rules["side_margin"] + rules["diff_enclosure_end"] + rules["contact"] // 2
-    first_width = logic.gate(kit, spec["driver"][0][1], srules["logic_n"], srules["logic_p"])[1].width
-    channel_pins.append(("vss", supply, logic_rules["rail_tap"] // 2))
-    channel_pins.append(("vdd", first_width + supply, height - logic_rules["rail_tap"] // 2))
+    rail = logic_rules["rail_tap"]
+    riser_x = row_width + srules["switch_left"] // 2
+    layout.rect(cell, kit.collector, row_width - supply, height - rail, riser_x + supply, height)
+    channel_pins.append(("vss", supply, rail // 2))
+    channel_pins.append(("vdd", riser_x, height - rail // 2))
 
     # switches over the channel, gate bars down, their diffusions' far edges level
     channel_nets = ({net for net, _, _ in channel_pins} | {gate_net for _, gate_net, _ in spec["switches"]}
@@ -179,7 +185,7 @@ def build_switch(kit, name):
             layout.rect(cell, kit.device_layers["nwell"], device_left - well, base - finger.width - well,
                         tap_left + tap_width + well, base + well)
         model = kit.nfet_model if kind == "nfet" else kit.pfet_model
-        netlist += [(model, "plate", gate_net, reference, body, finger.width)] * units
+        netlist += [(model, spec["drain"], gate_net, reference, body, finger.width)] * units
         left = max(device_left + finger.extent[2], tap_left + tap_width) + srules["switch_space"]
 
     # sources join on met1 beyond the far diffusion edge, drains on a met2 strap across both switches
@@ -209,7 +215,7 @@ def build_switch(kit, name):
                     strap_y + upper_size // 2)
     layout.rect(cell, strap, min(drains) - upper_landing, strap_y - upper_landing, max(drains) + upper_landing,
                 strap_y + upper_landing)
-    layout.label(cell, f"{strap}.label", "plate", min(drains), strap_y)
+    layout.label(cell, f"{strap}.label", spec["drain"], min(drains), strap_y)
 
     channel = Channel(kit, layout, cell, channel_bottom)
     for net, pin_x, pin_y in channel_pins:
@@ -218,12 +224,12 @@ def build_switch(kit, name):
 
     # ports on the driver row
     metal = f"{kit.collector}.label"
-    for port in ("c", "s"):
+    for port in set(spec["ports"]) & {net for net, _, _ in channel_pins} - {"vdd", "vss"}:
         first = next(((pin_x, pin_y) for net, pin_x, pin_y in channel_pins if net == port), None)
         if first is not None:
             layout.label(cell, metal, port, *first)
-    layout.label(cell, metal, "vss", supply, logic_rules["rail_tap"] // 2)
-    layout.label(cell, metal, "vdd", supply, height - logic_rules["rail_tap"] // 2)
+    layout.label(cell, metal, "vss", supply, rail // 2)
+    layout.label(cell, metal, "vdd", supply, height - rail // 2)
     return SwitchCell(name, kit, units, netlist, layout, cell, spec["ports"])
 
 

@@ -46,7 +46,7 @@ The unit switches are n 0.42 um and p 1.0 um by 0.15 um. At ss_hot pair 7's eigh
 
 ## Switch cells
 
-`lsb_switch_1` and `lsb_switch_4` are the switches of an LSB half of one and four units with the driver above, and `msb_switch_1` and `msb_switch_8` those of an MSB half, whose input switch is a transmission gate to `vin`. The driver is one row of the library's logic cells, with n devices of 0.84 um and p devices of 2.0 um. Above it a channel of met3 tracks, one for each net with two or more pins, carries the driver's nets, reached from each pin by a met2 riser. The switches sit beyond the end of the row above the channel, mirrored so that their gate bars face it. Their sources join on met1 bars, the reference and input pins, and their drains on a met3 strap, the `plate` pin. Each n switch has a substrate tap beside it and each p switch a well tap, tied to the rails through the channel. All four cells pass drc, lvs and extraction in `signoff run signoff/cdac8_sky130.toml`.
+`lsb_switch_1` and `lsb_switch_4` are the switches of an LSB half of one and four units with the driver above, `msb_switch_1` and `msb_switch_8` those of an MSB half, whose input switch is a transmission gate to `vin`, and `reset_switch_8` is a transmission gate of eight units that holds a top-plate node at `vcm` while its `t` input, `sample_top` in the block, is high. The driver is one row of the library's logic cells, with n devices of 0.84 um and p devices of 2.0 um. Above it a channel of met3 tracks, one for each net with two or more pins, carries the driver's nets, reached from each pin by a met2 riser. The switches sit beyond the end of the row above the channel, mirrored so that their gate bars face it. Their sources join on met1 bars, the reference and input pins, and their drains on a met3 strap, the `plate` pin (`node` in the reset cell). Each n switch has a substrate tap beside it and each p switch a well tap, tied to the rails through the channel. All five cells pass drc, lvs and extraction in `signoff run signoff/cdac8_sky130.toml`.
 
 | port | meaning |
 |---|---|
@@ -55,6 +55,7 @@ The unit switches are n 0.42 um and p 1.0 um by 0.15 um. At ss_hot pair 7's eigh
 | vin | MSB cells only, the side's input |
 | plate | the half's bottom plate |
 | vrefp, vrefn | references |
+| t, node, vcm | reset cell only, its control, the top-plate node and the level it is reset to |
 | vdd, vss | supplies of the driver, the wells and the substrate |
 
 The MSB driver adds the input switch to the same rule. With sb and cb the inverses of s and c, and poff, noff and inoff high once the p, n and input switches' own gates are off (gp through two inverters, gn through three, the input switch's p gate through two):
@@ -69,8 +70,8 @@ The `lsb_switch` bench (`benches/sky130/lsb_switch.sp`) drives the extracted `ls
 
 | corner | lsb_switch_4 settled (ns) | charge from the reference being left (fC) | msb_switch_8 settled (ns) |
 |---|---|---|---|
-| tt | 2.78 | 2.57 | 2.69 |
+| tt | 2.78 | 2.57 | 2.68 |
 | ss_hot | 3.71 | 2.36 | 4.26 |
-| ff_cold | 2.33 | 2.79 | 2.17 |
+| ff_cold | 2.32 | 2.79 | 2.17 |
 
 Source: `signoff sim signoff/cdac8_sky130.toml lsb_switch` and `msb_switch` at each corner. With minimum driver devices (n 0.42 um, p 1.0 um) `msb_switch_8` took 5.09 ns at ss_hot, so the drivers were doubled. The switches alone account for about half of the time at ss_hot: eight n units give 510 Ohm, so 800 fF settle to 1/128 in 4.85 x 0.41 = 2.0 ns, and the rest is the driver charging the switch gates through the extracted wiring. The charge drawn from the reference that the plate leaves is under 0.4 % of the 720 fC that the four-unit plate moves.
