@@ -78,9 +78,6 @@ class Channel:
     def add(self, net, x, y):
         self.pins.setdefault(net, []).append((x, y))
 
-    def top(self):
-        return self.bottom + len(self.pins) * self.kit.switch_rules["track_pitch"]
-
     def draw(self):
         rules, kit = self.kit.switch_rules, self.kit
         via1, via2 = kit.vias[0], kit.vias[1]
@@ -101,8 +98,6 @@ class Channel:
                     self.layout.rect(self.cell, kit.bottom_route, x - landing, at - landing, x + landing, at + landing)
                     self.layout.rect(self.cell, via, x - size // 2, at - size // 2, x + size // 2, at + size // 2)
                 self.layout.rect(self.cell, kit.collector, x - landing1, pin_y - landing1, x + landing1, pin_y + landing1)
-        return {net: self.bottom + index * rules["track_pitch"] + rules["track_pitch"] // 2
-                for index, net in enumerate(sorted(self.pins))}
 
 
 def _landing(kit, layout, cell, layer, x, y):
