@@ -18,7 +18,7 @@ This table follows each finding of the design review of the cdac8 plan, and each
      - high
      - At code 15 with 1.8 V references node B ends a conversion at 2.39 V on one side and -0.59 V on the other, which forward-biases the reset switch's junction and loses charge.
      - The input is sampled on the MSB array only. The LSB array sits in the charge-recycling state during sampling, which keeps node B between 0.11 V and 1.69 V.
-     - Partly built. The switch cells of ``doc/cdac8_switches.md`` give the MSB halves an input switch and the LSB halves none, and ``test_msb_driver_turns_on_exactly_one_switch`` holds the MSB driver's truth table. The LSB cells take their request from the block, whose logic must hold it in the recycling state while ``sample`` is high, and that logic, the switch row and the carry bench that prints the extremes of node B at codes 15, 16, 239 and 240 are not built yet. Open under ``cdac8_sky130:spec:carry_dnl``.
+     - Partly built. The switch cells of ``doc/cdac8_switches.md`` give the MSB halves an input switch and the LSB halves none, and an LSB cell holds its recycling state while ``sample`` is high whatever its request. ``test_each_half_turns_on_exactly_the_switch_of_its_state`` holds every cell's truth table. The switch row and the carry bench that prints the extremes of node B at codes 15, 16, 239 and 240 are not built yet. Open under ``cdac8_sky130:spec:carry_dnl``.
    * - 2
      - The SKY130 unit mismatch was underestimated.
      - high

@@ -88,15 +88,16 @@ def test_kit_without_a_logic_rule_stops_the_load():
         dataclasses.replace(KIT, logic_rules=rules)
 
 
-@pytest.mark.parametrize("name", sorted(switches.LSB_SWITCHES))
+@pytest.mark.parametrize("name", sorted(switches.SWITCH_CELLS))
 def test_switch_cell_netlist_scales_the_switches_with_the_units(name):
-    built = switches.build_switch(KIT, name)
-    netlist = switches.switch_netlist(built)
+    netlist = switches.switch_netlist(switches.build_switch(KIT, name))
 
-    units = switches.LSB_SWITCHES[name]
-    assert netlist.count(f" plate gn vrefn vss {KIT.nfet_model} w=0.42 l=0.15") == units
-    assert netlist.count(f" plate gp vrefp vdd {KIT.pfet_model} w=1 l=0.15") == units
-    assert f".subckt {name} c plate vrefp vrefn vdd vss" in netlist
+    kind, units = switches.SWITCH_CELLS[name]
+    spec = switches.KINDS[kind]
+    for device, gate, source in spec["switches"]:
+        model, body, width = ((KIT.nfet_model, "vss", 0.42) if device == "nfet" else (KIT.pfet_model, "vdd", 1))
+        assert netlist.count(f" {spec['drain']} {gate} {source} {body} {model} w={width:g} l=0.15") == units
+    assert f".subckt {name} {' '.join(spec['ports'])}" in netlist
 
 
 def test_driver_waits_for_each_switch_gate_through_the_other():
@@ -123,26 +124,21 @@ def settle(driver, inputs):
     return values
 
 
-@pytest.mark.parametrize("s, c, on", [(True, False, "input"), (True, True, "input"), (False, False, "vrefp"),
-                                      (False, True, "vrefn")])
-def test_msb_driver_turns_on_exactly_one_switch(s, c, on):
-    values = settle(switches.MSB_DRIVER, {"s": s, "c": c})
-
-    switched = {"input": values["gin"] and not values["gin_b"], "vrefp": not values["gp"], "vrefn": values["gn"]}
-    assert [name for name, state in switched.items() if state] == [on]
+def switched_on(values):
+    states = {"input": values.get("gin", False) and not values.get("gin_b", True), "vrefp": not values["gp"],
+              "vrefn": values["gn"]}
+    return [name for name, state in states.items() if state]
 
 
-def test_msb_switch_netlist_has_its_input_transmission_gate():
-    netlist = switches.switch_netlist(switches.build_switch(KIT, "msb_switch_8"))
+@pytest.mark.parametrize("kind, sample, asked, on", [
+    ("msb_a", True, False, "input"), ("msb_a", True, True, "input"), ("msb_a", False, False, "vrefp"),
+    ("msb_a", False, True, "vrefn"), ("msb_b", True, True, "input"), ("msb_b", False, False, "vrefn"),
+    ("msb_b", False, True, "vrefp"),
+    ("lsb_a", False, False, "vrefp"), ("lsb_a", False, True, "vrefn"), ("lsb_a", True, True, "vrefp"),
+    ("lsb_b", False, False, "vrefn"), ("lsb_b", False, True, "vrefp"), ("lsb_b", True, True, "vrefn"),
+])
+def test_each_half_turns_on_exactly_the_switch_of_its_state(kind, sample, asked, on):
+    # an LSB half holds its recycling state while sample is high, whatever its request
+    inputs = {"req": asked, "sample": sample, "s": sample}
 
-    assert netlist.count(f" plate gin vin vss {KIT.nfet_model} w=0.42 l=0.15") == 8
-    assert netlist.count(f" plate gin_b vin vdd {KIT.pfet_model} w=1 l=0.15") == 8
-    assert ".subckt msb_switch_8 c s vin plate vrefp vrefn vdd vss" in netlist
-
-
-def test_reset_switch_is_a_transmission_gate_on_t():
-    netlist = switches.switch_netlist(switches.build_switch(KIT, "reset_switch_8"))
-
-    assert netlist.count(f" node t vcm vss {KIT.nfet_model} w=0.42 l=0.15") == 8
-    assert netlist.count(f" node tb vcm vdd {KIT.pfet_model} w=1 l=0.15") == 8
-    assert ".subckt reset_switch_8 t node vcm vdd vss" in netlist
+    assert switched_on(settle(switches.KINDS[kind]["driver"], inputs)) == [on]

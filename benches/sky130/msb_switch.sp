@@ -1,15 +1,15 @@
 bottom-plate switches of an MSB half on their extracted cell
-* eight unit switches drive the plate load of pair 7's half; the plate samples vin, moves to vrefp when s
-* falls, and to vrefn when c rises
+* eight unit switches of an a half drive the plate load of pair 7's half; the plate samples vin, moves to
+* vrefp when s falls, and to vrefn when the request rises
 
-Xsw c s vin plate vrefp vrefn vdd vss msb_switch_8
+Xsw req s vin plate vrefp vrefn vdd vss msb_a_switch_8
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vrefp vrefp 0 {vdd}
 Vrefn vrefn 0 0
 Vin vin 0 {vdd/2}
 Vs s 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
-Vc c 0 pwl(0 0 6n 0 6.05n {vdd})
+Vreq req 0 pwl(0 0 6n 0 6.05n {vdd})
 * eight units of 133 fF against the rest of node A, seen as 0.75 of them
 Cload plate 0 800f
 * marks 1/128 of the span from each reference, where the plate counts as settled

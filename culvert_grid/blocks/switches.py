@@ -37,20 +37,32 @@ MSB_DRIVER = (
     ("i1", "inv", {"a": "gin_b", "y": "inoff1"}),
     ("i2", "inv", {"a": "inoff1", "y": "inoff"}),
 )
+# a half's request logic: an a half rests at vrefp and its request moves it to vrefn, a b half the other way;
+# an LSB half stays in the recycling state while sample is high, whatever its request
+REQUESTS = {
+    "lsb_a": (("rb", "inv", {"a": "req", "y": "req_b"}), ("rc", "nor2", {"a": "req_b", "b": "sample", "y": "c"})),
+    "lsb_b": (("sa", "inv", {"a": "sample", "y": "sample_b"}), ("rc", "nand2", {"a": "req", "b": "sample_b", "y": "c"})),
+    "msb_a": (("rb", "inv", {"a": "req", "y": "req_b"}), ("rc", "inv", {"a": "req_b", "y": "c"})),
+    "msb_b": (("rc", "inv", {"a": "req", "y": "c"}),),
+}
+LSB_SWITCHES = (("nfet", "gn", "vrefn"), ("pfet", "gp", "vrefp"))
+MSB_SWITCHES = LSB_SWITCHES + (("nfet", "gin", "vin"), ("pfet", "gin_b", "vin"))
 # switches as (kind, gate net, source net)
 KINDS = {
-    "lsb": {"driver": DRIVER, "switches": (("nfet", "gn", "vrefn"), ("pfet", "gp", "vrefp")), "drain": "plate",
-            "ports": ("c", "plate", "vrefp", "vrefn", "vdd", "vss")},
-    "msb": {"driver": MSB_DRIVER,
-            "switches": (("nfet", "gn", "vrefn"), ("pfet", "gp", "vrefp"), ("nfet", "gin", "vin"), ("pfet", "gin_b", "vin")),
-            "drain": "plate", "ports": ("c", "s", "vin", "plate", "vrefp", "vrefn", "vdd", "vss")},
+    "lsb_a": {"driver": REQUESTS["lsb_a"] + DRIVER, "switches": LSB_SWITCHES, "drain": "plate",
+              "ports": ("req", "sample", "plate", "vrefp", "vrefn", "vdd", "vss")},
+    "lsb_b": {"driver": REQUESTS["lsb_b"] + DRIVER, "switches": LSB_SWITCHES, "drain": "plate",
+              "ports": ("req", "sample", "plate", "vrefp", "vrefn", "vdd", "vss")},
+    "msb_a": {"driver": REQUESTS["msb_a"] + MSB_DRIVER, "switches": MSB_SWITCHES, "drain": "plate",
+              "ports": ("req", "s", "vin", "plate", "vrefp", "vrefn", "vdd", "vss")},
+    "msb_b": {"driver": REQUESTS["msb_b"] + MSB_DRIVER, "switches": MSB_SWITCHES, "drain": "plate",
+              "ports": ("req", "s", "vin", "plate", "vrefp", "vrefn", "vdd", "vss")},
     # a top-plate node held at vcm while t, sample_top in the block, is high
     "reset": {"driver": (("tb", "inv", {"a": "t", "y": "tb"}),), "switches": (("nfet", "t", "vcm"), ("pfet", "tb", "vcm")),
               "drain": "node", "ports": ("t", "node", "vcm", "vdd", "vss")},
 }
-SWITCH_CELLS = {"lsb_switch_1": ("lsb", 1), "lsb_switch_4": ("lsb", 4), "msb_switch_1": ("msb", 1),
-                "msb_switch_8": ("msb", 8), "reset_switch_8": ("reset", 8)}
-LSB_SWITCHES = {name: units for name, (kind, units) in SWITCH_CELLS.items() if kind == "lsb"}
+SWITCH_CELLS = {"lsb_a_switch_1": ("lsb_a", 1), "lsb_b_switch_4": ("lsb_b", 4), "msb_a_switch_8": ("msb_a", 8),
+                "msb_b_switch_1": ("msb_b", 1), "reset_switch_8": ("reset", 8)}
 
 
 @dataclass

@@ -69,8 +69,8 @@ The figures below are those of the capacitor arrays alone. The whole cdac8, with
 | cdac8_array DNL from the wiring alone (LSB) | 0.012 | 0.011 | 0.014 | `array_wiring_dnl` row of the same run |
 | cdac8_array INL from the wiring alone (LSB) | 0.018 | 0.016 | 0.021 | `array_wiring_inl` row of the same run |
 | cdac8_array area per side (um2) | 16,764 | | | half of `cdac8_array.area_um2` of the same run |
-| lsb_switch_4 settling to 1/128 of the span (ns) | 2.78 | 3.71 | 2.32 | `lsb_switch_settling` row of the same run |
-| msb_switch_8 settling to 1/128 of the span (ns) | 2.68 | 4.26 | 2.17 | `msb_switch_settling` row of the same run |
+| lsb_b_switch_4 settling to 1/128 of the span (ns) | 2.89 | 3.82 | 2.39 | `lsb_switch_settling` row of the same run |
+| msb_a_switch_8 settling to 1/128 of the span (ns) | 2.75 | 4.42 | 2.17 | `msb_switch_settling` row of the same run |
 | cdac10_array node B parasitic, share of the LSB array (%) | 1.59 | 1.40 | 1.81 | `array10_lsb_top_parasitic` row of the same run |
 | cdac10_array area per side (um2) | 34,324 | | | half of `cdac10_array.area_um2` of the same run |
 

@@ -1,6 +1,6 @@
 # cdac8 switches on SKY130
 
-The bottom plates of cdac8 are driven by unit-scaled switches. Each half of an MSB pair has three switches, to its side's input, to `vrefp` and to `vrefn`, and each half of an LSB pair has two, to `vrefp` and to `vrefn`. A bit of n units has n unit switches in parallel on each of its paths, so every bit settles with the same time constant. The switch cells of an LSB half and of an MSB half are drawn and signed off, and the switch row and the whole cdac8 block are not drawn yet. This page records the parts that are, and the sizing study that fixes the unit switch.
+The bottom plates of cdac8 are driven by unit-scaled switches. Each half of an MSB pair has three switches, to its side's input, to `vrefp` and to `vrefn`, and each half of an LSB pair has two, to `vrefp` and to `vrefn`. A bit of n units has n unit switches in parallel on each of its paths, so every bit settles with the same time constant. The switch cells of the LSB and MSB halves and of the top-plate resets are drawn and signed off, and the switch row and the whole cdac8 block are not drawn yet. This page records the parts that are, and the sizing study that fixes the unit switch.
 
 ## Device templates and logic cells
 
@@ -46,19 +46,37 @@ The unit switches are n 0.42 um and p 1.0 um by 0.15 um. At ss_hot pair 7's eigh
 
 ## Switch cells
 
-`lsb_switch_1` and `lsb_switch_4` are the switches of an LSB half of one and four units with the driver above, `msb_switch_1` and `msb_switch_8` those of an MSB half, whose input switch is a transmission gate to `vin`, and `reset_switch_8` is a transmission gate of eight units that holds a top-plate node at `vcm` while its `t` input, `sample_top` in the block, is high. The driver is one row of the library's logic cells, with n devices of 0.84 um and p devices of 2.0 um. Above it a channel of met3 tracks, one for each net with two or more pins, carries the driver's nets, reached from each pin by a met2 riser. The switches sit beyond the end of the row above the channel, mirrored so that their gate bars face it. Their sources join on met1 bars, the reference and input pins, and their drains on a met3 strap, the `plate` pin (`node` in the reset cell). Each n switch has a substrate tap beside it and each p switch a well tap, tied to the rails through the channel. All five cells pass drc, lvs and extraction in `signoff run signoff/cdac8_sky130.toml`.
+A switch cell holds the switches of one half with their driver and the half's request logic. An a half rests at `vrefp` in the recycling state and its request moves it to `vrefn`, and a b half the other way. An LSB half keeps its recycling state while `sample` is high, whatever its request. The block is to wire `dn[k]` and `up[k]` to the halves' requests as the switching sequence gives them.
+
+| cell | half | units | switches |
+|---|---|---|---|
+| `lsb_a_switch_1` | LSB, a | 1 | `vrefp`, `vrefn` |
+| `lsb_b_switch_4` | LSB, b | 4 | `vrefp`, `vrefn` |
+| `msb_a_switch_8` | MSB, a | 8 | `vrefp`, `vrefn`, and a transmission gate to `vin` |
+| `msb_b_switch_1` | MSB, b | 1 | the same |
+| `reset_switch_8` | a top-plate node | 8 | a transmission gate to `vcm` while `t`, `sample_top` in the block, is high |
 
 | port | meaning |
 |---|---|
-| c | request, high for `vrefn` |
-| s | MSB cells only, sample, high while the plate follows `vin` |
-| vin | MSB cells only, the side's input |
+| req | the half's request |
+| sample | LSB cells, holds the recycling state while high |
+| s | MSB cells, sample, high while the plate follows `vin` |
+| vin | MSB cells, the side's input |
 | plate | the half's bottom plate |
 | vrefp, vrefn | references |
-| t, node, vcm | reset cell only, its control, the top-plate node and the level it is reset to |
+| t, node, vcm | reset cell, its control, the top-plate node and the level it is reset to |
 | vdd, vss | supplies of the driver, the wells and the substrate |
 
-The MSB driver adds the input switch to the same rule. With sb and cb the inverses of s and c, and poff, noff and inoff high once the p, n and input switches' own gates are off (gp through two inverters, gn through three, the input switch's p gate through two):
+The request logic gives the driver its c input, high for `vrefn`.
+
+| half | c |
+|---|---|
+| LSB, a | NOR(not req, sample) |
+| LSB, b | NAND(req, not sample) |
+| MSB, a | req, through two inverters |
+| MSB, b | not req |
+
+The MSB driver adds the input switch to the break-before-make rule. With sb and cb the inverses of s and c, and poff, noff and inoff high once the p, n and input switches' own gates are off (gp through two inverters, gn through three, the input switch's p gate through two):
 
 | gate | function |
 |---|---|
@@ -66,12 +84,16 @@ The MSB driver adds the input switch to the same rule. With sb and cb the invers
 | gp | not NOR(NAND(sb, cb), NAND(noff, inoff)) |
 | gin, its inverse on the p device | NOR(sb, NAND(poff, noff)) |
 
-The `lsb_switch` bench (`benches/sky130/lsb_switch.sp`) drives the extracted `lsb_switch_4` into 400 fF, four units against the rest of node A, and measures the time from each edge of c until the plate stays within 1/128 of the span from its new reference. The `msb_switch` bench (`benches/sky130/msb_switch.sp`) drives the extracted `msb_switch_8` into 800 fF with `vin` at half the supply, and measures the same after s falls and after c rises. The project rows `lsb_switch_settling` and `msb_switch_settling` hold them to the 5 ns of the MSB settling row.
+`tests/test_devices.py` settles each cell's logic for every state of its inputs and finds exactly the switch of that state on.
 
-| corner | lsb_switch_4 settled (ns) | charge from the reference being left (fC) | msb_switch_8 settled (ns) |
+The driver is one row of the library's logic cells, with n devices of 0.84 um and p devices of 2.0 um. Above it a channel of met3 tracks, one for each net with two or more pins, carries the driver's nets, reached from each pin by a met2 riser. The switches sit beyond the end of the row above the channel, mirrored so that their gate bars face it. Their sources join on met1 bars, the reference and input pins, and their drains on a met3 strap, the `plate` pin (`node` in the reset cell). Each n switch has a substrate tap beside it and each p switch a well tap, tied to the rails through the channel. All five cells pass drc, lvs and extraction in `signoff run signoff/cdac8_sky130.toml`.
+
+The `lsb_switch` bench (`benches/sky130/lsb_switch.sp`) drives the extracted `lsb_b_switch_4` into 400 fF, four units against the rest of node A, and measures the time from each edge of the request until the plate stays within 1/128 of the span from its new reference. The `msb_switch` bench (`benches/sky130/msb_switch.sp`) drives the extracted `msb_a_switch_8` into 800 fF with `vin` at half the supply, and measures the same after s falls and after the request rises. The project rows `lsb_switch_settling` and `msb_switch_settling` hold them to the 5 ns of the MSB settling row.
+
+| corner | lsb_b_switch_4 settled (ns) | charge from the reference being left (fC) | msb_a_switch_8 settled (ns) |
 |---|---|---|---|
-| tt | 2.78 | 2.57 | 2.68 |
-| ss_hot | 3.71 | 2.36 | 4.26 |
-| ff_cold | 2.32 | 2.79 | 2.17 |
+| tt | 2.89 | 2.58 | 2.75 |
+| ss_hot | 3.82 | 2.37 | 4.42 |
+| ff_cold | 2.39 | 2.79 | 2.17 |
 
-Source: `signoff sim signoff/cdac8_sky130.toml lsb_switch` and `msb_switch` at each corner. With minimum driver devices (n 0.42 um, p 1.0 um) `msb_switch_8` took 5.09 ns at ss_hot, so the drivers were doubled. The switches alone account for about half of the time at ss_hot: eight n units give 510 Ohm, so 800 fF settle to 1/128 in 4.85 x 0.41 = 2.0 ns, and the rest is the driver charging the switch gates through the extracted wiring. The charge drawn from the reference that the plate leaves is under 0.4 % of the 720 fC that the four-unit plate moves.
+Source: `signoff run signoff/cdac8_sky130.toml`, and `signoff sim signoff/cdac8_sky130.toml lsb_switch` at each corner for the charge. With minimum driver devices (n 0.42 um, p 1.0 um) and without the request logic, the eight-unit MSB cell took 5.09 ns at ss_hot, so the drivers were doubled. The switches alone account for about half of the time at ss_hot: eight n units give 510 Ohm, so 800 fF settle to 1/128 in 4.85 x 0.41 = 2.0 ns, and the rest is the logic ahead of the switches and the driver charging their gates through the extracted wiring. The charge drawn from the reference that the plate leaves is under 0.4 % of the 720 fC that the four-unit plate moves.
