@@ -123,13 +123,13 @@ def _landing(kit, layout, cell, layer, x, y):
     layout.rect(cell, kit.collector, x - pad, y - pad, x + pad, y + pad)
 
 
-def build_switch(kit, name):
+def build_switch(kit, name, half=None):
     """The switches of a half with their break-before-make driver.
 
-    The driver is one row of logic cells. A channel of met3 tracks above it carries the driver's nets and the
+    half is (kind, units), that of the named cell by default. The driver is one row of logic cells. A channel of met3 tracks above it carries the driver's nets and the
     switch gates, and the switches sit above the channel, mirrored so that their gate bars face it.
     """
-    kind_name, units = SWITCH_CELLS[name]
+    kind_name, units = half or SWITCH_CELLS[name]
     spec = KINDS[kind_name]
     rules, srules = kit.device_rules, kit.switch_rules
     layout = Layout(kit)

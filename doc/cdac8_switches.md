@@ -97,3 +97,7 @@ The `lsb_switch` bench (`benches/sky130/lsb_switch.sp`) drives the extracted `ls
 | ff_cold | 2.39 | 2.79 | 2.17 |
 
 Source: `signoff run signoff/cdac8_sky130.toml`, and `signoff sim signoff/cdac8_sky130.toml lsb_switch` at each corner for the charge. With minimum driver devices (n 0.42 um, p 1.0 um) and without the request logic, the eight-unit MSB cell took 5.09 ns at ss_hot, so the drivers were doubled. The switches alone account for about half of the time at ss_hot: eight n units give 510 Ohm, so 800 fF settle to 1/128 in 4.85 x 0.41 = 2.0 ns, and the rest is the logic ahead of the switches and the driver charging their gates through the extracted wiring. The charge drawn from the reference that the plate leaves is under 0.4 % of the 720 fC that the four-unit plate moves.
+
+## Toward the switch row
+
+`studies/switch_row_area.py` builds the sixteen switch cells of one side, the fourteen halves and the two resets, and adds up their areas: 18,036 um2. With the array's 16,764 um2 a side, 15,200 um2 a side remain for the fan-in from the cells' plates to the array's collectors, the request and supply wiring and the switch row's guard ring within the 50,000 um2 area goal. The MSB cells are twice as wide as their switches need, because the switches sit beyond the end of the driver row, so a row that stacks the switches over their own driver would leave more room.
