@@ -113,18 +113,28 @@ def run(text, folder):
 
 
 def settling(folder, vdd):
-    data = np.loadtxt(Path(folder) / "wave.txt")
+    """Settling time in ns after the request, break-before-make gap in ps and the step of node A, from wave.txt."""
+    data = np.loadtxt(Path(folder) / "wave.txt", ndmin=2)
+    if data.shape[1] < 6 or data.shape[0] < 2:
+        raise ValueError(f"wave.txt holds {data.shape[1]} columns and {data.shape[0]} rows, not node A and both gates")
     time, node_a, gate_p, gate_n = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
     final = node_a[-1]
     start = node_a[np.searchsorted(time, START_NS * 1e-9) - 1]
     half_lsb = abs(final - start) / 128
     outside = np.flatnonzero(np.abs(node_a - final) > half_lsb)
     settled = time[outside[-1] + 1] if outside.size else time[0]
+
     # the p switch is off once its gate is within a threshold of the supply, the n switch on from a threshold up
     threshold = 0.4
     after = time >= START_NS * 1e-9
-    p_off = time[after][np.argmax(gate_p[after] > vdd - threshold)]
-    n_on = time[after][np.argmax(gate_n[after] > threshold)]
+    crossings = []
+    for gate, level, what in ((gate_p, vdd - threshold, "p switch's gate never turns it off"),
+                              (gate_n, threshold, "n switch's gate never turns it on")):
+        above = gate[after] > level
+        if not above.any():
+            raise ValueError(f"the {what} after the request")
+        crossings.append(time[after][np.argmax(above)])
+    p_off, n_on = crossings
     return (settled - START_NS * 1e-9) * 1e9, (n_on - p_off) * 1e12, abs(final - start)
 
 
