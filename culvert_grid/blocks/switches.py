@@ -126,8 +126,9 @@ def _landing(kit, layout, cell, layer, x, y):
 def build_switch(kit, name, half=None):
     """The switches of a half with their break-before-make driver.
 
-    half is (kind, units), that of the named cell by default. The driver is one row of logic cells. A channel of met3 tracks above it carries the driver's nets and the
-    switch gates, and the switches sit above the channel, mirrored so that their gate bars face it.
+    half is (kind, units), that of the named cell by default. The driver is one row of logic cells. A channel
+    of met3 tracks above it carries the driver's nets and the switch gates, and the switches sit above the
+    channel, mirrored so that their gate bars face it.
     """
     kind_name, units = half or SWITCH_CELLS[name]
     spec = KINDS[kind_name]
