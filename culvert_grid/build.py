@@ -6,10 +6,9 @@ from pathlib import Path
 
 from culvert_grid import BuildError, kits
 from culvert_grid.blocks.cdac8 import build_array, plan_array
-from culvert_grid.blocks.devices import (DEVICE_CELLS, LOGIC_CELLS, build_device_cell, build_logic_cell,
-                                         device_cell_netlist, logic_cell_netlist)
+from culvert_grid.blocks.devices import DEVICE_CELLS, LOGIC_CELLS, build_device_cell, build_logic_cell
 from culvert_grid.blocks.plan import ARRAYS
-from culvert_grid.blocks.switches import SWITCH_CELLS, build_switch, switch_netlist
+from culvert_grid.blocks.switches import SWITCH_CELLS, build_switch
 from culvert_grid.views import lef, report, spice
 
 BLOCKS = tuple(ARRAYS) + tuple(DEVICE_CELLS) + tuple(LOGIC_CELLS) + tuple(SWITCH_CELLS)
@@ -40,21 +39,13 @@ def views(kit_name, block, vector=None, size=None, intent="common-centroid", pla
     kit = kits.load(kit_name)
     if block not in BLOCKS:
         raise BuildError(f"unknown block '{block}'; known blocks: {', '.join(BLOCKS)}")
-    if block in SWITCH_CELLS:
+    builders = {**dict.fromkeys(SWITCH_CELLS, build_switch), **dict.fromkeys(LOGIC_CELLS, build_logic_cell),
+                **dict.fromkeys(DEVICE_CELLS, build_device_cell)}
+    if block in builders:
         if placement_only:
             return {}
-        built = build_switch(kit, block)
-        return {f"gds/{block}.gds": _gds(built, block), f"views/{block}.spice": switch_netlist(built).encode()}
-    if block in LOGIC_CELLS:
-        if placement_only:
-            return {}
-        built = build_logic_cell(kit, block)
-        return {f"gds/{block}.gds": _gds(built, block), f"views/{block}.spice": logic_cell_netlist(built).encode()}
-    if block in DEVICE_CELLS:
-        if placement_only:
-            return {}
-        test = build_device_cell(kit, block)
-        return {f"gds/{block}.gds": _gds(test, block), f"views/{block}.spice": device_cell_netlist(test).encode()}
+        built = builders[block](kit, block)
+        return {f"gds/{block}.gds": _gds(built, block), f"views/{block}.spice": spice.transistor_netlist(built).encode()}
     vector = vector or ARRAYS[block]
     side = unit_side_nm(kit, unit_side)
     if placement_only:

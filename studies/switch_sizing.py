@@ -13,8 +13,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from culvert_grid import kits  # noqa: E402
 from culvert_grid.blocks import plan  # noqa: E402
+from culvert_grid.blocks.devices import TransistorCell  # noqa: E402
 from culvert_grid.placement import parse_vector  # noqa: E402
 from culvert_grid.primitives import logic  # noqa: E402
+from culvert_grid.views import spice  # noqa: E402
 
 # corners of the specification: fet corner, supply, temperature, resistor and capacitor corners
 CORNERS = (("tt", "tt", 1.8, 27, "nom", "typical"), ("ss_hot", "ss", 1.62, 125, "high", "high"),
@@ -44,14 +46,10 @@ def header(root, corner):
 def gate_subckts(kit):
     """The logic cells of the library as subcircuits, from their own device lists."""
     lines = []
-    length = kit.device_rules["gate_length"] * kit.dbu_um
     for kind in ("inv", "nor2"):
-        _, cell = logic.gate(kit, kind, kit.switch_rules["logic_n"], kit.switch_rules["logic_p"])
-        pins = sorted(cell.pins)
-        lines.append(f".subckt {kind} {' '.join(pins)}")
-        lines += [f"X{index} {drain} {gate} {source} {body} {model} w={width * kit.dbu_um:g} l={length:g}"
-                  for index, (model, drain, gate, source, body, width) in enumerate(cell.devices)]
-        lines.append(f".ends {kind}")
+        _, gate = logic.gate(kit, kind, kit.switch_rules["logic_n"], kit.switch_rules["logic_p"])
+        cell = TransistorCell(kind, kit, tuple(sorted(gate.pins)), list(gate.devices), None, None)
+        lines += spice.transistor_netlist(cell).splitlines()
     return lines
 
 

@@ -1,6 +1,4 @@
-import dataclasses
 import json
-from types import SimpleNamespace
 
 import klayout.db as kdb
 import pytest
@@ -501,9 +499,7 @@ def test_dummy_ring_refuses_a_layout_without_the_cell(sketch, tmp_path):
 # guard ring
 
 GUARD_REPORT = {"cell": "guard_case", "kit": "sky130", "vector": VECTOR, "sides": listed_sides(VECTOR)}
-GUARD_LAYERS = {"tap": (65, 44), "licon": (66, 44), "li": (67, 20), "li.label": (67, 5), "mcon": (67, 44)}
 SKY130 = kits.load("sky130")
-GUARD_KIT = dataclasses.replace(SKY130, layers={**SKY130.layers, **GUARD_LAYERS})
 CAPACITOR_EDGES = SKY130.tile().capacitor
 RING_MARGIN, RING_WIDTH = 1000, 500
 
@@ -516,8 +512,8 @@ def guard_tiles(sketch):
     return case
 
 
-def draw(case, layer, left, bottom, right, top):
-    case.cell.shapes(case.layout.layer(*GUARD_LAYERS[layer])).insert(kdb.Box(left, bottom, right, top))
+def draw(case, role, left, bottom, right, top):
+    case.box(SKY130.device_layers[role], left, bottom, right, top)
 
 
 def guard_layout(sketch, path, gap=0, reach=RING_MARGIN, net="vss"):
@@ -550,11 +546,11 @@ def guard_layout(sketch, path, gap=0, reach=RING_MARGIN, net="vss"):
 
 
 def test_guard_ring_closed_and_tied_passes(sketch, tmp_path):
-    assert guard_ring(guard_layout(sketch, tmp_path / "guard.gds"), GUARD_REPORT, GUARD_KIT) == []
+    assert guard_ring(guard_layout(sketch, tmp_path / "guard.gds"), GUARD_REPORT, "sky130") == []
 
 
 def test_guard_ring_with_a_gap_fails(sketch, tmp_path):
-    failures = guard_ring(guard_layout(sketch, tmp_path / "guard.gds", gap=1), GUARD_REPORT, GUARD_KIT)
+    failures = guard_ring(guard_layout(sketch, tmp_path / "guard.gds", gap=1), GUARD_REPORT, "sky130")
 
     assert len(failures) == 1
     assert failures[0].startswith("side p: the tap ring at ") and "is open" in failures[0]
@@ -562,14 +558,14 @@ def test_guard_ring_with_a_gap_fails(sketch, tmp_path):
 
 @pytest.mark.parametrize("net, reached", [(None, "no labelled met1"), ("topp", "met1 on topp")])
 def test_guard_ring_not_tied_to_vss_fails(sketch, tmp_path, net, reached):
-    failures = guard_ring(guard_layout(sketch, tmp_path / "guard.gds", net=net), GUARD_REPORT, GUARD_KIT)
+    failures = guard_ring(guard_layout(sketch, tmp_path / "guard.gds", net=net), GUARD_REPORT, "sky130")
 
     assert len(failures) == 1
     assert failures[0].startswith("side p: ") and failures[0].endswith(f"not tied to vss, its tap reaches {reached}")
 
 
 def test_guard_ring_one_nm_inside_the_array_fails(sketch, tmp_path):
-    failures = guard_ring(guard_layout(sketch, tmp_path / "guard.gds", reach=-1), GUARD_REPORT, GUARD_KIT)
+    failures = guard_ring(guard_layout(sketch, tmp_path / "guard.gds", reach=-1), GUARD_REPORT, "sky130")
 
     right = PITCH + CAPACITOR_EDGES[1]
     assert len(failures) == 1
@@ -581,14 +577,7 @@ def test_guard_ring_refuses_a_layout_without_tap(sketch, tmp_path):
     gds = guard_tiles(sketch).write(tmp_path / "guard.gds")
 
     with pytest.raises(CheckError, match=r"no tap shapes \(65/44\)"):
-        guard_ring(gds, GUARD_REPORT, GUARD_KIT)
-
-
-def test_guard_ring_refuses_a_kit_without_tap_layers(sketch, tmp_path):
-    kit = SimpleNamespace(name="sky130", layers={"met1": (68, 20)})
-
-    with pytest.raises(CheckError, match="defines no layer tap, licon, li, mcon"):
-        guard_ring(guard_layout(sketch, tmp_path / "guard.gds"), GUARD_REPORT, kit)
+        guard_ring(gds, GUARD_REPORT, "sky130")
 
 
 # faults planted in the library's cdac8 array

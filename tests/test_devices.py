@@ -4,8 +4,9 @@ import pytest
 
 from culvert_grid import BuildError, kits
 from culvert_grid.blocks import switches
-from culvert_grid.blocks.devices import DEVICE_CELLS, build_device_cell, device_cell_netlist
+from culvert_grid.blocks.devices import DEVICE_CELLS, build_device_cell
 from culvert_grid.primitives import devices, logic
+from culvert_grid.views import spice
 
 KIT = kits.load("sky130")
 
@@ -52,7 +53,7 @@ def test_kit_without_a_device_rule_stops_the_load():
 
 @pytest.mark.parametrize("name", sorted(DEVICE_CELLS))
 def test_device_cell_netlist_lists_one_instance_a_finger(name):
-    netlist = device_cell_netlist(build_device_cell(KIT, name))
+    netlist = spice.transistor_netlist(build_device_cell(KIT, name))
 
     kind, _, _, fingers, body = DEVICE_CELLS[name]
     model = KIT.nfet_model if kind == "nfet" else KIT.pfet_model
@@ -90,7 +91,7 @@ def test_kit_without_a_logic_rule_stops_the_load():
 
 @pytest.mark.parametrize("name", sorted(switches.SWITCH_CELLS))
 def test_switch_cell_netlist_scales_the_switches_with_the_units(name):
-    netlist = switches.switch_netlist(switches.build_switch(KIT, name))
+    netlist = spice.transistor_netlist(switches.build_switch(KIT, name))
 
     kind, units = switches.SWITCH_CELLS[name]
     spec = switches.KINDS[kind]
@@ -142,3 +143,10 @@ def test_each_half_turns_on_exactly_the_switch_of_its_state(kind, sample, asked,
     inputs = {"req": asked, "sample": sample, "s": sample}
 
     assert switched_on(settle(switches.KINDS[kind]["driver"], inputs)) == [on]
+
+
+def test_kit_whose_device_layer_is_undefined_stops_the_load():
+    layers = {**KIT.device_layers, "tap": "tap2"}
+
+    with pytest.raises(BuildError, match="names device layers it does not define: tap2"):
+        dataclasses.replace(KIT, device_layers=layers)

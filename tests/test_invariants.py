@@ -1,5 +1,7 @@
 from pathlib import Path
 
+import pytest
+
 from culvert_grid.checks.layout import dummy_ring, guard_ring, shield, unit_count
 from culvert_grid.checks.placement import centroid, neighbours
 
@@ -8,32 +10,17 @@ BUILD = Path(__file__).resolve().parent.parent / "build/sky130"
 GDS = BUILD / "gds/cdac8_array.gds"
 REPORT = BUILD / "views/cdac8_array.placement.json"
 
-
-def test_centroid_of_built_array():
-    failures = centroid(REPORT)
-    assert not failures, "\n".join(failures)
-
-
-def test_neighbours_of_built_array():
-    failures = neighbours(REPORT)
-    assert not failures, "\n".join(failures)
-
-
-def test_unit_count_of_built_array():
-    failures = unit_count(GDS, REPORT, "sky130")
-    assert not failures, "\n".join(failures)
+CHECKS = {
+    "centroid": lambda: centroid(REPORT),
+    "neighbours": lambda: neighbours(REPORT),
+    "unit_count": lambda: unit_count(GDS, REPORT, "sky130"),
+    "shield": lambda: shield(GDS, REPORT, "sky130"),
+    "dummy_ring": lambda: dummy_ring(GDS, REPORT, "sky130"),
+    "guard_ring": lambda: guard_ring(GDS, REPORT, "sky130"),
+}
 
 
-def test_shield_of_built_array():
-    failures = shield(GDS, REPORT, "sky130")
-    assert not failures, "\n".join(failures)
-
-
-def test_dummy_ring_of_built_array():
-    failures = dummy_ring(GDS, REPORT, "sky130")
-    assert not failures, "\n".join(failures)
-
-
-def test_guard_ring_of_built_array():
-    failures = guard_ring(GDS, REPORT, "sky130")
+@pytest.mark.parametrize("check", CHECKS)
+def test_built_array_holds(check):
+    failures = CHECKS[check]()
     assert not failures, "\n".join(failures)

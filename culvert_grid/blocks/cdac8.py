@@ -5,7 +5,7 @@ import klayout.db as kdb
 from culvert_grid import BuildError, primitives
 from culvert_grid.primitives import devices
 from culvert_grid.blocks.plan import ATTENUATION, GROUND, VECTOR, array_ports, net, switched
-from culvert_grid.blocks.routing import route_array, strap_edge
+from culvert_grid.blocks.routing import join_between, route_array, strap_edge
 from culvert_grid.placement import parse_vector, place
 from culvert_grid.views.gds import Layout
 
@@ -106,12 +106,6 @@ def plan_array(kit, vector=VECTOR, size=None, intent="common-centroid", name="cd
     return Array(name, kit, tile, bits, size, intent, vector, tiles, collectors, centres)
 
 
-def tie_edge(column, row, direction):
-    """The gap edge that a tie from the tile at column, row crosses."""
-    return {"left": ("up", column, row), "right": ("up", column + 1, row),
-            "down": ("right", column, row), "up": ("right", column, row + 1)}[direction]
-
-
 def frame_origin(kit, collectors):
     """Lower left corner of the cell, in the frame of the P array's lower left tile."""
     return (-(kit.collector_first + kit.collector_pitch * (len(collectors) - 1) + kit.collector_width // 2),
@@ -124,7 +118,9 @@ def build_array(kit, vector=VECTOR, size=None, intent="common-centroid", name="c
     full = array.size + 2
 
     # a tie crosses the gap towards its node A neighbour, where no route may run
-    ties = {tie_edge(column, row, here.tie) for (column, row), here in tiles.items() if here.tie is not None}
+    steps = dict(TIE_DIRECTIONS)
+    ties = {strap_edge(join_between(column, row, *steps[here.tie])) for (column, row), here in tiles.items()
+            if here.tie is not None}
     array.routes, joins = route_array(tiles, full, ties)
     for kind, column, row in sorted(joins):
         tiles[column, row].joins.append("right" if kind == "h" else "up")
@@ -282,9 +278,9 @@ def _draw_side(layout, array, name):
     for (column, row), here in sorted(tiles.items()):
         if here.dummy:
             continue
-        for kind, (dx, dy), edge in (("vertical", (1, 0), ("up", column + 1, row)),
-                                     ("horizontal", (0, 1), ("right", column, row + 1))):
+        for kind, (dx, dy) in (("vertical", (1, 0)), ("horizontal", (0, 1))):
             other = tiles.get((column + dx, row + dy))
+            edge = strap_edge(join_between(column, row, dx, dy))
             # a row without a ground track has lost its dummy ring, which the dummy ring check reports
             if other is None or other.dummy or other.top == here.top or edge in occupied or row not in ground_track:
                 continue

@@ -55,6 +55,13 @@ def find_joins(tiles):
     return joins
 
 
+def join_between(column, row, dx, dy):
+    """The strap, drawn or not, from a tile to its neighbour one step away."""
+    if dy == 0:
+        return ("h", min(column, column + dx), row)
+    return ("v", column, min(row, row + dy))
+
+
 def strap_edge(join):
     """The gap edge on which a strap's middle lies."""
     kind, column, row = join

@@ -290,24 +290,6 @@ def dummy_ring(gds, report, kit=None):
     return failures
 
 
-def _tie_layers(kit):
-    """(layer, datatype) of the tap and of its contacts up to mcon, by role.
-
-    A kit that maps roles to its own layer names in device_layers is read through that map.
-    """
-    names = getattr(kit, "device_layers", None) or {}
-    found, missing = {}, []
-    for role in TIE_ROLES:
-        name = names.get(role, role)
-        if name in kit.layers:
-            found[role] = kit.layers[name]
-        else:
-            missing.append(name)
-    if missing:
-        raise CheckError(f"kit {kit.name} defines no layer {', '.join(missing)}, so the guard rings cannot be traced")
-    return found
-
-
 def _side_arrays(nets):
     """{side: bounding box of its capm shapes}, and the x that divides the sides.
 
@@ -361,19 +343,15 @@ def guard_ring(gds, report, kit=None):
 
     A side's array is the bounding box of its capm shapes. Its ring is a tap shape with a hole that holds the whole
     box, and the ring is tied when licon, li and mcon carry its tap to met1 labelled as ground and as no other net.
-    The kit is a name or a kit object. An object lends its layer table to the tap layers, while the metals are
-    extracted with the kit of its name.
     """
     report = load_report(report)
     sides(report)
-    given = None if kit is None or isinstance(kit, str) else kit
-    nets = Nets(gds, report, kit if given is None else given.name)
+    nets = Nets(gds, report, kit)
     nets.require(nets.capacitor)
-    source = given or nets.kit
-    layers = _tie_layers(source)
     # mcon lands on the lowest metal of the stack
     metal = nets.metals[0]
-    layers[metal] = source.layers[metal]
+    layers = {role: nets.kit.layers[nets.kit.device_layers[role]] for role in TIE_ROLES}
+    layers[metal] = nets.kit.layers[metal]
 
     taps = kdb.Region(nets.cell.begin_shapes_rec(nets.layout.layer(*layers["tap"]))).merged()
     if taps.is_empty():

@@ -13,13 +13,15 @@ GATES = {
 
 @dataclass(frozen=True)
 class Gate:
-    """A logic cell of one row: its pins as (layer, x, y) and its transistors as (model, d, g, s, b) strings."""
+    """A logic cell of one row: its pins as (layer, x, y), its transistors as (model, d, g, s, b, width), and
+    the x of its first column where that column is a supply's, else None."""
 
     name: str
     width: int
     height: int
     pins: dict
     devices: tuple
+    supply_x: int | None
 
 
 def _rows(kit, widths):
@@ -164,5 +166,6 @@ def gate(kit, kind, n_width, p_width):
             drain, source = spec[row][index + 1], spec[row][index]
             devices.append((model, drain, name, source, body, n_width if row == "n" else p_width))
     cell = f"{kind}_{n_width}_{p_width}"
+    supply_x = columns[0] + contact // 2 if spec["n"][0] == "vss" and spec["p"][0] == "vdd" else None
     return template(cell, [[0, 0], [width, rows["height"]]], shapes), Gate(cell, width, rows["height"], pins,
-                                                                           tuple(devices))
+                                                                           tuple(devices), supply_x)
