@@ -84,7 +84,7 @@ This table follows each finding of the design review of the cdac8 plan, and each
      - high
      - It is node A but ran as a met2 track and met1 collector beside the bit nets, 13.1 fF of it beside msb4a_p. The pair weights of the first array were 64.450, 32.038, 16.100, 8, 3.993, 2.037 and 0.996 LSB, 0.31 LSB of wiring DNL and 0.40 LSB of wiring INL at tt with no mismatch.
      - Each attenuation unit sits next to a node A tile and its bottom plate is tied to that tile's top plate inside the array, so node A needs no track, collector or ``joined`` entry. Tracks pass under an attenuation unit on met1 beneath a ground shield. The shield check now fails any node A or node B shape outside the tiles other than shielded top-plate metal.
-     - The ``array_weights`` bench and the rows ``array_wiring_dnl`` and ``array_wiring_inl``, 0.014 and 0.021 LSB at ff_cold in ``signoff run signoff/cdac8_sky130.toml``. The fault ``atten_plate_unshielded`` puts the track and collector back and fails ``array_wiring_dnl`` at 0.46 LSB. ``test_shield_fails_node_a_on_a_lower_metal_outside_the_tiles``. Vectors whose MSB segment is too small to hold the attenuation units beside it stop, listed under ``culvert:miss:attenuation_beside_a_small_msb_segment``.
+     - The ``array_weights`` bench and the rows ``array_wiring_dnl`` and ``array_wiring_inl``, 0.014 and 0.021 LSB at ff_cold in ``signoff run signoff/cdac8_sky130.toml``. The fault ``atten_plate_unshielded`` puts the track and collector back and fails ``array_wiring_dnl``, which read 0.46 LSB at ff_cold in a spec run with its patch applied. ``test_shield_fails_node_a_on_a_lower_metal_outside_the_tiles``. Vectors whose MSB segment is too small to hold the attenuation units beside it stop, listed under ``culvert:miss:attenuation_beside_a_small_msb_segment``.
    * - 12
      - The wiring row would also have measured node B's parasitic.
      - high

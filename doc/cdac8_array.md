@@ -29,7 +29,7 @@ Each side is a 7 x 7 interior inside a complete ring of dummy tiles, 9 x 9 tiles
 
 The placement is common-centroid. Bits sit in point-symmetric pairs about the centre tile. A bit with an odd unit count places its last unit within one pitch of the centre, node B's at and above the centre and node A's below it. The MSB pairs straight below the single MSB units lead node A out through node B. Node B then fills the rings from the centre outward, and node A the rings beyond it. Within a ring the pairs grow as two arcs, one from the bottom centre counterclockwise and its image from the top centre, and each pair goes next to units of its own node where the ring allows. Dummy tiles take the positions left over at the outside. The unit map of each side is in `views/sky130/cdac8_array.placement.md`, with each bit's distance from the array centroid and its error under a linear gradient of 0.1 % per 100 um in x and in y.
 
-The centroid of every bit lies within one pitch of the centre tile in x and in y. A tighter limit would force node A into the centre, with node B wrapped round a spine of MSB tiles and facing node A along it, to save about 0.001 LSB under the gradient. The largest gradient error in cdac8 is 5.4e-4 LSB, that of msb1a and msb1b.
+The centroid of every bit lies within one pitch of the centre tile in x and in y. A tighter limit would force node A into the centre, with node B wrapped round a spine of MSB tiles and facing node A along it, to save about 0.001 LSB under the gradient by the design review's estimate. The largest gradient error in cdac8 is 5.4e-4 LSB, that of msb1a and msb1b, in `views/sky130/cdac8_array.placement.md`.
 
 ## Routing
 

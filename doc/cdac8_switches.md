@@ -30,7 +30,7 @@ Each switch gate waits, through a short delay, for the other switch's own gate t
 | dn | gn through two inverters |
 | dp | gp through three inverters |
 
-The delays are taken from the switch gates themselves rather than from the logic before their buffers, because a buffer loaded by eight unit switches is the slowest stage. A first version that took them from before the buffer overlapped by 25 to 40 ps at every corner in the study below.
+The delays are taken from the switch gates themselves rather than from the logic before their buffers, because a buffer loaded by eight unit switches is the slowest stage. A first version that took them from before the buffer overlapped by 25 to 40 ps at every corner in a run of the study below made before the change.
 
 ## Unit switch sizing
 
@@ -96,7 +96,7 @@ The `lsb_switch` bench (`benches/sky130/lsb_switch.sp`) drives the extracted `ls
 | ss_hot | 3.82 | 2.37 | 4.42 |
 | ff_cold | 2.39 | 2.79 | 2.17 |
 
-Source: `signoff run signoff/cdac8_sky130.toml`, and `signoff sim signoff/cdac8_sky130.toml lsb_switch` at each corner for the charge. With minimum driver devices (n 0.42 um, p 1.0 um) and without the request logic, the eight-unit MSB cell took 5.09 ns at ss_hot, so the drivers were doubled. The switches alone account for about half of the time at ss_hot: eight n units give 510 Ohm, so 800 fF settle to 1/128 in 4.85 x 0.41 = 2.0 ns, and the rest is the logic ahead of the switches and the driver charging their gates through the extracted wiring. The charge drawn from the reference that the plate leaves is under 0.4 % of the 720 fC that the four-unit plate moves.
+Source: `signoff run signoff/cdac8_sky130.toml`, and `signoff sim signoff/cdac8_sky130.toml lsb_switch` at each corner for the charge. With minimum driver devices (n 0.42 um, p 1.0 um) and without the request logic, the eight-unit MSB cell took 5.09 ns at ss_hot in `signoff sim signoff/cdac8_sky130.toml msb_switch --corner ss_hot` before the change, so the drivers were doubled. The switches alone account for about half of the time at ss_hot: eight n units give 510 Ohm, so 800 fF settle to 1/128 in 4.85 x 0.41 = 2.0 ns, and the rest is the logic ahead of the switches and the driver charging their gates through the extracted wiring. The charge drawn from the reference that the plate leaves is under 0.4 % of the 720 fC that the four-unit plate moves.
 
 ## Toward the switch row
 
