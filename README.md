@@ -76,7 +76,7 @@ The figures below are those of the capacitor arrays and of the switch cells alon
 
 The unit capacitor is an 8 x 8 um MIM, chosen by the study in `doc/unit_sizing.md`. The array is described in `doc/cdac8_array.md`, the switch templates and their sizing in `doc/cdac8_switches.md`, and `doc/design_review.rst` follows each design review finding to the test or run that covers it.
 
-A clean clone passed `.ci/run` in 175 s held to two cores with taskset (`make test` 172 s), for pytest and one `signoff run` of both arrays, the device, logic and switch test cells, and six planted faults.
+A clean clone passed `.ci/run` in 164 s held to two cores with taskset (`make test` 162 s), for pytest and one `signoff run` of both arrays, the device, logic and switch test cells, and six planted faults.
 
 ## Code
 
