@@ -2,9 +2,11 @@ PYTHON ?= python3
 VENV ?= .venv
 PY := $(VENV)/bin/python
 RUN := PYTHONPATH=$(CURDIR) $(PY)
-KITS := sky130
-BLOCKS := cdac8 cdac8_array cdac10_array nfet_test pfet_test inv_test nor2_test nand2_test tgate_test lsb_a_switch_1 lsb_b_switch_4 msb_a_switch_8 msb_b_switch_1 reset_switch_8
-CONFIGS := signoff/cdac8_sky130.toml
+KITS := sky130 sg13g2
+BLOCKS_sky130 := cdac8 cdac8_array cdac10_array nfet_test pfet_test inv_test nor2_test nand2_test tgate_test lsb_a_switch_1 lsb_b_switch_4 msb_a_switch_8 msb_b_switch_1 reset_switch_8
+# the switch cells and the whole block are not drawn on sg13g2 yet
+BLOCKS_sg13g2 := cdac8_array cdac10_array
+CONFIGS := signoff/cdac8_sky130.toml signoff/cdac8_sg13g2.toml
 PYTEST_SELECT ?= tests
 
 .PHONY: all views placement test pytest signoff update-views study clean
@@ -17,14 +19,14 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 views: $(VENV)/ready
-	@for kit in $(KITS); do for block in $(BLOCKS); do \
-		$(RUN) -m culvert_grid --kit $$kit --block $$block --out build/$$kit || exit 1; \
-	done; done
+	@$(foreach kit,$(KITS),for block in $(BLOCKS_$(kit)); do \
+		$(RUN) -m culvert_grid --kit $(kit) --block $$block --out build/$(kit) || exit 1; \
+	done;)
 
 placement: $(VENV)/ready
-	@for kit in $(KITS); do for block in $(BLOCKS); do \
-		$(RUN) -m culvert_grid --kit $$kit --block $$block --out build/$$kit --placement-only || exit 1; \
-	done; done
+	@$(foreach kit,$(KITS),for block in $(BLOCKS_$(kit)); do \
+		$(RUN) -m culvert_grid --kit $(kit) --block $$block --out build/$(kit) --placement-only || exit 1; \
+	done;)
 
 test: views
 	$(MAKE) pytest

@@ -6,39 +6,44 @@ from culvert_grid.checks.layout import dummy_ring, guard_ring, shield, switch_ri
 from culvert_grid.checks.placement import centroid, neighbours
 
 # views built by make; a missing view makes the check raise, so the test fails and is never skipped
-BUILD = Path(__file__).resolve().parent.parent / "build/sky130"
-GDS = BUILD / "gds/cdac8_array.gds"
-REPORT = BUILD / "views/cdac8_array.placement.json"
+BUILD = Path(__file__).resolve().parent.parent / "build"
+KITS = ("sky130", "sg13g2")
+
+
+def array_views(kit):
+    return BUILD / kit / "gds/cdac8_array.gds", BUILD / kit / "views/cdac8_array.placement.json"
+
 
 CHECKS = {
-    "centroid": lambda: centroid(REPORT),
-    "neighbours": lambda: neighbours(REPORT),
-    "unit_count": lambda: unit_count(GDS, REPORT, "sky130"),
-    "shield": lambda: shield(GDS, REPORT, "sky130"),
-    "dummy_ring": lambda: dummy_ring(GDS, REPORT, "sky130"),
-    "guard_ring": lambda: guard_ring(GDS, REPORT, "sky130"),
+    "centroid": lambda gds, report, kit: centroid(report),
+    "neighbours": lambda gds, report, kit: neighbours(report),
+    "unit_count": unit_count,
+    "shield": shield,
+    "dummy_ring": dummy_ring,
+    "guard_ring": guard_ring,
 }
 
 
+@pytest.mark.parametrize("kit", KITS)
 @pytest.mark.parametrize("check", CHECKS)
-def test_built_array_holds(check):
-    failures = CHECKS[check]()
+def test_built_array_holds(check, kit):
+    failures = CHECKS[check](*array_views(kit), kit)
     assert not failures, "\n".join(failures)
 
 
 # the whole block: the array checks on its array, and the switch row's own ring
-BLOCK_GDS = BUILD / "gds/cdac8.gds"
-BLOCK_REPORT = BUILD / "views/cdac8.placement.json"
+BLOCK_GDS = BUILD / "sky130/gds/cdac8.gds"
+BLOCK_REPORT = BUILD / "sky130/views/cdac8.placement.json"
 BLOCK_CHECKS = {
-    "unit_count": lambda: unit_count(BLOCK_GDS, BLOCK_REPORT, "sky130"),
-    "shield": lambda: shield(BLOCK_GDS, BLOCK_REPORT, "sky130"),
-    "dummy_ring": lambda: dummy_ring(BLOCK_GDS, BLOCK_REPORT, "sky130"),
-    "guard_ring": lambda: guard_ring(BLOCK_GDS, BLOCK_REPORT, "sky130"),
-    "switch_ring": lambda: switch_ring(BLOCK_GDS, BLOCK_REPORT, "sky130"),
+    "unit_count": unit_count,
+    "shield": shield,
+    "dummy_ring": dummy_ring,
+    "guard_ring": guard_ring,
+    "switch_ring": switch_ring,
 }
 
 
 @pytest.mark.parametrize("check", BLOCK_CHECKS)
 def test_built_block_holds(check):
-    failures = BLOCK_CHECKS[check]()
+    failures = BLOCK_CHECKS[check](BLOCK_GDS, BLOCK_REPORT, "sky130")
     assert not failures, "\n".join(failures)

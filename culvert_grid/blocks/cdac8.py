@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 
 from culvert_grid import BuildError, primitives
-from culvert_grid.primitives import devices
+from culvert_grid.primitives import devices, pcell_devices
 from culvert_grid.blocks.plan import ATTENUATION, GROUND, VECTOR, array_ports, net, switched
 from culvert_grid.blocks.routing import join_between, route_array, strap_edge
 from culvert_grid.placement import parse_vector, place
@@ -237,8 +237,8 @@ def _draw_side(layout, array, name):
     # substrate guard ring round the tiles, tied to the lowest ground track; a side without any has lost its
     # dummy ring, and its ring stays untied for the checks to find
     tie = next((row * tile.pitch + ground_track[row] for row in sorted(ground_track)), None)
-    layout.place(side, devices.guard_ring(kit, full * tile.pitch, full * tile.pitch, kit.guard_ring_inset, tie),
-                 0, 0)
+    ring = (pcell_devices if kit.devices == "pcells" else devices).guard_ring
+    layout.place(side, ring(kit, full * tile.pitch, full * tile.pitch, kit.guard_ring_inset, tie), 0, 0)
 
     # ground rail over the top of the array, joined to its mirror image on the block axis
     rail_y = full * tile.pitch

@@ -7,8 +7,8 @@ from culvert_grid.blocks.plan import GROUND, SIDES, bottom_net, top_net, top_net
 from culvert_grid.checks.inputs import CheckError, bits, field, kit_of, load_cell, load_report, pair, pitch, sides, size, text
 from culvert_grid.checks.nets import Nets, inner_point
 
-SHIELD_REACH_UM = 1.0
-TIE_ROLES = ("tap", "licon", "li", "mcon")
+# a shield line lies within the kit's shield gap and this much more of the node
+SHIELD_MARGIN_UM = 0.6
 
 
 def _expected_units(report):
@@ -221,7 +221,8 @@ def shield(gds, report, kit=None):
     lines = nets.region_of(ground, nets.top_plate)
     plates, footprints = _footprints(nets)
     # a line whose near edge lies exactly at the limit only touches the strip, so the strip reaches 1 dbu further
-    reach = round(SHIELD_REACH_UM / nets.dbu) + 1
+    reach_um = nets.kit.shield_gap * nets.kit.dbu_um + SHIELD_MARGIN_UM
+    reach = round(reach_um / nets.dbu) + 1
 
     # a net that lost its label is invisible to the shape checks below, so it fails here
     labelled = nets.label_names()
@@ -247,7 +248,7 @@ def shield(gds, report, kit=None):
                 failures.append(f"{where}: no {GROUND} {nets.bottom_plate} beneath {nets.box(bare.bbox())}")
             for side, start, end in _side_gaps(piece, lines, reach, ends):
                 along = "y" if side in ("left", "right") else "x"
-                failures.append(f"{where}: no {GROUND} {nets.top_plate} within {SHIELD_REACH_UM} um on its {side} "
+                failures.append(f"{where}: no {GROUND} {nets.top_plate} within {round(reach_um, 3)} um on its {side} "
                                 f"from {along} = {nets.um(start)} to {nets.um(end)} um")
     return failures
 
@@ -338,34 +339,49 @@ def _unclosed(nets, taps, side, array, split):
             f"the array at {nets.box(array)}")
 
 
-def guard_ring(gds, report, kit=None):
-    """Each side's array lies inside a closed ring of substrate tap that is contacted up to met1 on ground.
+def substrate_taps(kit, layout, cell):
+    """Merged substrate tap of a cell: the tap layer, and on a kit that marks taps by implant, only where that
+    implant covers it outside the n-well."""
+    def region(name):
+        return kdb.Region(cell.begin_shapes_rec(layout.layer(*kit.layers[name]))).merged()
 
-    A side's array is the bounding box of its capm shapes. Its ring is a tap shape with a hole that holds the whole
-    box, and the ring is tied when licon, li and mcon carry its tap to met1 labelled as ground and as no other net.
-    """
-    report = load_report(report)
-    sides(report)
-    nets = Nets(gds, report, kit)
-    nets.require(nets.capacitor)
-    # mcon lands on the lowest metal of the stack
-    metal = nets.metals[0]
-    layers = {role: nets.kit.layers[nets.kit.device_layers[role]] for role in TIE_ROLES}
-    layers[metal] = nets.kit.layers[metal]
+    taps = region(kit.tie_stack[0])
+    if kit.tap_implant:
+        taps = (taps & region(kit.tap_implant)) - region(kit.device_layers["nwell"])
+    return taps.merged()
 
-    taps = kdb.Region(nets.cell.begin_shapes_rec(nets.layout.layer(*layers["tap"]))).merged()
-    if taps.is_empty():
-        layer, datatype = layers["tap"]
-        raise CheckError(f"cell {nets.name} has no tap shapes ({layer}/{datatype}), so no side has a guard ring")
 
-    # trace the tap up to met1
-    extractor = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(nets.layout, nets.cell, []))
-    stack = [extractor.make_layer(nets.layout.layer(*layers[role]), role) for role in TIE_ROLES + (metal,)]
+def _tie_extractor(kit, layout, cell):
+    """Nets of the tie stack, from the tap up to the lowest metal of the array."""
+    extractor = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
+    stack = [extractor.make_layer(layout.layer(*kit.layers[name]), name) for name in kit.tie_stack]
     for lower, upper in zip(stack, stack[1:]):
         extractor.connect(lower)
         extractor.connect(lower, upper)
     extractor.connect(stack[-1])
     extractor.extract_netlist()
+    return extractor, stack
+
+
+def guard_ring(gds, report, kit=None):
+    """Each side's array lies inside a closed ring of substrate tap that is contacted up to the array's lowest
+    metal on ground.
+
+    A side's array is the bounding box of its capm shapes. Its ring is a tap shape with a hole that holds the whole
+    box, and the ring is tied when the kit's tie stack carries its tap to that metal labelled as ground and as no
+    other net.
+    """
+    report = load_report(report)
+    sides(report)
+    nets = Nets(gds, report, kit)
+    nets.require(nets.capacitor)
+    # the tie stack ends on the lowest metal of the array
+    metal = nets.metals[0]
+    taps = substrate_taps(nets.kit, nets.layout, nets.cell)
+    if taps.is_empty():
+        layer, datatype = nets.kit.layers[nets.kit.tie_stack[0]]
+        raise CheckError(f"cell {nets.name} has no tap shapes ({layer}/{datatype}), so no side has a guard ring")
+    extractor, stack = _tie_extractor(nets.kit, nets.layout, nets.cell)
 
     failures = []
     arrays, split = _side_arrays(nets)
@@ -392,21 +408,19 @@ def switch_ring(gds, report, kit=None):
     capacitor.
 
     The block is the cell the report names as its block. The diffusion of its transistors (diff, not tap) must
-    lie in one hole of a tap shape with no capm in that hole, and the ring is tied when licon, li and mcon carry
-    its tap to met1 that carries a ground label and no other.
+    lie in one hole of a tap shape with no capacitor in that hole, and the ring is tied when the kit's tie stack
+    carries its tap to the array's lowest metal, which carries a ground label and no other.
     """
     report = load_report(report)
     block = text(report, "block")
     kit = kit_of(report, kit)
     layout, cell = load_cell(gds, block)
     metal = kit.collector
-    layers = {role: kit.layers[kit.device_layers[role]] for role in TIE_ROLES + ("diff",)}
-    layers[metal] = kit.layers[metal]
-
-    def region(role):
-        return kdb.Region(cell.begin_shapes_rec(layout.layer(*layers[role]))).merged()
-
-    diffusion, taps = region("diff"), region("tap")
+    diffusion = kdb.Region(cell.begin_shapes_rec(layout.layer(*kit.layers[kit.device_layers["diff"]]))).merged()
+    taps = substrate_taps(kit, layout, cell)
+    # on a kit that marks its taps by implant the diffusion layer holds the taps too
+    if kit.tap_implant:
+        diffusion -= taps
     capacitors = kdb.Region(cell.begin_shapes_rec(layout.layer(*kit.layers[kit.capacitor]))).merged()
     if diffusion.is_empty():
         raise CheckError(f"cell {block} holds no transistor diffusion, so it has no switch row to check")
@@ -430,13 +444,7 @@ def switch_ring(gds, report, kit=None):
         return [f"the tap ring round the transistors of {block} also holds capacitors at "
                 f"({found.left * dbu:.3f}, {found.bottom * dbu:.3f}) um, so it is not the switch row's own"]
 
-    extractor = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
-    stack = [extractor.make_layer(layout.layer(*layers[role]), role) for role in TIE_ROLES + (metal,)]
-    for lower, upper in zip(stack, stack[1:]):
-        extractor.connect(lower)
-        extractor.connect(lower, upper)
-    extractor.connect(stack[-1])
-    extractor.extract_netlist()
+    extractor, stack = _tie_extractor(kit, layout, cell)
     net = extractor.probe_net(stack[0], inner_point(ring))
     reached = extractor.shapes_of_net(net, stack[-1], True) if net is not None else kdb.Region()
     labels = kdb.Texts(cell.begin_shapes_rec(layout.layer(*kit.layers[f"{metal}.label"])))

@@ -38,19 +38,21 @@ class Nets:
         self._flat = {}
 
         extractor = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(self.layout, self.cell, []))
+        own_via = () if self.kit.capacitor_via in vias else (self.kit.capacitor_via,)
         self.layers = {name: extractor.make_layer(self._index(name), name)
-                       for name in self.metals + vias + (self.capacitor,)}
+                       for name in self.metals + vias + own_via + (self.capacitor,)}
         for name in self.metals + (self.capacitor,):
             extractor.connect(self.layers[name])
         for lower, via, upper in zip(self.metals[:-2], vias[:-1], self.metals[1:-1]):
             extractor.connect(self.layers[lower], self.layers[via])
             extractor.connect(self.layers[via], self.layers[upper])
 
-        # the top via lands on the top plate over the capacitor and on the bottom-plate metal elsewhere
-        top_via = self.layers[vias[-1]]
-        on_capacitor = top_via & self.layers[self.capacitor]
+        # where one via serves both, it lands on the top plate over the capacitor and on the bottom-plate metal
+        # elsewhere; a kit with its own capacitor via keeps that via on the capacitor and the other off it
+        top_via, capacitor_via = self.layers[vias[-1]], self.layers[self.kit.capacitor_via]
+        on_capacitor = capacitor_via & self.layers[self.capacitor]
         off_capacitor = top_via - self.layers[self.capacitor]
-        extractor.register(on_capacitor, f"{vias[-1]}.capacitor")
+        extractor.register(on_capacitor, f"{self.kit.capacitor_via}.capacitor")
         extractor.register(off_capacitor, f"{vias[-1]}.plate")
         extractor.connect(self.layers[self.capacitor], on_capacitor)
         extractor.connect(on_capacitor, self.layers[self.top_plate])

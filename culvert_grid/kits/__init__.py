@@ -7,7 +7,7 @@ from laygo2.object.grid import OneDimGrid, PlacementGrid
 
 from culvert_grid import BuildError
 
-KNOWN = {"sky130": "culvert_grid.kits.sky130"}
+KNOWN = {"sky130": "culvert_grid.kits.sky130", "sg13g2": "culvert_grid.kits.sg13g2"}
 
 
 @dataclass(frozen=True)
@@ -40,8 +40,12 @@ class Kit:
     collector: str
     capacitor: str
     vias: tuple
+    capacitor_via: str
     boundary: str
     capacitor_model: str
+    capacitor_pcell: str
+    # suffix of lengths in the kit's SPICE models: sky130 scales by 1e-6 itself, sg13g2 takes metres
+    spice_unit: str
 
     # rules
     via_size: dict
@@ -63,6 +67,8 @@ class Kit:
     tie_via_pitch: int
     tie_strap_half: int
     tie_strap_overlap: int
+    tie_strap_offset: int
+    fence_overhang: int
 
     # shielded top-plate route
     route_width: int
@@ -85,7 +91,10 @@ class Kit:
     underpass_margin: int
     underpass_space: int
 
-    # transistors, taps and their contacts
+    # transistors, taps and their contacts; "drawn" by the library or taken from the kit's "pcells"
+    devices: str
+    tie_stack: tuple
+    tap_implant: str
     device_layers: dict
     device_rules: dict
     nfet_model: str
@@ -94,6 +103,13 @@ class Kit:
     logic_rules: dict
     switch_rules: dict
     block_rules: dict
+
+    DEVICE_SOURCES = ("drawn", "pcells")
+    PCELL_DEVICE_LAYERS = ("diff", "poly", "cont", "nwell", "psd")
+    PCELL_DEVICE_RULES = ("gate_length", "contact", "contact_pitch", "tap_enclosure", "implant_enclosure",
+                          "metal_enclosure_end", "via_metal_enclosure", "finger_grid", "grid", "contact_to_diff",
+                          "gate_bar_enclosure", "metal_space", "metal_area", "tap_space", "substrate_tap_width",
+                          "well_tap_width")
 
     DEVICE_LAYERS = ("diff", "tap", "poly", "licon", "li", "mcon", "nwell", "nsdm", "psdm", "npc")
     DEVICE_RULES = ("gate_length", "contact", "contact_pitch", "contact_to_gate", "diff_enclosure",
@@ -120,20 +136,40 @@ class Kit:
         missing = sorted(set(self.vias) - set(self.via_size))
         if missing:
             raise BuildError(f"kit {self.name} gives no size for {', '.join(missing)}")
-        missing = sorted(set(self.DEVICE_LAYERS) - set(self.device_layers))
-        missing += sorted(set(self.DEVICE_RULES) - set(self.device_rules))
+        if self.devices not in self.DEVICE_SOURCES:
+            raise BuildError(f"kit {self.name} takes its devices from '{self.devices}'; known sources: "
+                             f"{', '.join(self.DEVICE_SOURCES)}")
+        drawn = self.devices == "drawn"
+        missing = sorted(set(self.DEVICE_LAYERS if drawn else self.PCELL_DEVICE_LAYERS) - set(self.device_layers))
+        missing += sorted(set(self.DEVICE_RULES if drawn else self.PCELL_DEVICE_RULES) - set(self.device_rules))
         if missing:
             raise BuildError(f"kit {self.name} lacks device entries: {', '.join(missing)}")
-        missing = sorted(set(self.LOGIC_RULES) - set(self.logic_rules))
-        missing += sorted(set(self.SWITCH_RULES) - set(self.switch_rules))
-        missing += sorted(set(self.BLOCK_RULES) - set(self.block_rules))
+        if drawn:
+            missing = sorted(set(self.LOGIC_RULES) - set(self.logic_rules))
+            missing += sorted(set(self.SWITCH_RULES) - set(self.switch_rules))
+            missing += sorted(set(self.BLOCK_RULES) - set(self.block_rules))
+            if missing:
+                raise BuildError(f"kit {self.name} lacks logic and switch cell entries: {', '.join(missing)}")
+        if not drawn and not self.capacitor_pcell:
+            raise BuildError(f"kit {self.name} takes its devices from PCells but names no capacitor PCell")
+        missing = sorted({layer for layer in (*self.tie_stack, self.capacitor_via) if layer not in self.layers})
+        if self.tap_implant and self.tap_implant not in self.layers:
+            missing.append(self.tap_implant)
         if missing:
-            raise BuildError(f"kit {self.name} lacks logic and switch cell entries: {', '.join(missing)}")
+            raise BuildError(f"kit {self.name} names tie layers it does not define: {', '.join(missing)}")
+        if self.tie_stack and self.tie_stack[-1] != self.collector:
+            raise BuildError(f"kit {self.name} ends its tie stack on {self.tie_stack[-1]}, not on {self.collector}")
         missing = sorted(set(self.device_layers.values()) - set(self.layers))
         if missing:
             raise BuildError(f"kit {self.name} names device layers it does not define: {', '.join(missing)}")
         if self.unit_side < self.unit_side_min:
             raise BuildError(f"kit {self.name} sizes its unit below its own minimum side")
+
+    def require(self, entries, what):
+        """The kit's entries for a cell kind, or a stop that names the cell kind the kit cannot draw yet."""
+        if not entries:
+            raise BuildError(f"kit {self.name} has no entries for {what}, so it cannot draw them")
+        return entries
 
     def layer(self, name):
         if name not in self.layers:

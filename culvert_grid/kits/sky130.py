@@ -27,8 +27,11 @@ KIT = make(
     collector="met1",
     capacitor="capm",
     vias=("via1", "via2", "via3"),
+    capacitor_via="via3",
     boundary="boundary",
     capacitor_model="sky130_fd_pr__cap_mim_m3_1",
+    spice_unit="",
+    capacitor_pcell="",
 
     via_size={"via1": 150, "via2": 200, "via3": 200},
     via_enclosure=65,
@@ -49,6 +52,8 @@ KIT = make(
     tie_via_pitch=2000,
     tie_strap_half=2200,
     tie_strap_overlap=100,
+    tie_strap_offset=200,
+    fence_overhang=400,
 
     route_width=400,
     shield_gap=400,
@@ -71,6 +76,9 @@ KIT = make(
     underpass_margin=1000,
     underpass_space=300,
 
+    devices="drawn",
+    tie_stack=("tap", "licon1", "li1", "mcon", "met1"),
+    tap_implant="",
     device_layers={"diff": "diff", "tap": "tap", "poly": "poly", "licon": "licon1", "li": "li1", "mcon": "mcon",
                    "nwell": "nwell", "nsdm": "nsdm", "psdm": "psdm", "npc": "npc"},
     # contacts keep a little more than the minimum from the gate and the diffusion edge

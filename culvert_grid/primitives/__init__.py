@@ -3,6 +3,8 @@ import numpy as np
 from laygo2.object.physical import Pin, Rect, VirtualInstance
 from laygo2.object.template import UserDefinedTemplate
 
+from culvert_grid.kits import pcells
+
 
 def box(layer, x1, y1, x2, y2):
     left, right = sorted((int(x1), int(x2)))
@@ -35,11 +37,16 @@ def plates(kit, tile):
     cap_low, cap_high = tile.capacitor
     top_low, top_high = tile.top
     shapes = [box(kit.bottom_plate, plate_low, plate_low, plate_high, plate_high),
-              box(kit.capacitor, cap_low, cap_low, cap_high, cap_high),
               box(kit.top_plate, top_low, top_low, top_high, top_high)]
+    if kit.capacitor_pcell:
+        side = f"{tile.unit_side * kit.dbu_um:g}u"
+        capacitor = pcells.draw(kit, kit.capacitor_pcell, w=side, l=side)
+        return shapes + [box(layer, cap_low + left, cap_low + bottom, cap_low + right, cap_low + top)
+                         for layer, left, bottom, right, top in capacitor.shapes]
+    shapes.append(box(kit.capacitor, cap_low, cap_low, cap_high, cap_high))
 
     # top-plate contacts
-    via = kit.vias[-1]
+    via = kit.capacitor_via
     size = kit.via_size[via]
     reach = (tile.unit_side - 2 * kit.top_inset - 2 * kit.top_via_margin - size) // kit.top_via_pitch
     for i in range(-(reach // 2), reach // 2 + 1):
@@ -48,6 +55,19 @@ def plates(kit, tile):
             y = tile.centre + j * kit.top_via_pitch
             shapes.append(box(via, x - size // 2, y - size // 2, x + size // 2, y + size // 2))
     return shapes
+
+
+def top_plate_edges(kit, tile):
+    """Lowest and highest extent of the top-plate metal that the capacitor itself carries, on either axis."""
+    if not kit.capacitor_pcell:
+        return tile.top
+    side = f"{tile.unit_side * kit.dbu_um:g}u"
+    capacitor = pcells.draw(kit, kit.capacitor_pcell, w=side, l=side)
+    edges = [(left, bottom, right, top) for layer, left, bottom, right, top in capacitor.shapes
+             if layer == kit.top_plate]
+    low = tile.capacitor[0] + min(min(left, bottom) for left, bottom, _, _ in edges)
+    high = tile.capacitor[0] + max(max(right, top) for _, _, right, top in edges)
+    return min(low, tile.top[0]), max(high, tile.top[1])
 
 
 def unit_tile(kit, tile):
@@ -102,18 +122,28 @@ def bottom_tie(kit, tile, direction):
     """A narrow top-plate strap from the neighbouring tile in the given direction down onto this tile's
     bottom plate.
 
-    The strap leaves the neighbour's top plate near its corner, clear of the stubs on the tiles' centre
-    lines, and ends over the bottom-plate margin beside the capacitor, where a via takes it down.
+    The strap leaves the neighbour's top plate near its corner, clear of the fence on the gap between the
+    tiles, and ends over the bottom-plate margin beside the capacitor, where a via takes it down.
     """
     half = kit.route_width // 2
     via = kit.vias[-1]
     size = kit.via_size[via]
     low, high = tile.top
-    middle = low + half
-    # drawn for a neighbour on the right, then turned
-    via_low = tile.capacitor[1] + kit.tie_via_offset
-    shapes = [(kit.top_plate, via_low - kit.via_enclosure, middle - half, tile.pitch + low, middle + half),
+    middle = low + kit.tie_strap_offset
+    # drawn for a neighbour on the right, then turned; the strap keeps the wide top-plate space from this
+    # tile's own top plate, which is the other node
+    own_edge = max(top_plate_edges(kit, tile)[1], high)
+    via_low = max(tile.capacitor[1] + kit.tie_via_offset, own_edge + kit.top_plate_wide_space + kit.via_enclosure)
+    # the strap runs on into the neighbour's stub on the tile's centre line, so that where it passes below
+    # the neighbour's top plate no neck or notch forms
+    end = tile.pitch + tile.centre - kit.stub_width // 2
+    shapes = [(kit.top_plate, via_low - kit.via_enclosure, middle - half, end, middle + half),
               (via, via_low, middle - size // 2, via_low + size, middle + size // 2)]
+
+    # a bottom-plate tab under the strap reaches the via where it lies beyond the plate
+    reach = via_low + size + kit.device_rules["via_metal_enclosure"]
+    if reach > tile.plate[1]:
+        shapes.append((kit.bottom_plate, tile.plate[1] - size, middle - half, reach, middle + half))
     turn = {"right": lambda x, y: (x, y), "left": lambda x, y: (tile.pitch - x, y),
             "up": lambda x, y: (y, x), "down": lambda x, y: (y, tile.pitch - x)}
     if direction not in turn:
@@ -134,7 +164,7 @@ def fence(kit, tile, kind, drop):
     ground track of the row below, which the plane reaches down the gap line at the segment's left end.
     """
     half = kit.shield_width // 2
-    reach = kit.stub_width // 2 + kit.shield_gap
+    reach = kit.stub_width // 2 + kit.fence_overhang
     plane = kit.shield_span // 2
     via3, via2 = kit.vias[-1], kit.vias[-2]
     size3, size2 = kit.via_size[via3], kit.via_size[via2]

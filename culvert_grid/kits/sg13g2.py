@@ -1,0 +1,112 @@
+from culvert_grid.kits import make
+
+# TopMetal1 lines and spaces are 1.64 um wide at least, which sets the channel between bottom plates
+TOP_METAL = 1640
+SHIELD_SPAN = 5 * TOP_METAL
+PLATE_SPACE = 1490
+CLEARANCE = 150
+PLATE_MARGIN = 1000
+
+KIT = make(
+    name="sg13g2",
+    signoff_kit="ihp-sg13g2",
+    dbu_um=0.001,
+    layers={
+        "Activ": (1, 0), "GatPoly": (5, 0), "GatPoly.pin": (5, 2), "Cont": (6, 0), "nSD": (7, 0), "pSD": (14, 0),
+        "NWell": (31, 0), "NWell.pin": (31, 2), "nBuLay": (32, 0), "Substrate": (40, 0), "HeatTrans": (51, 0),
+        "TEXT": (63, 0),
+        "Metal1": (8, 0), "Metal1.pin": (8, 2), "Metal1.label": (8, 25),
+        "Via1": (19, 0),
+        "Metal2": (10, 0), "Metal2.pin": (10, 2), "Metal2.label": (10, 25),
+        "Via2": (29, 0),
+        "Metal3": (30, 0), "Metal3.pin": (30, 2), "Metal3.label": (30, 25),
+        "Via3": (49, 0),
+        "Metal4": (50, 0), "Metal4.pin": (50, 2), "Metal4.label": (50, 25),
+        "Via4": (66, 0),
+        "Metal5": (67, 0), "Metal5.pin": (67, 2), "Metal5.label": (67, 25),
+        "MIM": (36, 0), "Vmim": (129, 0),
+        "TopVia1": (125, 0),
+        "TopMetal1": (126, 0), "TopMetal1.pin": (126, 2), "TopMetal1.label": (126, 25),
+        "boundary": (189, 4),
+    },
+    lef_layers={"Metal1": "Metal1", "Metal2": "Metal2", "Metal3": "Metal3", "Metal4": "Metal4", "Metal5": "Metal5",
+                "TopMetal1": "TopMetal1"},
+
+    top_plate="TopMetal1",
+    bottom_plate="Metal5",
+    shield_plane="Metal5",
+    bottom_route="Metal4",
+    collector="Metal3",
+    capacitor="MIM",
+    vias=("Via3", "Via4", "TopVia1"),
+    capacitor_via="Vmim",
+    boundary="boundary",
+    capacitor_model="cap_cmim",
+    spice_unit="u",
+    capacitor_pcell="cmim",
+
+    via_size={"Via1": 190, "Via2": 190, "Via3": 190, "Via4": 190, "TopVia1": 420, "Vmim": 420},
+    # TopMetal1 must enclose TopVia1 by 0.42 um, the widest enclosure of the stack
+    via_enclosure=420,
+    plate_space=PLATE_SPACE,
+    top_plate_wide_space=TOP_METAL,
+    clearance=CLEARANCE,
+
+    # the unit side comes from the unit sizing study
+    unit_side=8000,
+    unit_side_min=4000,
+    # wider than the 0.6 um that Metal5 must enclose the MIM by, so that a tie via fits beside the capacitor
+    plate_margin=PLATE_MARGIN,
+    top_inset=400,
+    top_via_pitch=1260,
+    top_via_margin=440,
+    stub_width=2000,
+    exit_via_offset=150,
+    tie_via_offset=150,
+    tie_via_pitch=1260,
+    tie_strap_half=2200,
+    tie_strap_overlap=420,
+    # the tie to a node A neighbour runs low along the plate's edge, a TopMetal1 space clear of the fence there
+    tie_strap_offset=-300,
+    fence_overhang=400,
+
+    route_width=TOP_METAL,
+    shield_gap=TOP_METAL,
+    shield_width=TOP_METAL,
+    shield_via_pitch=2100,
+    shield_via_margin=450,
+
+    track_width=300,
+    track_pitch=600,
+    track_first=(SHIELD_SPAN + 2 * (PLATE_SPACE + CLEARANCE)) // 2 + 400,
+    track_count=14,
+    collector_width=300,
+    collector_pitch=600,
+    collector_first=1000,
+    edge_margin=1000,
+    pin_length=1000,
+    side_separation=4000,
+
+    # the node A tie's bottom-plate tab reaches 1.36 um beyond the plate, over the row's tracks
+    underpass_margin=1600,
+    underpass_space=300,
+
+    devices="pcells",
+    tie_stack=("Activ", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3"),
+    tap_implant="pSD",
+    device_layers={"diff": "Activ", "poly": "GatPoly", "cont": "Cont", "nwell": "NWell", "psd": "pSD", "nsd": "nSD"},
+    device_rules={"gate_length": 130, "contact": 160, "contact_pitch": 360, "tap_enclosure": 120,
+                  "implant_enclosure": 100, "metal_enclosure_end": 50, "via_metal_enclosure": 100,
+                  # the PCells draw no contacts in a finger whose width is no multiple of this
+                  "finger_grid": 10, "grid": 5,
+                  "contact_to_diff": 140, "gate_bar_enclosure": 70, "metal_space": 180, "metal_area": 90000,
+                  "tap_space": 300, "substrate_tap_width": 300,
+                  # the ntap1 draws nBuLay 0.24 um beyond its diffusion, and nBuLay must be 1 um wide
+                  "well_tap_width": 1000},
+    nfet_model="sg13_lv_nmos",
+    pfet_model="sg13_lv_pmos",
+    guard_ring_inset=400,
+    logic_rules={},
+    switch_rules={},
+    block_rules={},
+)
