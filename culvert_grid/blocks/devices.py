@@ -1,6 +1,6 @@
 from dataclasses import dataclass, field
 
-from culvert_grid.primitives import devices, logic
+from culvert_grid.primitives import devices, logic, pcell_devices
 from culvert_grid.views.gds import Layout
 
 # cells that try each device template alone in sign-off before a block uses it
@@ -32,6 +32,8 @@ class TransistorCell:
 
 
 def build_device_cell(kit, name):
+    if kit.devices == "pcells":
+        return _build_pcell_device_cell(kit, name)
     kind, tap_kind, width, fingers, body = DEVICE_CELLS[name]
     rules = kit.device_rules
     layout = Layout(kit)
@@ -62,6 +64,42 @@ def build_device_cell(kit, name):
     layout.label(cell, metal, "d", finger.columns[1], width // 2)
     layout.label(cell, metal, "g", finger.gates[0], sum(finger.gate_bar) // 2)
     layout.label(cell, metal, body, tap_left + tap_width // 2, width // 2)
+    model = kit.nfet_model if kind == "nfet" else kit.pfet_model
+    return TransistorCell(name, kit, ("d", "g", "s", body), [(model, "d", "g", "s", body, width)] * fingers, layout, cell)
+
+
+def _build_pcell_device_cell(kit, name):
+    kind, tap_kind, width, fingers, body = DEVICE_CELLS[name]
+    rules = kit.device_rules
+    layout = Layout(kit)
+    cell = layout.create(name)
+    transistor, finger = pcell_devices.transistor(kit, kind, width, fingers)
+    layout.place(cell, transistor, 0, 0)
+
+    # body tap to the left of the diffusion, in one n-well with a p-channel device
+    tap, tap_width = pcell_devices.tap(kit, tap_kind, width)
+    tap_left = -rules["tap_space"] - tap_width
+    layout.place(cell, tap, tap_left, 0)
+    if kind == "pfet":
+        well = pcell_devices.well(kit, [(transistor, 0, 0), (tap, tap_left, 0)])
+        layout.rect(cell, kit.device_layers["nwell"], *well)
+
+    # sources joined on the second metal, over a first metal pad at each via
+    metal, via, strap = kit.tie_stack[2:5]
+    half = kit.via_size[via] // 2
+    reach = half + rules["via_metal_enclosure"]
+    sources = finger.columns[0::2]
+    y = width // 2
+    for x in sources:
+        layout.rect(cell, metal, x - reach, y - reach, x + reach, y + reach)
+        layout.rect(cell, via, x - half, y - half, x + half, y + half)
+    layout.rect(cell, strap, sources[0] - reach, y - reach, sources[-1] + reach, y + reach)
+
+    label = f"{metal}.label"
+    layout.label(cell, label, "s", sources[0], y)
+    layout.label(cell, label, "d", finger.columns[1], y)
+    layout.label(cell, label, "g", finger.gates[0], sum(finger.gate_bar) // 2)
+    layout.label(cell, label, body, tap_left + tap_width // 2, y)
     model = kit.nfet_model if kind == "nfet" else kit.pfet_model
     return TransistorCell(name, kit, ("d", "g", "s", body), [(model, "d", "g", "s", body, width)] * fingers, layout, cell)
 

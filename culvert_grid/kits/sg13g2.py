@@ -5,7 +5,7 @@ TOP_METAL = 1640
 SHIELD_SPAN = 5 * TOP_METAL
 PLATE_SPACE = 1490
 CLEARANCE = 150
-PLATE_MARGIN = 1000
+PLATE_MARGIN = 1200
 
 KIT = make(
     name="sg13g2",
@@ -52,10 +52,12 @@ KIT = make(
     top_plate_wide_space=TOP_METAL,
     clearance=CLEARANCE,
 
-    # the unit side comes from the unit sizing study
-    unit_side=8000,
-    unit_side_min=4000,
-    # wider than the 0.6 um that Metal5 must enclose the MIM by, so that a tie via fits beside the capacitor
+    # the unit side comes from the unit sizing study; below 5 um the node A tie of an attenuation unit finds no
+    # room below the fence on its gap
+    unit_side=10000,
+    unit_side_min=5000,
+    # twice the 0.6 um that Metal5 must enclose the MIM by, so that the node A tie's tab beside the plate stays
+    # a Metal5 space clear of the fence plane on the gap
     plate_margin=PLATE_MARGIN,
     top_inset=400,
     top_via_pitch=1260,
@@ -98,8 +100,10 @@ KIT = make(
     device_rules={"gate_length": 130, "contact": 160, "contact_pitch": 360, "tap_enclosure": 120,
                   "implant_enclosure": 100, "metal_enclosure_end": 50, "via_metal_enclosure": 100,
                   # the PCells draw no contacts in a finger whose width is no multiple of this
-                  "finger_grid": 10, "grid": 5,
-                  "contact_to_diff": 140, "gate_bar_enclosure": 70, "metal_space": 180, "metal_area": 90000,
+                  "finger_grid": 10,
+                  "grid": 5, "contact_to_diff": 140, "gate_bar_enclosure": 70, "metal_space": 180,
+                  # the first metal's minimum area, in nm2
+                  "metal_area": 90000,
                   "tap_space": 300, "substrate_tap_width": 300,
                   # the ntap1 draws nBuLay 0.24 um beyond its diffusion, and nBuLay must be 1 um wide
                   "well_tap_width": 1000},

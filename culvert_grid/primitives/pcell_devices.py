@@ -53,10 +53,12 @@ def guard_ring(kit, width, height, inset, tie):
     near, far = middle - end, middle + contact + end
     shapes += [box(metal, near, near, width - near, far), box(metal, near, height - far, width - near, height - near),
                box(metal, near, near, far, height - near), box(metal, width - far, near, width - near, height - near)]
-    shapes += _contacts(kit, high, width - high, middle, True)
-    shapes += _contacts(kit, high, width - high, height - middle - contact, True)
-    shapes += _contacts(kit, high, height - high, middle, False)
-    shapes += _contacts(kit, high, height - high, width - middle - contact, False)
+    # the rows stop a contact space short of the corners, where the columns of the other sides run
+    clear = high + rules["contact_pitch"] - contact
+    shapes += _contacts(kit, clear, width - clear, middle, True)
+    shapes += _contacts(kit, clear, width - clear, height - middle - contact, True)
+    shapes += _contacts(kit, clear, height - clear, middle, False)
+    shapes += _contacts(kit, clear, height - clear, width - middle - contact, False)
 
     if tie is None:
         return template(f"guard_ring_{width}_{height}_untied", [[0, 0], [width, height]], shapes)
@@ -93,7 +95,7 @@ def transistor(kit, kind, width, fingers):
     grid = rules["finger_grid"]
     if width <= 0 or width % grid:
         raise BuildError(f"a finger {width} nm wide is no multiple of the {kit.name} finger grid of {grid} nm, "
-                         "and the kit's PCell would draw it without contacts")
+                         "so the kit's PCell would not draw it as asked")
     pcell = PCELLS[kind]
     device = pcells.draw(kit, pcell, w=_um(kit, width * fingers), l=_um(kit, rules["gate_length"]), ng=fingers)
 
@@ -166,10 +168,10 @@ def well(kit, placed):
     nwell = kit.device_layers["nwell"]
     boxes = []
     for device, x, y in placed:
-        boxes += [(left + x, bottom + y, right + x, top + y)
-                  for (left, bottom), (right, top) in (element.xy for element in
-                                                       device.generate().native_elements.values()
-                                                       if element.layer[0] == nwell)]
+        for element in device.generate().native_elements.values():
+            if element.layer[0] == nwell:
+                (left, bottom), (right, top) = element.xy
+                boxes.append((left + x, bottom + y, right + x, top + y))
     if not boxes:
         raise BuildError("none of the templates has an n-well to join")
     return (min(item[0] for item in boxes), min(item[1] for item in boxes), max(item[2] for item in boxes),
