@@ -109,3 +109,21 @@ def test_the_device_cell_holds_one_instance_a_finger(name, model):
     assert len(instances) == fingers
     assert all(words[1:6] == ["d", "g", "s", body, model] for words in instances)
     assert all(words[6:] == [f"w={width * KIT.dbu_um:g}u", "l=0.13u"] for words in instances)
+
+
+def test_pcells_without_a_pdk_root_stop(monkeypatch, tmp_path):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    monkeypatch.setattr(pcells, "CACHE", tmp_path)
+
+    with pytest.raises(BuildError, match="PDK_ROOT is not set"):
+        pcells.draw(KIT, "cmim", w="10u", l="10u")
+
+
+def test_pcells_from_a_garbled_table_stop(monkeypatch, tmp_path):
+    monkeypatch.setattr(pcells, "CACHE", tmp_path)
+    pcells.draw(KIT, "ptap1", w="1u", l="1u")
+    table = next(tmp_path.rglob("table.json"))
+    table.write_text("{\"ptap1\": ")
+
+    with pytest.raises(BuildError, match="unreadable"):
+        pcells.draw(KIT, "ptap1", w="1u", l="1u")

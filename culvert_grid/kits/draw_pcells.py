@@ -3,13 +3,20 @@ import sys
 
 import pya
 
+
+def fail(message):
+    # klayout swallows the text of a SystemExit, so the message goes to stderr first
+    print(f"draw_pcells: {message}", file=sys.stderr, flush=True)
+    sys.exit(1)
+
+
 request_path, gds_path, table_path = (globals().get(name) for name in ("request", "gds", "table"))
 if not (request_path and gds_path and table_path):
-    sys.exit("draw_pcells: give -rd request=, -rd gds= and -rd table=")
+    fail("give -rd request=, -rd gds= and -rd table=")
 
 library = pya.Library.library_by_name("SG13_dev")
 if library is None:
-    sys.exit("draw_pcells: the SG13_dev library did not load; is KLAYOUT_PATH the kit's klayout folder?")
+    fail("the SG13_dev library did not load; is KLAYOUT_PATH the kit's klayout folder?")
 
 with open(request_path) as handle:
     variants = json.load(handle)
@@ -20,14 +27,14 @@ table = {}
 for variant in variants:
     declaration = library.layout().pcell_declaration(variant["pcell"])
     if declaration is None:
-        sys.exit(f"draw_pcells: SG13_dev has no PCell {variant['pcell']}")
+        fail(f"SG13_dev has no PCell {variant['pcell']}")
     known = {parameter.name for parameter in declaration.get_parameters()}
     unknown = sorted(set(variant["params"]) - known)
     if unknown:
-        sys.exit(f"draw_pcells: {variant['pcell']} has no parameter {', '.join(unknown)}")
+        fail(f"{variant['pcell']} has no parameter {', '.join(unknown)}")
     cell = layout.create_cell(variant["pcell"], "SG13_dev", variant["params"])
     if cell is None:
-        sys.exit(f"draw_pcells: {variant['pcell']} with {variant['params']} gave no cell")
+        fail(f"{variant['pcell']} with {variant['params']} gave no cell")
     flat = layout.create_cell(variant["name"])
     flat.copy_tree(cell)
     flat.flatten(True)
@@ -46,7 +53,7 @@ for variant in variants:
             region = pya.Region(polygon)
             box = polygon.bbox()
             if not (region ^ pya.Region(box)).is_empty():
-                sys.exit(f"draw_pcells: {variant['name']} has a shape on {info} that is not a rectangle")
+                fail(f"{variant['name']} has a shape on {info} that is not a rectangle")
             shapes.append([info.layer, info.datatype, box.left, box.bottom, box.right, box.top])
     box = flat.bbox()
     table[variant["name"]] = {"pcell": variant["pcell"], "params": variant["params"],
