@@ -7,7 +7,7 @@ from culvert_grid.blocks.cdac8 import Pin, build_array
 from culvert_grid.blocks.plan import GROUND, RESET, SIDES, VECTOR, block_ports, switch_halves, top_net
 from culvert_grid.blocks.switches import KINDS, build_switch
 from culvert_grid.placement import parse_vector
-from culvert_grid.primitives import devices
+from culvert_grid.primitives import devices, pcell_devices
 from culvert_grid.views import spice
 from culvert_grid.views.gds import Layout
 
@@ -120,7 +120,7 @@ class Floorplan:
 
     def __init__(self, kit, block, array, cells, halves):
         self.kit, self.block, self.array, self.cells, self.halves = kit, block, array, cells, halves
-        self.rules = kit.block_rules
+        self.rules = kit.require(kit.block_rules, "the whole block")
         self.layout = Layout(kit)
         self.top = self.layout.create(block.name)
         self.extent = {cell_name: built.cell.bbox() for cell_name, built in cells.items()}
@@ -252,11 +252,12 @@ class Floorplan:
 
     def node_routes(self, placed):
         """Each node's route carried down from the array onto its reset's strap, shielded down to the cell."""
-        kit, riser = self.kit, self.rules["riser_layer"]
+        kit = self.kit
+        riser = kit.top_plate
         half = kit.route_width // 2
         inner = half + kit.shield_gap
         outer = inner + kit.shield_width
-        via = kit.vias[2]
+        via = kit.vias[-1]
         size = kit.via_size[via]
         for cell in placed:
             if not cell.half.startswith(RESET):
@@ -266,15 +267,17 @@ class Floorplan:
             strap = self.cells[cell.cell].access["node"][1] + cell.transform.disp.y
             stop = self.extent[cell.cell].top + cell.transform.disp.y + kit.clearance * 5
             self.layout.rect(self.top, riser, x - half, strap - half, x + half, self.array_y)
-            self.via(via, x, strap)
-            self.risers.add(kdb.Box(x - half, strap - half, x + half, self.array_y))
+            self.drop(x, strap)
+            if riser == self.rules["riser_layer"]:
+                self.risers.add(kdb.Box(x - half, strap - half, x + half, self.array_y))
 
             # shield plane and lines, joined by vias along each line
             self.layout.rect(self.top, kit.shield_plane, x - outer, stop, x + outer, self.array_y)
             for sign in (-1, 1):
                 low, high = sorted((x + sign * inner, x + sign * outer))
                 self.layout.rect(self.top, riser, low, stop, high, self.array_y)
-                self.risers.add(kdb.Box(low, stop, high, self.array_y))
+                if riser == self.rules["riser_layer"]:
+                    self.risers.add(kdb.Box(low, stop, high, self.array_y))
                 position = stop + kit.shield_via_margin + size // 2
                 while position + size // 2 + kit.shield_via_margin <= self.array_y:
                     self.via(via, (low + high) // 2, position)
@@ -285,6 +288,22 @@ class Floorplan:
                 self.pin(node, riser, x - half, stop, x + half, self.array_y)
             else:
                 self.layout.label(self.top, f"{riser}.label", node, x, (stop + self.array_y) // 2)
+
+    def drop(self, x, y):
+        """Vias and pads from the top plate down to the switch cells' track layer, where a node meets its strap.
+
+        The pads on the way down are kept in the riser clearance, so that no riser passes through them.
+        """
+        kit = self.kit
+        stack = self.rules["node_drop"]
+        for upper, via, lower in zip(stack[0::2], stack[1::2], stack[2::2]):
+            self.via(via, x, y)
+            if lower == stack[-1]:
+                continue
+            pad = kit.via_size[via] // 2 + kit.device_rules["via_metal_enclosure"]
+            self.layout.rect(self.top, lower, x - pad, y - pad, x + pad, y + pad)
+            if lower == self.rules["riser_layer"]:
+                self.risers.add(kdb.Box(x - pad, y - pad, x + pad, y + pad))
 
     def axis_risers(self, tracks):
         """Shared nets joined from band to band on risers beside the block axis."""
@@ -299,7 +318,7 @@ class Floorplan:
             self.layout.rect(self.top, riser, box.left, box.bottom, box.right, box.top)
             self.risers.add(box)
             for at in ys:
-                self.via(self.kit.vias[2], x, at)
+                self.via(self.rules["riser_via"], x, at)
 
     def cell_risers(self, placed, tracks):
         """A riser from each port's line in a cell to its band's track, in the first free column."""
@@ -312,7 +331,7 @@ class Floorplan:
                 key = track_key(port, cell.half, cell.nets)
                 target = tracks[cell.band, key]
                 start, end = cell.transform * kdb.Point(low, line_y), cell.transform * kdb.Point(high, line_y)
-                stacked = layer == kit.bottom_route
+                stacked = layer == kit.switch_rules["riser_metal"]
                 x = self.free_column(min(start.x, end.x), max(start.x, end.x), start.y, target, stacked)
                 if x is None:
                     raise BuildError(f"no free column takes {cell.instance} port {port} to its track")
@@ -323,12 +342,12 @@ class Floorplan:
 
                 # a met2 line climbs to the riser through a met3 landing
                 if stacked:
-                    self.via(kit.vias[1], x, start.y)
+                    self.via(self.rules["band_via"], x, start.y)
                     pad = kdb.Box(x - landing, start.y - landing, x + landing, start.y + landing)
                     self.layout.rect(self.top, self.rules["band_layer"], pad.left, pad.bottom, pad.right, pad.top)
                     self.landings.add(pad)
-                self.via(kit.vias[2], x, start.y)
-                self.via(kit.vias[2], x, target)
+                self.via(self.rules["riser_via"], x, start.y)
+                self.via(self.rules["riser_via"], x, target)
                 self.reaches.setdefault((cell.band, key, cell.side), []).append(x)
 
     def free_column(self, left, right, line_y, track_y, stacked):
@@ -348,8 +367,8 @@ class Floorplan:
         """Request and shared tracks across the block, and plate tracks out to their array collectors."""
         kit, layer, pitch = self.kit, self.rules["band_layer"], self.rules["track_pitch"]
         half = self.half_track
-        landing = kit.via_size[kit.vias[1]] // 2 + kit.device_rules["via_metal_enclosure"]
-        end = kit.via_size[kit.vias[1]] // 2 + kit.via_enclosure
+        landing = kit.via_size[self.rules["band_via"]] // 2 + kit.device_rules["via_metal_enclosure"]
+        end = kit.via_size[self.rules["band_via"]] // 2 + kit.via_enclosure
         for (band, key), at in sorted(tracks.items(), key=lambda item: item[1]):
             own = key[0] if isinstance(key, tuple) else None
             if own == "req":
@@ -389,27 +408,41 @@ class Floorplan:
         kit = self.kit
         half = kit.collector_width // 2
         across, along = self.rules["lane_landing"]
+        lane = self.rules["lane_layer"]
+        if lane != kit.collector:
+            # a collector on the band layer drops to the lane layer inside its pin, and climbs back at its track
+            via = self.rules["band_via"]
+            reach = kit.via_size[via] // 2 + kit.device_rules["via_metal_enclosure"]
+            joint = self.array_y + kit.pin_length // 2
+            self.layout.rect(self.top, lane, x - half, y - reach, x + half, joint + reach)
+            self.via(via, x, y)
+            self.via(via, x, joint)
+            return
         bottom = y - kit.via_size[kit.vias[0]] // 2 - kit.device_rules["via_metal_enclosure"]
         self.layout.rect(self.top, kit.collector, x - half, bottom, x + half, self.array_y)
         self.layout.rect(self.top, kit.bottom_route, x - across // 2, y - along // 2, x + across // 2, y + along // 2)
         self.via(kit.vias[0], x, y)
-        self.via(kit.vias[1], x, y)
+        self.via(self.rules["band_via"], x, y)
 
     def guard_ring(self, placed, ring_top):
         """A substrate ring round both switch rows, tied up to the ground rail of the lowest row's first cells."""
         kit = self.kit
-        self.layout.place(self.top, devices.guard_ring(kit, self.width, ring_top, self.inset, None), 0, 0)
+        ring = (pcell_devices if kit.devices == "pcells" else devices).guard_ring
+        self.layout.place(self.top, ring(kit, self.width, ring_top, self.inset, None), 0, 0)
         rail = kit.logic_rules["rail_tap"]
-        mcon = kit.device_rules["mcon"]
-        pad = mcon // 2 + kit.device_rules["via_metal_enclosure"]
+        metal = kit.switch_rules["device_metal"]
         middle = self.inset + kit.device_rules["tap_enclosure"] + kit.device_rules["contact"] // 2
+        # where the ring's contacts land on local interconnect, an mcon takes the tie up to the first metal
+        mcon = kit.device_rules.get("mcon", kit.device_rules["contact"])
+        pad = mcon // 2 + kit.device_rules["via_metal_enclosure"]
         for cell in placed:
             if cell.row != len(ROWS) - 1 or cell.half != ROWS[-1][0]:
                 continue
             x = (cell.transform * kdb.Point(rail_column(self.cells[cell.cell]), 0)).x
-            self.layout.rect(self.top, kit.device_layers["mcon"], x - mcon // 2, middle - mcon // 2, x + mcon // 2,
-                             middle + mcon // 2)
-            self.layout.rect(self.top, kit.collector, x - pad, middle - pad, x + pad, cell.transform.disp.y + rail // 2)
+            if "mcon" in kit.device_layers:
+                self.layout.rect(self.top, kit.device_layers["mcon"], x - mcon // 2, middle - mcon // 2,
+                                 x + mcon // 2, middle + mcon // 2)
+            self.layout.rect(self.top, metal, x - pad, middle - pad, x + pad, cell.transform.disp.y + rail // 2)
 
     def via(self, name, x, y):
         half = self.kit.via_size[name] // 2
@@ -430,7 +463,7 @@ class Floorplan:
 
 def rail_column(built):
     """x of the first column of a switch cell's driver row, where its ground rail is labelled."""
-    layer = built.layout.layer(f"{built.kit.collector}.label")
+    layer = built.layout.layer(f"{built.kit.switch_rules['device_metal']}.label")
     for shape in built.cell.shapes(layer).each():
         if shape.is_text() and shape.text.string == GROUND:
             return shape.text.trans.disp.x

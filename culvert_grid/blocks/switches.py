@@ -1,5 +1,5 @@
 from culvert_grid.blocks.devices import TransistorCell
-from culvert_grid.primitives import devices, logic
+from culvert_grid.primitives import devices, logic, pcell_devices
 from culvert_grid.views.gds import Layout
 
 # the driver of an LSB half, left to right: (instance, cell, {pin: net})
@@ -83,7 +83,8 @@ class Channel:
 
     def draw(self):
         rules, kit = self.kit.switch_rules, self.kit
-        via1, via2 = kit.vias[0], kit.vias[1]
+        via1, via2 = rules["device_via"], rules["track_via"]
+        metal1, metal2 = rules["device_metal"], rules["riser_metal"]
         size1, size2 = kit.via_size[via1], kit.via_size[via2]
         riser, reach = rules["riser_width"] // 2, rules["track_width"] // 2
         landing1 = size1 // 2 + kit.device_rules["via_metal_enclosure"]
@@ -99,11 +100,11 @@ class Channel:
             self.tracks[net] = (y, low, high)
             for x, pin_y in self.pins[net]:
                 low, high = sorted((pin_y, y))
-                self.layout.rect(self.cell, kit.bottom_route, x - riser, low, x + riser, high)
+                self.layout.rect(self.cell, metal2, x - riser, low, x + riser, high)
                 for via, size, landing, at in ((via1, size1, landing1, pin_y), (via2, size2, landing2, y)):
-                    self.layout.rect(self.cell, kit.bottom_route, x - landing, at - landing, x + landing, at + landing)
+                    self.layout.rect(self.cell, metal2, x - landing, at - landing, x + landing, at + landing)
                     self.layout.rect(self.cell, via, x - size // 2, at - size // 2, x + size // 2, at + size // 2)
-                self.layout.rect(self.cell, kit.collector, x - landing1, pin_y - landing1, x + landing1, pin_y + landing1)
+                self.layout.rect(self.cell, metal1, x - landing1, pin_y - landing1, x + landing1, pin_y + landing1)
 
     def order(self):
         return sorted(net for net, pins in self.pins.items() if len(pins) > 1 or net in self.ports)
@@ -113,14 +114,23 @@ class Channel:
 
 
 def _landing(kit, layout, cell, layer, x, y):
-    """A met1 landing over an li1 pin, through an mcon, for a via1 above it."""
+    """A first-metal landing over a pin on local interconnect, through an mcon, for the via above it; a kit
+    without local interconnect has its pins on the first metal already."""
     rules = kit.device_rules
-    if layer != kit.device_layers["li"]:
+    if "li" not in kit.device_layers or layer != kit.device_layers["li"]:
         return
     mcon = rules["mcon"]
     pad = mcon // 2 + rules["metal_enclosure_end"]
     layout.rect(cell, kit.device_layers["mcon"], x - mcon // 2, y - mcon // 2, x + mcon // 2, y + mcon // 2)
-    layout.rect(cell, kit.collector, x - pad, y - pad, x + pad, y + pad)
+    layout.rect(cell, kit.switch_rules["device_metal"], x - pad, y - pad, x + pad, y + pad)
+
+
+def device_modules(kit):
+    """The transistor and logic templates of a kit: drawn by the library, or wrapped from the kit's PCells."""
+    if kit.devices != "pcells":
+        return devices, logic
+    from culvert_grid.primitives import pcell_logic
+    return pcell_devices, pcell_logic
 
 
 def build_switch(kit, name, half=None):
@@ -132,7 +142,10 @@ def build_switch(kit, name, half=None):
     """
     kind_name, units = half or SWITCH_CELLS[name]
     spec = KINDS[kind_name]
-    rules, srules = kit.device_rules, kit.switch_rules
+    rules, srules = kit.device_rules, kit.require(kit.switch_rules, "switch cells")
+    kit.require(kit.logic_rules, "logic cells")
+    device_kit, logic_kit = device_modules(kit)
+    metal1, metal2, via1 = srules["device_metal"], srules["riser_metal"], srules["device_via"]
     layout = Layout(kit)
     cell = layout.create(name)
     channel_pins = []
@@ -141,7 +154,7 @@ def build_switch(kit, name, half=None):
     # driver row
     x = 0
     height = 0
-    gates = [logic.gate(kit, kind, srules["logic_n"], srules["logic_p"]) for _, kind, _ in spec["driver"]]
+    gates = [logic_kit.gate(kit, kind, srules["logic_n"], srules["logic_p"]) for _, kind, _ in spec["driver"]]
     supply = gates[0][1].supply_x
     if supply is None:
         raise ValueError(f"the driver of {name} must begin with a cell whose first column is a supply's")
@@ -162,7 +175,7 @@ def build_switch(kit, name, half=None):
     # past the end of the row
     rail = kit.logic_rules["rail_tap"]
     riser_x = row_width + srules["switch_left"] // 2
-    layout.rect(cell, kit.collector, row_width - supply, height - rail, riser_x + supply, height)
+    layout.rect(cell, metal1, row_width - supply, height - rail, riser_x + supply, height)
     channel_pins.append(("vss", supply, rail // 2))
     channel_pins.append(("vdd", riser_x, height - rail // 2))
 
@@ -172,14 +185,14 @@ def build_switch(kit, name, half=None):
     channel_bottom = height + srules["channel_gap"]
     channel_top = channel_bottom + len(channel_nets) * srules["track_pitch"]
     width_of = {"nfet": srules["unit_n"], "pfet": srules["unit_p"]}
-    built = {kind: devices.transistor(kit, kind, width_of[kind], units) for kind in width_of}
+    built = {kind: device_kit.transistor(kit, kind, width_of[kind], units) for kind in width_of}
     base = channel_top + srules["channel_gap"] + max(finger.gate_bar[1] for _, finger in built.values())
     left = row_width + srules["switch_left"]
     drains, sources = [], {}
     for kind, gate_net, reference in spec["switches"]:
         body, tap_kind = ("vss", "substrate") if kind == "nfet" else ("vdd", "well")
         template, finger = built[kind]
-        tap, tap_width = devices.tap(kit, tap_kind, finger.width)
+        tap, tap_width = device_kit.tap(kit, tap_kind, finger.width)
         tap_left = left if kind == "nfet" else left + finger.extent[2] + rules["tap_space"]
         device_left = left + tap_width + rules["tap_space"] if kind == "nfet" else left
         layout.place(cell, template, device_left, base, mirror=True)
@@ -190,9 +203,8 @@ def build_switch(kit, name, half=None):
         drains += columns[1::2]
         sources.setdefault(reference, []).extend(columns[0::2])
         if kind == "pfet":
-            well = rules["nwell_enclosure"]
-            layout.rect(cell, kit.device_layers["nwell"], device_left - well, base - finger.width - well,
-                        tap_left + tap_width + well, base + well)
+            layout.rect(cell, kit.device_layers["nwell"], *_well(kit, template, tap, device_left, tap_left, base,
+                                                                  finger, tap_width))
         model = kit.nfet_model if kind == "nfet" else kit.pfet_model
         netlist += [(model, spec["drain"], gate_net, reference, body, finger.width)] * units
         left = max(device_left + finger.extent[2], tap_left + tap_width) + srules["switch_space"]
@@ -205,35 +217,35 @@ def build_switch(kit, name, half=None):
     access = {}
     for reference, columns in sources.items():
         for column in columns:
-            layout.rect(cell, kit.collector, column - strip, base - rules["metal_length"] // 2, column + strip, bar_high)
-        layout.rect(cell, kit.collector, columns[0] - strip, bar_low, columns[-1] + strip, bar_high)
-        layout.label(cell, f"{kit.collector}.label", reference, columns[0], (bar_low + bar_high) // 2)
+            layout.rect(cell, metal1, column - strip, base - rules["metal_length"] // 2, column + strip, bar_high)
+        layout.rect(cell, metal1, columns[0] - strip, bar_low, columns[-1] + strip, bar_high)
+        layout.label(cell, f"{metal1}.label", reference, columns[0], (bar_low + bar_high) // 2)
 
     # each reference rises from its bar to a line of its own above the switches, across the whole cell
     line_half = srules["track_width"] // 2
-    via_half = kit.via_size[kit.vias[0]] // 2
+    via_half = kit.via_size[via1] // 2
     riser_pad = via_half + rules["via_metal_enclosure"]
     for index, (reference, columns) in enumerate(sources.items()):
         y = bar_high + srules["reference_gap"] + index * srules["track_pitch"]
         column = columns[0]
-        layout.rect(cell, kit.collector, column - strip, bar_low, column + strip, y)
-        layout.rect(cell, kit.collector, column - riser_pad, y - riser_pad, column + riser_pad, y + riser_pad)
-        layout.rect(cell, kit.vias[0], column - via_half, y - via_half, column + via_half, y + via_half)
-        layout.rect(cell, kit.bottom_route, 0, y - line_half, right, y + line_half)
-        access[reference] = (kit.bottom_route, int(y), 0, int(right))
-    via = kit.vias[0]
+        layout.rect(cell, metal1, column - strip, bar_low, column + strip, y)
+        layout.rect(cell, metal1, column - riser_pad, y - riser_pad, column + riser_pad, y + riser_pad)
+        layout.rect(cell, via1, column - via_half, y - via_half, column + via_half, y + via_half)
+        layout.rect(cell, metal2, 0, y - line_half, right, y + line_half)
+        access[reference] = (metal2, int(y), 0, int(right))
+    via = via1
     size = kit.via_size[via]
     landing = size // 2 + rules["via_metal_enclosure"]
     strap_y = base - srules["unit_n"] // 2
     # the strap runs on the track layer, over the taps' met2 risers between the switches
-    upper = kit.vias[1]
+    upper = srules["track_via"]
     upper_size = kit.via_size[upper]
     upper_landing = upper_size // 2 + rules["via_metal_enclosure"]
     strap = srules["track_layer"]
     for column in drains:
         layout.rect(cell, via, column - size // 2, strap_y - size // 2, column + size // 2, strap_y + size // 2)
-        layout.rect(cell, kit.collector, column - landing, strap_y - landing, column + landing, strap_y + landing)
-        layout.rect(cell, kit.bottom_route, column - upper_landing, strap_y - upper_landing, column + upper_landing,
+        layout.rect(cell, metal1, column - landing, strap_y - landing, column + landing, strap_y + landing)
+        layout.rect(cell, metal2, column - upper_landing, strap_y - upper_landing, column + upper_landing,
                     strap_y + upper_landing)
         layout.rect(cell, upper, column - upper_size // 2, strap_y - upper_size // 2, column + upper_size // 2,
                     strap_y + upper_size // 2)
@@ -251,7 +263,7 @@ def build_switch(kit, name, half=None):
             access[net] = (srules["track_layer"], int(y), int(low), int(high))
 
     # ports on the driver row
-    metal = f"{kit.collector}.label"
+    metal = f"{metal1}.label"
     for port in set(spec["ports"]) & {net for net, _, _ in channel_pins} - {"vdd", "vss"}:
         first = next(((pin_x, pin_y) for net, pin_x, pin_y in channel_pins if net == port), None)
         if first is not None:
@@ -262,3 +274,22 @@ def build_switch(kit, name, half=None):
     if missing:
         raise ValueError(f"{name} gives the block no way onto {', '.join(sorted(missing))}")
     return TransistorCell(name, kit, spec["ports"], netlist, layout, cell, access)
+
+
+def _well(kit, template, tap, device_left, tap_left, base, finger, tap_width):
+    """The n-well round a p-channel switch placed mirrored at base and its well tap beside it."""
+    if kit.devices != "pcells":
+        well = kit.device_rules["nwell_enclosure"]
+        return device_left - well, base - finger.width - well, tap_left + tap_width + well, base + well
+    nwell = kit.device_layers["nwell"]
+    boxes = []
+    for element in template.generate().native_elements.values():
+        if element.layer[0] == nwell:
+            (left, bottom), (right, top) = element.xy
+            boxes.append((device_left + left, base - top, device_left + right, base - bottom))
+    for element in tap.generate().native_elements.values():
+        if element.layer[0] == nwell:
+            (left, bottom), (right, top) = element.xy
+            boxes.append((tap_left + left, base - finger.width + bottom, tap_left + right, base - finger.width + top))
+    return (min(item[0] for item in boxes), min(item[1] for item in boxes), max(item[2] for item in boxes),
+            max(item[3] for item in boxes))

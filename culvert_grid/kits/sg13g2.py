@@ -111,6 +111,16 @@ KIT = make(
     pfet_model="sg13_lv_pmos",
     guard_ring_inset=400,
     logic_rules={},
-    switch_rules={},
-    block_rules={},
+    # bottom-plate switch cells: unit switch widths from the settling budget, the n unit 0.42 um as on SKY130
+    switch_rules={"device_metal": "Metal1", "riser_metal": "Metal2", "device_via": "Via1", "track_via": "Via2",
+                  "logic_n": 500, "logic_p": 1000, "unit_n": 420, "unit_p": 1000, "track_layer": "Metal3",
+                  "track_pitch": 600, "track_width": 300, "riser_width": 200, "channel_gap": 800, "switch_left": 1000,
+                  "switch_space": 800, "source_bar_gap": 300, "source_bar": 300, "reference_gap": 600},
+    # the whole block: bands of Metal3 tracks between rows of switch cells, reached by Metal4 risers; the node
+    # routes come down on TopMetal1 in their shields, and the collectors on Metal2 under the bands
+    block_rules={"band_layer": "Metal3", "riser_layer": "Metal4", "band_via": "Via2", "riser_via": "Via3",
+                 "lane_layer": "Metal2", "node_drop": ("TopMetal1", "TopVia1", "Metal5", "Via4", "Metal4", "Via3", "Metal3"),
+                 "track_pitch": 600, "track_width": 300, "riser_width": 300, "riser_space": 300,
+                 "band_margin": 600, "row_space": 1200, "cell_space": 1400, "lane_space": 800, "axis_space": 1000,
+                 "ring_space": 1000, "array_space": 1000, "grid": 10, "lane_landing": (300, 400), "landing": 500},
 )

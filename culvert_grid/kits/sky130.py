@@ -98,11 +98,13 @@ KIT = make(
     logic_rules={"rail_tap": 410, "tap_to_diff": 500, "gate_band": 1600, "contact_to_gate": 300, "side_margin": 200,
                  "band_metal": 400, "pad_offset": 200, "pad_enclosure": 50},
     # bottom-plate switch cells: unit switch widths from the switch sizing study
-    switch_rules={"logic_n": 840, "logic_p": 2000, "unit_n": 420, "unit_p": 1000, "track_layer": "met3",
+    switch_rules={"device_metal": "met1", "riser_metal": "met2", "device_via": "via1", "track_via": "via2",
+                  "logic_n": 840, "logic_p": 2000, "unit_n": 420, "unit_p": 1000, "track_layer": "met3",
                   "track_pitch": 800, "track_width": 400, "riser_width": 200, "channel_gap": 800, "switch_left": 1000,
                   "switch_space": 600, "source_bar_gap": 300, "source_bar": 300, "reference_gap": 600},
     # the whole block: bands of met3 tracks between rows of switch cells, reached by met4 risers
-    block_rules={"band_layer": "met3", "riser_layer": "met4", "track_pitch": 800, "track_width": 400,
+    block_rules={"band_layer": "met3", "riser_layer": "met4", "band_via": "via2", "riser_via": "via3",
+                 "lane_layer": "met1", "node_drop": ("met4", "via3", "met3"), "track_pitch": 800, "track_width": 400,
                  "riser_width": 400, "riser_space": 300, "band_margin": 600, "row_space": 1200, "cell_space": 1400,
                  "lane_space": 800, "axis_space": 1000, "ring_space": 1000, "array_space": 1000, "grid": 10, "lane_landing": (280, 370),
                  # a met3 landing between a met2 line and a riser, square and large enough for the met3 area rule
