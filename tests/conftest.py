@@ -1,4 +1,3 @@
-import copy
 import json
 from pathlib import Path
 
@@ -6,8 +5,6 @@ import klayout.db as kdb
 import pytest
 
 from culvert_grid import kits
-from culvert_grid.blocks.cdac8 import build_array
-from culvert_grid.views import report
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = kits.load("sky130")
@@ -91,22 +88,6 @@ def sketch():
     return Sketch
 
 
-@pytest.fixture(scope="session")
-def cdac8_built(tmp_path_factory):
-    """The cdac8 array built by the library into a private folder, as (GDS path, report)."""
-    array = build_array(KIT)
-    folder = tmp_path_factory.mktemp("cdac8")
-    gds = folder / "cdac8_array.gds"
-    array.write_gds(gds)
-    return gds, report.placement(array)
-
-
-@pytest.fixture
-def cdac8(cdac8_built):
-    gds, placed = cdac8_built
-    return gds, copy.deepcopy(placed)
-
-
 @pytest.fixture
 def write_json(tmp_path):
     def write(data, name="case.placement.json"):
@@ -114,3 +95,9 @@ def write_json(tmp_path):
         path.write_text(json.dumps(data))
         return path
     return write
+
+
+@pytest.fixture(scope="session", params=["sky130", "sg13g2"])
+def kit(request):
+    """Each kit that the library draws the capacitor array on, in turn."""
+    return kits.load(request.param)

@@ -1,4 +1,5 @@
 import importlib.util
+import os
 import re
 import shutil
 import subprocess
@@ -8,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from culvert_grid import model
+from culvert_grid import BuildError, kits, model
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tests/cases"))
@@ -20,6 +21,7 @@ weights = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(weights)
 
 PAIR_WEIGHTS = np.array([64, 32, 16, 8, 4, 2, 1], dtype=float)
+KITS = ["sky130", "sg13g2"]
 
 
 def ideal_steps(scale=1e-3):
@@ -124,23 +126,35 @@ def test_post_without_its_run_log_fails(tmp_path):
     assert "cannot read" in done.stderr
 
 
-def test_committed_deck_is_the_generator_output():
-    assert weights.DECK.read_text() == weights.deck()
+@pytest.mark.parametrize("kit", KITS)
+def test_committed_deck_is_the_generator_output(kit):
+    assert weights.deck_path(kit).read_text() == weights.deck(kit)
 
 
-def test_planted_coupling_onto_node_a_weighs_as_a_hand_calculation(tmp_path):
+def test_deck_of_an_unknown_kit_fails():
+    with pytest.raises(BuildError, match="unknown kit 'absent'"):
+        weights.deck("absent")
+
+
+def run_deck(tmp_path, deck, cell, models=()):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    unit_ff, planted_ff = 100.0, 13.0
-    cell = standin(unit_ff, 2 * unit_ff, {"p": 0.0, "n": 0.0}, extra=[("topp", "msb4a_p", planted_ff)])
-    title, body = weights.deck().split("\n", 1)
-    # an ideal unit stands in for the kit's MIM, whose models the test does not load
-    body = re.sub(r"^Xunit u 0 \S+ .*$", f"Cunit u 0 {unit_ff}f", body, flags=re.M)
+    title, body = deck.split("\n", 1)
     (tmp_path / "cell.sp").write_text(cell)
-    (tmp_path / "bench.sp").write_text(title + "\n.include cell.sp\n" + body)
+    (tmp_path / "bench.sp").write_text("\n".join([title, *models, ".include cell.sp", body]))
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
     (tmp_path / "run.log").write_text(done.stdout)
+    return done
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_planted_coupling_onto_node_a_weighs_as_a_hand_calculation(tmp_path, kit):
+    unit_ff, planted_ff = 100.0, 13.0
+    cell = standin(unit_ff, 2 * unit_ff, {"p": 0.0, "n": 0.0}, extra=[("topp", "msb4a_p", planted_ff)])
+    # an ideal unit stands in for the kit's MIM, whose models the test does not load
+    deck = re.sub(r"^Xunit u 0 \S+ .*$", f"Cunit u 0 {unit_ff}f", weights.deck(kit), flags=re.M)
+    done = run_deck(tmp_path, deck, cell)
 
     found = weights.figures_of(weights.read_figures(done.stdout))
 
@@ -183,3 +197,41 @@ def test_matrix_study_refuses_a_line_it_cannot_read():
 
     with pytest.raises(ValueError, match="line 2"):
         study.read_netlist(".subckt cdac8_array\nC1 topp msb4a_p 1.2f\n", 100.0)
+
+
+def sg13g2_corner(section, celsius):
+    root = os.environ.get("PDK_ROOT")
+    library = Path(root or "") / "ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib"
+    if not root or not library.is_file():
+        pytest.fail("PDK_ROOT must hold ihp-sg13g2")
+    return [f".lib {library} {section}", f".temp {celsius}"]
+
+
+def cmim_ff(area_ff_per_um2, celsius):
+    """A square cap_cmim of the kit's unit side: the area term of the corner section and 40 aF/um of perimeter,
+    scaled by the temperature coefficients 3.6e-6/K and 2e-9/K2 about 27 C."""
+    kit = kits.load("sg13g2")
+    side_um = kit.unit_side * kit.dbu_um
+    warming = celsius - 27.0
+    return (area_ff_per_um2 * side_um ** 2 + 0.04 * 4 * side_um) * (1 + 3.6e-6 * warming + 2e-9 * warming ** 2)
+
+
+# the bcs section scales the typical 1.5 fF/um2 area term by 0.9 and wcs by 1.1
+@pytest.mark.parametrize("section, celsius, area", [("cap_typ", 27.0, 1.5), ("cap_wcs", 125.0, 1.65),
+                                                    ("cap_bcs", -40.0, 1.35)], ids=["tt", "ss_hot", "ff_cold"])
+def test_sg13g2_unit_in_metres_is_the_kit_cmim(tmp_path, section, celsius, area):
+    kit = kits.load("sg13g2")
+    side_um = kit.unit_side * kit.dbu_um
+    atten_ff, coupling_ff = 200.0, 3.3
+    cell = standin(100.0, atten_ff, {"p": 0.0, "n": 0.0}, extra=[("topp", "midp", coupling_ff)])
+    deck = weights.deck("sg13g2")
+    done = run_deck(tmp_path, deck, cell, sg13g2_corner(section, celsius))
+
+    figures = weights.read_figures(done.stdout)
+
+    unit_ff = cmim_ff(area, celsius)
+    assert f"Xunit u 0 cap_cmim w={side_um:g}u l={side_um:g}u" in deck
+    assert figures["unit_ff"] == pytest.approx(unit_ff, rel=1e-5)
+    assert figures["coupling_p_ff"] == pytest.approx(atten_ff + coupling_ff - 2 * unit_ff, rel=1e-4)
+    assert figures["coupling_n_ff"] == pytest.approx(atten_ff - 2 * unit_ff, rel=1e-4)
+

@@ -153,6 +153,14 @@ def test_node_b_element_without_an_estimate_fails(tmp_path, line):
     assert HAND.main([str(path), str(bench_run(tmp_path, 32.0, 20.4))]) == 2
 
 
+def test_sg13g2_mim_on_node_b_fails(tmp_path, capsys):
+    # the study knows the SKY130 MIM and transistors only, so an SG13G2 netlist must stop it, not lose its units
+    path = netlist(tmp_path, text=WIRING.replace("sky130_fd_pr__cap_mim_m3_1 l=8 w=8", "cap_cmim l=8u w=8u"))
+
+    assert HAND.main([str(path), str(bench_run(tmp_path, 32.0, 20.4))]) == 2
+    assert "cap_cmim on node B has no capacitance estimate" in capsys.readouterr().err
+
+
 def test_node_b_without_capacitors_fails(tmp_path, capsys):
     text = "\n".join(line for line in WIRING.splitlines() if not (line.startswith("Cw") and "midn" in line)
                      and not line.startswith("+"))

@@ -1,6 +1,6 @@
 import pytest
 
-from culvert_grid import build, kits
+from culvert_grid import build
 from culvert_grid.blocks.cdac8 import plan_array
 from culvert_grid.blocks.plan import VECTOR
 from culvert_grid.placement import parse_vector, place
@@ -76,42 +76,53 @@ def test_odd_bits_place_their_last_unit_next_to_the_centre(vector, odd):
             assert symmetric(positions), f"{bit.name} at {sorted(positions)}"
 
 
-def test_report_offsets_match_a_hand_calculation():
+# the first tile's corner lies right of the cell origin by the first collector's offset, six collector pitches and
+# half a collector: 1.0 + 0.7 x 6 + 0.17 = 5.37 um on sky130 and 1.0 + 0.6 x 6 + 0.15 = 4.75 um on sg13g2
+CORNER_NM = {"sky130": 5370, "sg13g2": 4750}
+
+
+def test_report_offsets_match_a_hand_calculation(kit):
     # 10 units per side give a 5 x 5 array, in which the placement rules put lsb1a in the centre, lsb1b at (0, 1),
     # msb1a at (0, -1), msb1b at (-1, -1), atten on the pair (-1, 0) and (1, 0), msb2a on (-1, 1) and (1, -1)
     # and msb2b on (1, -2) and (-1, 2)
     offsets_p = {"msb2a": (0, 0), "msb2b": (0, 0), "msb1a": (0, -1), "msb1b": (-1, -1),
                  "atten": (0, 0), "lsb1a": (0, 0), "lsb1b": (0, 1)}
-    # the middle tile (3, 3) has its centre 3 x 13.6 + 6.8 = 47.6 um from the first tile's corner, which lies
-    # 1.0 + 0.7 x 6 + 0.17 = 5.37 um right of and 1.0 um above the cell origin, and side N mirrors side P
-    # about x = 7 x 13.6 + 2.0 = 97.2 um in the tile frame
-    centroid_p = (47600 + 5370, 47600 + 1000)
-    centroid_n = (2 * 97200 - 47600 + 5370, 47600 + 1000)
+    # the middle tile (3, 3) has its centre 3.5 pitches (3 x 13.6 + 6.8 = 47.6 um on sky130) from the first
+    # tile's corner, which lies 1.0 um above the cell origin, and side N mirrors side P about 7 pitches and
+    # 2.0 um (97.2 um on sky130) in the tile frame, which puts the side centroids at (52.97, 48.6) um and
+    # (152.17, 48.6) um on sky130
+    pitch = kit.tile().pitch
+    centre = 3 * pitch + pitch // 2
+    axis = 7 * pitch + 2000
+    corner = CORNER_NM[kit.name]
+    centroid_p = (centre + corner, centre + 1000)
+    centroid_n = (2 * axis - centre + corner, centre + 1000)
 
-    report = placement(plan_array(kits.load("sky130"), "2:1/2/1"))
+    report = placement(plan_array(kit, "2:1/2/1"))
 
     assert report["size"] == 5
-    assert report["sides"]["p"]["centroid_nm"] == [52970, 48600] == list(centroid_p)
-    assert report["sides"]["n"]["centroid_nm"] == [152170, 48600] == list(centroid_n)
+    assert report["sides"]["p"]["centroid_nm"] == list(centroid_p)
+    assert report["sides"]["n"]["centroid_nm"] == list(centroid_n)
     for side, centre, mirror in (("p", centroid_p, 1), ("n", centroid_n, -1)):
         for bit in report["sides"][side]["bits"]:
             x, y = offsets_p[bit["name"]]
             assert bit["offset_pitches"] == [mirror * x, y], (side, bit["name"])
-            assert bit["centroid_nm"] == [centre[0] + mirror * x * 13600, centre[1] + y * 13600], (side, bit["name"])
+            assert bit["centroid_nm"] == [centre[0] + mirror * x * pitch, centre[1] + y * pitch], (side, bit["name"])
 
 
 @pytest.mark.parametrize("mode", [[], ["--placement-only"]], ids=["views", "placement"])
 @pytest.mark.parametrize("arguments, message", [
-    (["--kit", "nokit"], "unknown kit 'nokit'; known kits: "),
-    (["--kit", "sky130", "--vector", "8:4:2:1/2"], "malformed weight vector '8:4:2:1/2'"),
-    (["--kit", "sky130", "--size", "5"], "46 units do not fit a 5 x 5 array"),
-    (["--kit", "sky130", "--intent", "spiral"], "unknown intent 'spiral'; known intents: "),
+    (["--kit", "nokit"], "unknown kit 'nokit'; known kits: sg13g2, sky130"),
+    (["--vector", "8:4:2:1/2"], "malformed weight vector '8:4:2:1/2'"),
+    (["--size", "5"], "46 units do not fit a 5 x 5 array"),
+    (["--intent", "spiral"], "unknown intent 'spiral'; known intents: "),
 ], ids=["kit", "vector", "size", "intent"])
-def test_bad_input_stops_the_build_and_writes_nothing(mode, arguments, message, tmp_path, capsys):
+def test_bad_input_stops_the_build_and_writes_nothing(kit, mode, arguments, message, tmp_path, capsys):
     out = tmp_path / "out"
     out.mkdir()
 
-    status = build.main(arguments + mode + ["--out", str(out)])
+    # a second --kit in the arguments overrides the kit under test
+    status = build.main(["--kit", kit.name] + arguments + mode + ["--out", str(out)])
 
     assert status == 2
     assert message in capsys.readouterr().err

@@ -2,7 +2,7 @@
 
 The unit capacitor C0 of cdac8 on SKY130 is a square sky130_fd_pr__cap_mim_m3_1. This study compares four sides (4, 6, 8 and 10 um of capm) against three limits. They are the mismatch that sets DNL and INL, the node B parasitic, and the array area. The chosen unit is 8 x 8 um.
 
-Every figure in this document was printed by one run of the study script, except the extracted parasitic of the built array, which names its own run.
+Every figure in this section was printed by one run of the study script, except the extracted parasitic of the built array, which names its own run.
 
 ```
 PDK_ROOT=/path/to/pdk PYTHONPATH=. python studies/unit_sizing.py --seed 1 --samples 2000
@@ -120,3 +120,130 @@ The unit is sized against the larger mismatch figure, that of sky130_fd_pr. The 
 Source: studies/unit_sizing.py, run with seed 1 and 2000 samples.
 
 The unit is 8 x 8 um, 132.84 fF at the typical corner and 115.49 fF at the low corner. It is the smallest side that meets both the mismatch criterion and the parasitic target. A 6 x 6 um unit misses both, with 0.312 LSB of 3 sigma DNL and 2.933 % of parasitic. The 8 x 8 um estimate is 1.732 %, and the extracted array measured 1.85 % of 14 C0. A 10 x 10 um unit also meets every criterion and takes 30 % more area per side.
+
+# SG13G2 unit capacitor sizing
+
+The unit capacitor C0 of cdac8 on SG13G2 is a square cap_cmim, a MIM capacitor with its bottom plate on Metal5 and its top plate reached from TopMetal1. The study compares the same four sides as on SKY130 against the same three limits, taken from the SG13G2 specification. The kit now uses the 10 x 10 um unit on the strength of this study. Mismatch allows every side and every side that the kit draws fits the area goal, but the node B parasitic stays above the 2 % design target at every side. The 10 x 10 um unit comes closest, and even so the node B parasitic of its extracted array alone is 3.449 % of 14 C0 at the low corner. The `array_lsb_top_parasitic` row of the SG13G2 sign-off, which holds the array to the 2 % target, therefore stays open.
+
+Every figure in this section was printed by one run of the study script, from the top of the repository.
+
+```
+PDK_ROOT=/opt/pdk PYTHONPATH=. .venv/bin/python studies/unit_sizing.py --kit sg13g2 --seed 1 --samples 2000
+```
+
+The run reads the capacitor models under `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models`, Magic's extraction rules under `$PDK_ROOT/ihp-sg13g2/libs.tech/magic`, the limits of the SG13G2 specification and the tile and array plan of the `sg13g2` kit. It runs ngspice once and Magic once for each side that it extracts, and took 11.5 s. The script stops with an error if a model section or a line of the cap_cmim models is missing or not in the expected form, if the 4 x 4 um unit does not come out at 24.64, 22.24 and 27.04 fF, if ngspice disagrees with the model files by more than 0.1 %, if Magic's rules no longer give the route figure below within 1 %, if an array does not build, or if Magic's extraction of an array shorts two ports, loses a unit or cannot be read.
+
+## Unit tile
+
+The kit draws units of 10 x 10 um, and no side below 5 um, because below that the node A tie of an attenuation unit meets the fence on its gap. A 4 x 4 um unit is therefore below the kit's minimum. The study still gives its capacitance and mismatch, which depend only on the models, but it neither estimates nor builds its array. The tile pitch for a side s is P = s + 2 x 1.2 + 11.48 um, the side with the kit's Metal5 plate margin on both edges and the gap between bottom plates.
+
+## Unit capacitance
+
+The capacitor `cmim_core` of `capacitors_mod.lib` has CJ = cap_carea per um2 of drawn area and CJSW = 40 aF per um of drawn perimeter, so C0 = cap_carea w l + 2 CJSW (w + l). The sections cap_typ, cap_bcs and cap_wcs of `cornerCAP.lib` set cap_carea to 1.500, 1.350 and 1.650 fF/um2, and the perimeter term is the same at every corner. The sections also set cap_cpara (1.00, 0.90 and 1.10), which scales only the kit's `cparasitic` element. The study leaves the wiring capacitance unscaled, as on SKY130.
+
+| side (um) | typical, cap_typ (fF) | low, cap_bcs (fF) | high, cap_wcs (fF) |
+|---|---|---|---|
+| 4 | 24.64 | 22.24 | 27.04 |
+| 6 | 54.96 | 49.56 | 60.36 |
+| 8 | 97.28 | 87.68 | 106.88 |
+| 10 | 151.60 | 136.60 | 166.60 |
+
+Source: studies/unit_sizing.py --kit sg13g2, run with seed 1.
+
+One value was also simulated. An AC analysis at 1 MHz of one cap_cmim with w = 8u and l = 8u, with section cap_typ of `cornerCAP.lib` and one ngspice thread, gave 97.280 fF, equal to the model figure to the printed precision.
+
+## Mismatch
+
+The kit gives one mismatch figure. The cap_cmim of `capacitors_mod_mismatch.lib` draws cap_carea_mm = agauss(1, 0.01, 1) for each instance and scales the whole capacitance by 1 + (cap_carea_mm - 1)/sqrt(w l), with w l the drawn area in um2. This is 1 %/sqrt(area in um2), so the unit sigma is 1 % um divided by the drawn side. `capacitors_stat.lib` draws cap_carea once for the whole circuit with a one-sigma spread of 3.3 %, a third of the 10 % by which cap_bcs and cap_wcs depart from cap_typ. That spread moves every unit alike, so it changes no ratio, and the corners already cover its effect on the node B percentage.
+
+The first-order sigma and the Monte Carlo are those of the SKY130 section, with the same node B parasitic of 0.28 C0 on each side and the same seed.
+
+| model | side (um) | unit sigma (%) | DNL 127, first order (LSB) | DNL 128, first order (LSB) | INL 128, first order (LSB) | DNL 127, Monte Carlo (LSB) | DNL 128, Monte Carlo (LSB) | INL 128, Monte Carlo (LSB) |
+|---|---|---|---|---|---|---|---|---|
+| cap_cmim | 4 | 0.250 | 0.055 | 0.055 | 0.039 | 0.055 | 0.056 | 0.039 |
+| cap_cmim | 6 | 0.167 | 0.037 | 0.037 | 0.026 | 0.037 | 0.038 | 0.026 |
+| cap_cmim | 8 | 0.125 | 0.028 | 0.028 | 0.019 | 0.028 | 0.028 | 0.020 |
+| cap_cmim | 10 | 0.100 | 0.022 | 0.022 | 0.016 | 0.022 | 0.023 | 0.016 |
+
+Source: studies/unit_sizing.py --kit sg13g2, run with seed 1 and 2000 samples.
+
+A sample passes when its largest |DNL| and largest |INL| are both at most 0.5 LSB, the limits of the dnl and inl rows of the SG13G2 specification, which also use 40 samples.
+
+| model | side (um) | largest \|DNL\|, median | largest \|DNL\|, 99 % | largest \|DNL\|, worst | largest \|INL\|, median | largest \|INL\|, 99 % | largest \|INL\|, worst | failing samples | 40-sample set passes | 95 % lower bound |
+|---|---|---|---|---|---|---|---|---|---|---|
+| cap_cmim | 4 | 0.172 | 0.273 | 0.336 | 0.234 | 0.281 | 0.338 | 0 | 1.000 | 0.942 |
+| cap_cmim | 6 | 0.156 | 0.219 | 0.266 | 0.234 | 0.258 | 0.283 | 0 | 1.000 | 0.942 |
+| cap_cmim | 8 | 0.148 | 0.195 | 0.227 | 0.227 | 0.250 | 0.264 | 0 | 1.000 | 0.942 |
+| cap_cmim | 10 | 0.141 | 0.180 | 0.211 | 0.227 | 0.242 | 0.250 | 0 | 1.000 | 0.942 |
+
+Source: studies/unit_sizing.py --kit sg13g2, run with seed 1 and 2000 samples. DNL and INL are in LSB.
+
+No side fails a sample, so mismatch does not limit the side on SG13G2. These samples take node B's parasitic at the 2 % target, and the extracted arrays below carry more, so they understate the INL of a built array.
+
+## Node B parasitic
+
+The estimate has the three parts of the SKY130 section, with C0 at cap_bcs. The channel between bottom plates is wider than on SKY130, because it holds a shielded TopMetal1 route of 1.64 um lines and spaces, and the kit's gap is 11.48 um.
+
+| part | estimate |
+|---|---|
+| shielded exit route | node B's route, 2.5 P + 1 um long at 234 aF/um |
+| direct joins | the 20 node B joins at 0.99 fF each |
+| top-plate fringe | 0.30 fF for each of the 16 node B tiles |
+
+The route figure is the plan's for a minimum TopMetal1 route over a Metal5 plane with shield lines at minimum space. The typical rules of Magic's SG13G2 extraction give 233.6 aF/um for the kit's route, 42.708 aF/um2 down to Metal5 under the 1.64 um line and 162.172/(1.64 + 0.343) aF/um to each shield line. The script computes the other two parts from the same rules. A join is a 2 um TopMetal1 strap across the 11.48 um gap with only the substrate under it, at 5.649 aF/um2 and 37.383 aF/um along each long edge. The fringe is the four 2 um stub ends of a tile at 37.383 aF/um.
+
+| side (um) | pitch (um) | route (um) | route (fF) | joins (fF) | fringe (fF) | Cp (fF) | Cp (% of 14 C0) | status | DNL from Cp (LSB) | INL from Cp (LSB) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 4 | - | - | - | - | - | - | - | below the kit's 5 um minimum | - | - |
+| 6 | 19.9 | 50.7 | 11.9 | 19.8 | 4.8 | 36.4 | 5.247 | over limit | 0.307 | 0.615 |
+| 8 | 21.9 | 55.7 | 13.0 | 19.8 | 4.8 | 37.6 | 3.061 | within limit | 0.183 | 0.365 |
+| 10 | 23.9 | 60.7 | 14.2 | 19.8 | 4.8 | 38.7 | 2.026 | within limit | 0.122 | 0.244 |
+
+Source: studies/unit_sizing.py --kit sg13g2, run with seed 1.
+
+The joins cost more than the route, and neither they nor the fringe depend on the side. On SG13G2 the channel therefore sets most of Cp, while the smaller C0 per um2 raises its percentage.
+
+The same run builds the array with `culvert_grid.blocks.cdac8` at every side that the kit draws, the kit's 10 x 10 um unit among them. It extracts each array flat with Magic's typical SG13G2 rules and counts node B's capacitance to every net but its LSB bottom plates and node A, as the array parasitic bench of SKY130 does.
+
+| side (um) | Cp, extracted (fF) | Cp, estimated (fF) | ratio | Cp (% of 14 C0 at cap_bcs) | status | DNL from Cp (LSB) | INL from Cp (LSB) |
+|---|---|---|---|---|---|---|---|
+| 4 | below the kit's 5 um minimum, not built | - | - | - | - | - | - |
+| 6 | 54.5 | 36.4 | 1.50 | 7.857 | over limit | 0.450 | 0.901 |
+| 8 | 60.1 | 37.6 | 1.60 | 4.893 | within limit | 0.287 | 0.575 |
+| 10 | 66.0 | 38.7 | 1.70 | 3.449 | within limit | 0.205 | 0.410 |
+
+Source: studies/unit_sizing.py --kit sg13g2, run with seed 1.
+
+The extraction is 1.5 to 1.7 times the estimate. It grows by about 6 fF for each 2 um of side, some five times as fast as the estimate, so a larger unit lowers the percentage less than the estimate suggests. The estimate counts only the substrate under the joins and the stub ends, and it leaves out the fringe from the route's edges down to its plane. At 8 x 8 um the INL from Cp alone is past the 0.5 LSB limit of the inl row. At 10 x 10 um it is 0.410 LSB, within that limit, but it leaves less of the inl row for wiring and mismatch than the 0.244 LSB of the estimate at the same side.
+
+The signed-off array is measured by the `array_parasitic` bench of the SG13G2 sign-off, and this study quotes none of its figures.
+
+## Area
+
+Each side is a 9 x 9 array of tiles at pitch P, with the 9.55 um of collector lanes of the kit on one side. The goal is 50,000 um2 per side.
+
+| side (um) | array (um) | area per side (um2) | share of goal (%) |
+|---|---|---|---|
+| 4 | below the kit's 5 um minimum | - | - |
+| 6 | 178.9 x 188.5 | 33,721 | 67 |
+| 8 | 196.9 x 206.5 | 40,658 | 81 |
+| 10 | 214.9 x 224.5 | 48,243 | 96 |
+
+Source: studies/unit_sizing.py --kit sg13g2, run with seed 1.
+
+This is the array alone, while the goal applies to the whole block. At 10 x 10 um the array leaves 4 % of the goal for the switch rows and the rest of the block.
+
+## Choice of unit
+
+The script applies the SKY130 rule to the kit's single mismatch figure, among the sides that the kit draws.
+
+| side (um) | 3 sigma DNL (LSB) | 40-sample set passes | Cp (% of 14 C0) | area per side (um2) | mismatch | parasitic | area |
+|---|---|---|---|---|---|---|---|
+| 4 | 0.166 | 1.000 | below the kit's 5 um minimum | - | yes | - | - |
+| 6 | 0.111 | 1.000 | 5.247 | 33,721 | yes | no | yes |
+| 8 | 0.083 | 1.000 | 3.061 | 40,658 | yes | no | yes |
+| 10 | 0.067 | 1.000 | 2.026 | 48,243 | yes | no | yes |
+
+Source: studies/unit_sizing.py --kit sg13g2, run with seed 1 and 2000 samples.
+
+No side meets every criterion. The script then names the side of least estimated Cp among those that meet the mismatch and area criteria, which is 10 x 10 um at 2.026 %, and the kit uses that side. Its extracted array gives 3.449 % of 14 C0, past the 2 % target and within the 5 % limit of the lsb_top_parasitic row, with 0.410 LSB of INL from Cp. Reaching the 2 % target at any side needs less node B wiring than this channel gives, because the joins across the 11.48 um gap do not shrink with the unit and the extracted Cp grows with it.
