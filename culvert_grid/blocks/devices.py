@@ -1,6 +1,6 @@
 from dataclasses import dataclass, field
 
-from culvert_grid.primitives import devices, logic, pcell_devices
+from culvert_grid.primitives import devices, logic, pcell_devices, pcell_logic
 from culvert_grid.views.gds import Layout
 
 # cells that try each device template alone in sign-off before a block uses it
@@ -108,7 +108,8 @@ def build_logic_cell(kit, name):
     kind, n_width, p_width = LOGIC_CELLS[name]
     layout = Layout(kit)
     cell = layout.create(name)
-    template, gate = logic.gate(kit, kind, n_width, p_width)
+    draw = pcell_logic.gate if kit.devices == "pcells" else logic.gate
+    template, gate = draw(kit, kind, n_width, p_width)
     layout.place(cell, template, 0, 0)
     for pin, (layer, x, y) in gate.pins.items():
         layout.label(cell, f"{layer}.label", pin, x, y)

@@ -106,11 +106,30 @@ KIT = make(
                   "metal_area": 90000,
                   "tap_space": 300, "substrate_tap_width": 300,
                   # the ntap1 draws nBuLay 0.24 um beyond its diffusion, and nBuLay must be 1 um wide
-                  "well_tap_width": 1000},
+                  "well_tap_width": 1000,
+                  # a switch's source columns join on first metal strips this much wider than a contact each side
+                  "metal_enclosure": 20, "metal_length": 420},
     nfet_model="sg13_lv_nmos",
     pfet_model="sg13_lv_pmos",
     guard_ring_inset=400,
-    logic_rules={},
+    # one-row logic cells: tap PCells under both rails, gate contacts on two levels of the band between the rows
+    logic_rules={
+        # the ntap1 draws nBuLay 0.24 um beyond its diffusion all round, so a 0.52 um rail gives NBL.a's 1 um
+        "rail_tap": 520,
+        # pSD keeps 0.3 um from an n-channel gate (pSD.j) beyond the 0.03 um that the substrate tap's pSD reaches
+        # past the rail; the p row's pSD encloses its gates by 0.3 um (pSD.i) and keeps 0.03 um off the well tap
+        "tap_to_diff": 330,
+        "gate_band": 1140,
+        # a pad this side gives the first metal and the poly their minimum area of 0.09 um2
+        "pad": 300,
+        "pad_offset": 180,
+        "pad_enclosure": 70,
+        "poly_space": 180,
+        # a Metal2 line and space, so that straight risers from neighbouring pins keep apart
+        "pin_space": 410,
+        # half the diffusion space, so that abutting cells' diffusions keep theirs
+        "side_margin": 110,
+    },
     # bottom-plate switch cells: unit switch widths from the settling budget, the n unit 0.42 um as on SKY130
     switch_rules={"device_metal": "Metal1", "riser_metal": "Metal2", "device_via": "Via1", "track_via": "Via2",
                   "logic_n": 500, "logic_p": 1000, "unit_n": 420, "unit_p": 1000, "track_layer": "Metal3",
