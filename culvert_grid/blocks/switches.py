@@ -87,7 +87,7 @@ class Channel:
         metal1, metal2 = rules["device_metal"], rules["riser_metal"]
         size1, size2 = kit.via_size[via1], kit.via_size[via2]
         riser, reach = rules["riser_width"] // 2, rules["track_width"] // 2
-        landing1 = size1 // 2 + kit.device_rules["via_metal_enclosure"]
+        side, end = rules["landing_side"], rules["landing_end"]
         landing2 = size2 // 2 + kit.device_rules["via_metal_enclosure"]
         self.pins = {net: pins for net, pins in self.pins.items() if len(pins) > 1 or net in self.ports}
         for index, net in enumerate(self.order()):
@@ -101,10 +101,14 @@ class Channel:
             for x, pin_y in self.pins[net]:
                 low, high = sorted((pin_y, y))
                 self.layout.rect(self.cell, metal2, x - riser, low, x + riser, high)
-                for via, size, landing, at in ((via1, size1, landing1, pin_y), (via2, size2, landing2, y)):
-                    self.layout.rect(self.cell, metal2, x - landing, at - landing, x + landing, at + landing)
+                for via, size, at in ((via1, size1, pin_y), (via2, size2, y)):
+                    self.layout.rect(self.cell, metal2, x - size // 2 - side, at - size // 2 - end, x + size // 2 + side,
+                                     at + size // 2 + end)
                     self.layout.rect(self.cell, via, x - size // 2, at - size // 2, x + size // 2, at + size // 2)
-                self.layout.rect(self.cell, metal1, x - landing1, pin_y - landing1, x + landing1, pin_y + landing1)
+                # a kit whose pins are not ready for a via gets a first-metal landing under it
+                if rules["pin_landing"]:
+                    self.layout.rect(self.cell, metal1, x - size1 // 2 - side, pin_y - size1 // 2 - end,
+                                     x + size1 // 2 + side, pin_y + size1 // 2 + end)
 
     def order(self):
         return sorted(net for net, pins in self.pins.items() if len(pins) > 1 or net in self.ports)
@@ -176,8 +180,15 @@ def build_switch(kit, name, half=None):
     rail = kit.logic_rules["rail_tap"]
     riser_x = row_width + srules["switch_left"] // 2
     layout.rect(cell, metal1, row_width - supply, height - rail, riser_x + supply, height)
-    channel_pins.append(("vss", supply, rail // 2))
     channel_pins.append(("vdd", riser_x, height - rail // 2))
+    # where the first cell's input pin lies too near its supply column, the ground rail is carried on past the
+    # row's left end and rises there
+    if srules["ground_riser"] == "column":
+        channel_pins.append(("vss", supply, rail // 2))
+    else:
+        ground_x = -srules["switch_left"] // 2
+        layout.rect(cell, metal1, ground_x - supply, 0, supply, rail)
+        channel_pins.append(("vss", ground_x, rail // 2))
 
     # switches over the channel, gate bars down, their diffusions' far edges level
     channel_nets = ({net for net, _, _ in channel_pins} | {gate_net for _, gate_net, _ in spec["switches"]}
@@ -192,19 +203,23 @@ def build_switch(kit, name, half=None):
     for kind, gate_net, reference in spec["switches"]:
         body, tap_kind = ("vss", "substrate") if kind == "nfet" else ("vdd", "well")
         template, finger = built[kind]
-        tap, tap_width = device_kit.tap(kit, tap_kind, finger.width)
+        # a tap shorter than the kit's least is centred on its switch's diffusion
+        length = max(finger.width, srules["tap_length_min"])
+        tap, tap_width = device_kit.tap(kit, tap_kind, length)
         tap_left = left if kind == "nfet" else left + finger.extent[2] + rules["tap_space"]
         device_left = left + tap_width + rules["tap_space"] if kind == "nfet" else left
         layout.place(cell, template, device_left, base, mirror=True)
-        layout.place(cell, tap, tap_left, base - finger.width)
+        tap_bottom = base - finger.width // 2 - length // 2
+        layout.place(cell, tap, tap_left, tap_bottom)
         channel_pins.append((body, tap_left + tap_width // 2, base - finger.width // 2))
-        channel_pins.append((gate_net, device_left + finger.gates[0], base - sum(finger.gate_bar) // 2))
+        channel_pins.append((gate_net, device_left + finger.gates[0] + srules["gate_pin_offset"],
+                             base - sum(finger.gate_bar) // 2))
         columns = [device_left + column for column in finger.columns]
         drains += columns[1::2]
         sources.setdefault(reference, []).extend(columns[0::2])
         if kind == "pfet":
             layout.rect(cell, kit.device_layers["nwell"], *_well(kit, template, tap, device_left, tap_left, base,
-                                                                  finger, tap_width))
+                                                                  tap_bottom, finger, tap_width))
         model = kit.nfet_model if kind == "nfet" else kit.pfet_model
         netlist += [(model, spec["drain"], gate_net, reference, body, finger.width)] * units
         left = max(device_left + finger.extent[2], tap_left + tap_width) + srules["switch_space"]
@@ -236,7 +251,7 @@ def build_switch(kit, name, half=None):
     via = via1
     size = kit.via_size[via]
     landing = size // 2 + rules["via_metal_enclosure"]
-    strap_y = base - srules["unit_n"] // 2
+    strap_y = base - srules["unit_n"] // 2 + srules["strap_lift"]
     # the strap runs on the track layer, over the taps' met2 risers between the switches
     upper = srules["track_via"]
     upper_size = kit.via_size[upper]
@@ -276,7 +291,7 @@ def build_switch(kit, name, half=None):
     return TransistorCell(name, kit, spec["ports"], netlist, layout, cell, access)
 
 
-def _well(kit, template, tap, device_left, tap_left, base, finger, tap_width):
+def _well(kit, template, tap, device_left, tap_left, base, tap_bottom, finger, tap_width):
     """The n-well round a p-channel switch placed mirrored at base and its well tap beside it."""
     if kit.devices != "pcells":
         well = kit.device_rules["nwell_enclosure"]
@@ -290,6 +305,6 @@ def _well(kit, template, tap, device_left, tap_left, base, finger, tap_width):
     for element in tap.generate().native_elements.values():
         if element.layer[0] == nwell:
             (left, bottom), (right, top) = element.xy
-            boxes.append((tap_left + left, base - finger.width + bottom, tap_left + right, base - finger.width + top))
+            boxes.append((tap_left + left, tap_bottom + bottom, tap_left + right, tap_bottom + top))
     return (min(item[0] for item in boxes), min(item[1] for item in boxes), max(item[2] for item in boxes),
             max(item[3] for item in boxes))

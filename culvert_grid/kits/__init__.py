@@ -120,7 +120,9 @@ class Kit:
 
     LOGIC_RULES = ("rail_tap", "tap_to_diff", "gate_band", "contact_to_gate", "side_margin", "band_metal",
                    "pad_offset", "pad_enclosure")
-    SWITCH_RULES = ("device_metal", "riser_metal", "device_via", "track_via", "logic_n", "logic_p", "unit_n", "unit_p", "track_layer", "track_pitch", "track_width",
+    SWITCH_RULES = ("device_metal", "riser_metal", "device_via", "track_via", "landing_side", "landing_end",
+                    "pin_landing", "ground_riser", "tap_length_min", "gate_pin_offset", "strap_lift",
+                    "logic_n", "logic_p", "unit_n", "unit_p", "track_layer", "track_pitch", "track_width",
                     "riser_width", "channel_gap", "switch_left", "switch_space", "source_bar_gap", "source_bar",
                     "reference_gap")
     BLOCK_RULES = ("band_layer", "riser_layer", "band_via", "riser_via", "lane_layer", "node_drop", "track_pitch", "track_width", "riser_width", "riser_space",

@@ -132,6 +132,14 @@ KIT = make(
     },
     # bottom-plate switch cells: unit switch widths from the settling budget, the n unit 0.42 um as on SKY130
     switch_rules={"device_metal": "Metal1", "riser_metal": "Metal2", "device_via": "Via1", "track_via": "Via2",
+                  # the logic cells' pins hold a via already, so the channel's landings are the least the vias need
+                  "landing_side": 5, "landing_end": 50, "pin_landing": False, "ground_riser": "left",
+                  # a ptap1 shorter than this falls below the least pSD area
+                  "tap_length_min": 1000,
+                  # the gate pin's via sits a little right of the first gate, for the bar's endcap beside it
+                  "gate_pin_offset": 15,
+                  # the drain strap sits a little above the middle of the n diffusion, clear of the gate pin below
+                  "strap_lift": 40,
                   "logic_n": 500, "logic_p": 1000, "unit_n": 420, "unit_p": 1000, "track_layer": "Metal3",
                   "track_pitch": 600, "track_width": 300, "riser_width": 200, "channel_gap": 800, "switch_left": 1000,
                   "switch_space": 800, "source_bar_gap": 300, "source_bar": 300, "reference_gap": 600},

@@ -99,6 +99,10 @@ KIT = make(
                  "band_metal": 400, "pad_offset": 200, "pad_enclosure": 50},
     # bottom-plate switch cells: unit switch widths from the switch sizing study
     switch_rules={"device_metal": "met1", "riser_metal": "met2", "device_via": "via1", "track_via": "via2",
+                  "landing_side": 90, "landing_end": 90, "pin_landing": True, "ground_riser": "column",
+                  "tap_length_min": 0,
+                  "gate_pin_offset": 0,
+                  "strap_lift": 0,
                   "logic_n": 840, "logic_p": 2000, "unit_n": 420, "unit_p": 1000, "track_layer": "met3",
                   "track_pitch": 800, "track_width": 400, "riser_width": 200, "channel_gap": 800, "switch_left": 1000,
                   "switch_space": 600, "source_bar_gap": 300, "source_bar": 300, "reference_gap": 600},
