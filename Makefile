@@ -4,8 +4,7 @@ PY := $(VENV)/bin/python
 RUN := PYTHONPATH=$(CURDIR) $(PY)
 KITS := sky130 sg13g2
 BLOCKS_sky130 := cdac8 cdac8_array cdac10_array nfet_test pfet_test inv_test nor2_test nand2_test tgate_test lsb_a_switch_1 lsb_b_switch_4 msb_a_switch_8 msb_b_switch_1 reset_switch_8
-# the switch cells and the whole block are not drawn on sg13g2 yet
-BLOCKS_sg13g2 := cdac8_array cdac10_array nfet_test pfet_test
+BLOCKS_sg13g2 := $(BLOCKS_sky130)
 CONFIGS := signoff/cdac8_sky130.toml signoff/cdac8_sg13g2.toml
 PYTEST_SELECT ?= tests
 

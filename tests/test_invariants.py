@@ -32,8 +32,6 @@ def test_built_array_holds(check, kit):
 
 
 # the whole block: the array checks on its array, and the switch row's own ring
-BLOCK_GDS = BUILD / "sky130/gds/cdac8.gds"
-BLOCK_REPORT = BUILD / "sky130/views/cdac8.placement.json"
 BLOCK_CHECKS = {
     "unit_count": unit_count,
     "shield": shield,
@@ -43,7 +41,8 @@ BLOCK_CHECKS = {
 }
 
 
+@pytest.mark.parametrize("kit", KITS)
 @pytest.mark.parametrize("check", BLOCK_CHECKS)
-def test_built_block_holds(check):
-    failures = BLOCK_CHECKS[check](BLOCK_GDS, BLOCK_REPORT, "sky130")
+def test_built_block_holds(check, kit):
+    failures = BLOCK_CHECKS[check](BUILD / kit / "gds/cdac8.gds", BUILD / kit / "views/cdac8.placement.json", kit)
     assert not failures, "\n".join(failures)

@@ -368,7 +368,7 @@ class Floorplan:
         kit, layer, pitch = self.kit, self.rules["band_layer"], self.rules["track_pitch"]
         half = self.half_track
         landing = kit.via_size[self.rules["band_via"]] // 2 + kit.device_rules["via_metal_enclosure"]
-        end = kit.via_size[self.rules["band_via"]] // 2 + kit.via_enclosure
+        end = kit.via_size[self.rules["band_via"]] // 2 + self.rules["track_end"]
         for (band, key), at in sorted(tracks.items(), key=lambda item: item[1]):
             own = key[0] if isinstance(key, tuple) else None
             if own == "req":

@@ -355,6 +355,14 @@ def _tie_extractor(kit, layout, cell):
     """Nets of the tie stack, from the tap up to the lowest metal of the array."""
     extractor = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
     stack = [extractor.make_layer(layout.layer(*kit.layers[name]), name) for name in kit.tie_stack]
+    # a kit that marks its taps by implant draws its channels on the same layer, so only the substrate tap
+    # starts the stack, and no net runs on through a transistor
+    if kit.tap_implant:
+        implant = extractor.make_layer(layout.layer(*kit.layers[kit.tap_implant]), kit.tap_implant)
+        well = extractor.make_layer(layout.layer(*kit.layers[kit.device_layers["nwell"]]), "nwell")
+        taps = (stack[0] & implant) - well
+        extractor.register(taps, "substrate_taps")
+        stack[0] = taps
     for lower, upper in zip(stack, stack[1:]):
         extractor.connect(lower)
         extractor.connect(lower, upper)
@@ -409,13 +417,16 @@ def switch_ring(gds, report, kit=None):
 
     The block is the cell the report names as its block. The diffusion of its transistors (diff, not tap) must
     lie in one hole of a tap shape with no capacitor in that hole, and the ring is tied when the kit's tie stack
-    carries its tap to the array's lowest metal, which carries a ground label and no other.
+    carries its tap to the switch cells' first metal, which carries a ground label and no other.
     """
     report = load_report(report)
     block = text(report, "block")
     kit = kit_of(report, kit)
     layout, cell = load_cell(gds, block)
-    metal = kit.collector
+    # the switch cells label their ground rail on their own first metal
+    metal = kit.switch_rules.get("device_metal", kit.collector)
+    if metal not in kit.tie_stack:
+        raise CheckError(f"the {kit.name} tie stack does not reach {metal}, where the switch rows label ground")
     diffusion = kdb.Region(cell.begin_shapes_rec(layout.layer(*kit.layers[kit.device_layers["diff"]]))).merged()
     taps = substrate_taps(kit, layout, cell)
     # on a kit that marks its taps by implant the diffusion layer holds the taps too
@@ -446,7 +457,7 @@ def switch_ring(gds, report, kit=None):
 
     extractor, stack = _tie_extractor(kit, layout, cell)
     net = extractor.probe_net(stack[0], inner_point(ring))
-    reached = extractor.shapes_of_net(net, stack[-1], True) if net is not None else kdb.Region()
+    reached = extractor.shapes_of_net(net, stack[kit.tie_stack.index(metal)], True) if net is not None else kdb.Region()
     labels = kdb.Texts(cell.begin_shapes_rec(layout.layer(*kit.layers[f"{metal}.label"])))
     names = {label.string for label in labels.each()
              if not reached.interacting(kdb.Region(label.bbox().enlarged(1, 1))).is_empty()}

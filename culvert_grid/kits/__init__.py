@@ -125,7 +125,8 @@ class Kit:
                     "logic_n", "logic_p", "unit_n", "unit_p", "track_layer", "track_pitch", "track_width",
                     "riser_width", "channel_gap", "switch_left", "switch_space", "source_bar_gap", "source_bar",
                     "reference_gap")
-    BLOCK_RULES = ("band_layer", "riser_layer", "band_via", "riser_via", "lane_layer", "node_drop", "track_pitch", "track_width", "riser_width", "riser_space",
+    BLOCK_RULES = ("band_layer", "riser_layer", "band_via", "riser_via", "lane_layer", "node_drop", "track_end",
+                   "track_pitch", "track_width", "riser_width", "riser_space",
                    "band_margin", "row_space", "cell_space", "lane_space", "axis_space", "ring_space", "array_space",
                    "grid", "landing", "lane_landing")
 

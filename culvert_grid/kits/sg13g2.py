@@ -149,5 +149,5 @@ KIT = make(
                  "lane_layer": "Metal2", "node_drop": ("TopMetal1", "TopVia1", "Metal5", "Via4", "Metal4", "Via3", "Metal3"),
                  "track_pitch": 600, "track_width": 300, "riser_width": 300, "riser_space": 300,
                  "band_margin": 600, "row_space": 1200, "cell_space": 1400, "lane_space": 800, "axis_space": 1000,
-                 "ring_space": 1000, "array_space": 1000, "grid": 10, "lane_landing": (300, 400), "landing": 500},
+                 "ring_space": 1000, "array_space": 1000, "grid": 10, "lane_landing": (300, 400), "track_end": 50, "landing": 500},
 )

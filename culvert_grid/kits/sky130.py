@@ -110,7 +110,8 @@ KIT = make(
     block_rules={"band_layer": "met3", "riser_layer": "met4", "band_via": "via2", "riser_via": "via3",
                  "lane_layer": "met1", "node_drop": ("met4", "via3", "met3"), "track_pitch": 800, "track_width": 400,
                  "riser_width": 400, "riser_space": 300, "band_margin": 600, "row_space": 1200, "cell_space": 1400,
-                 "lane_space": 800, "axis_space": 1000, "ring_space": 1000, "array_space": 1000, "grid": 10, "lane_landing": (280, 370),
+                 "lane_space": 800, "axis_space": 1000, "ring_space": 1000, "array_space": 1000, "grid": 10,
+                 "lane_landing": (280, 370), "track_end": 65,
                  # a met3 landing between a met2 line and a riser, square and large enough for the met3 area rule
                  "landing": 500},
 )
