@@ -34,8 +34,14 @@ test: views
 pytest: $(VENV)/ready
 	$(RUN) -m pytest -q -p no:cacheprovider $(PYTEST_SELECT)
 
+# the configurations run side by side, so that one's serial steps overlap the other's simulations; each log is
+# printed whole once both have ended
 signoff:
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@mkdir -p build; status=0; pids=""; \
+	for config in $(CONFIGS); do signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & \
+		pids="$$pids $$!"; done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; exit $$status
 
 update-views: views
 	@for kit in $(KITS); do mkdir -p views/$$kit && cp build/$$kit/views/* views/$$kit/; done

@@ -165,14 +165,17 @@ def test_settling_without_the_cell_prints_no_figure(tmp_path, kit):
     assert FAILED.search(done.stdout + done.stderr)
 
 
-def test_sg13g2_settling_deck_is_the_sky130_deck_with_the_klu_solver():
+def test_sg13g2_settling_deck_is_the_sky130_deck_with_the_klu_solver_and_a_longer_step():
     lines = bench_deck("sg13g2", "cdac8_settling.sp").read_text().splitlines(keepends=True)
     solver = lines.index(".options klu\n")
 
     assert lines[1].startswith("* a copy of benches/sky130/cdac8_settling.sp, which holds no value of either kit")
-    assert lines[solver - 3] == "\n" and all(line.startswith("* ") for line in lines[solver - 2:solver])
-    kept = lines[:1] + lines[2:solver - 3] + lines[solver + 1:]
-    assert "".join(kept) == bench_deck("sky130", "cdac8_settling.sp").read_text()
+    assert lines[2] == "* and a 10 ps largest step\n"
+    assert lines[solver - 4] == "\n" and all(line.startswith("* ") for line in lines[solver - 3:solver])
+    kept = lines[:1] + lines[3:solver - 4] + lines[solver + 1:]
+    sky130 = bench_deck("sky130", "cdac8_settling.sp").read_text()
+    assert "".join(kept) == sky130.replace("tran 5p 21.5n 0 5p\n", "tran 10p 21.5n 0 10p\n")
+    assert "tran 5p 21.5n 0 5p\n" in sky130
 
 
 # bottom-plate switch cells

@@ -1,5 +1,6 @@
 pair 7 settling of the whole cdac8 at node A of both sides
 * a copy of benches/sky130/cdac8_settling.sp, which holds no value of either kit, with the KLU solver added
+* and a 10 ps largest step
 * both inputs sit at vcm, so node A starts at vcm on each side and only pair 7 moves it; dn[7] lowers the
 * a half of pair 7 on the P side (topp falls) and raises its b half on the N side (topn rises)
 
@@ -18,11 +19,12 @@ Vsample sample 0 pwl(0 {vdd} 1.5n {vdd} 1.55n 0)
 Vrequest request 0 pwl(0 0 6.5n 0 6.55n {vdd})
 
 * KLU runs the SG13G2 block in 110 to 125 s in place of 160 to 170 s at the same figures, and the default solver's
-* operating point at ff_cold fails gmin stepping and falls back on slow source stepping.
+* operating point at ff_cold fails gmin stepping and falls back on slow source stepping. A 10 ps largest step
+* halves the run again and moves the node A levels by under 0.3 uV and the settling times by under 0.1 ps.
 .options klu
 
 .control
-tran 5p 21.5n 0 5p
+tran 10p 21.5n 0 10p
 
 * request and node A before it
 meas tran supply find v(vdd) at=6.5n

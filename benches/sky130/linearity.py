@@ -35,6 +35,10 @@ DRIFT_NS = 1.0
 # after sample falls. Its drift over the last DRIFT_NS stays under 0.0015 LSB from 8.4 ns after an LSB request,
 # 9.3 ns after an MSB one and 8.3 ns after sample falls.
 FIRST_REQUEST_NS = {"sky130": 12.5, "sg13g2": 10.5}
+
+# On SG13G2 the block's operating point fails plain Newton and both gmin methods before source stepping finds it,
+# some 45 s of a run, so the deck goes to source stepping at once.
+OPTIONS = {"sky130": [], "sg13g2": [".options noopiter gminsteps=0"]}
 INTERVAL_NS = {"sky130": (6.5, 6.5, 7.5, 9.5, 9.5, 9.5, 9.5), "sg13g2": (8.5, 8.5, 8.5, 9.5, 9.5, 9.5, 9.5)}
 
 # An a half rests on vrefp and a b half on vrefn, and a request moves its half to the other reference, so on
@@ -102,6 +106,7 @@ def deck(kit="sky130"):
     for request, _, start, _ in rows:
         lines.append(f"V{source(request)} {source(request)} 0 pwl(0 0 {start:g}n 0 {start + EDGE_NS:g}n {{vdd}})")
 
+    lines += OPTIONS[kit]
     lines += ["", ".control", f"tran {STEP_PS}p {stop_ns:g}n 0 {STEP_PS}p", "",
               "* reference span",
               f"meas tran vrefp_level find v(vrefp) at={first_ns:g}n",
