@@ -30,13 +30,13 @@ This table follows each finding of the design review of the cdac8 plan, and each
      - high
      - With node B bits spread through the array the node B tree is 93 to 150 um long, 25 to 37 fF at 240 aF/um, against a 24 fF limit with a 4 x 4 um unit.
      - Node B bits take the innermost positions, adjacent node B plates are joined directly, node B leaves each side once and the unit is 8 x 8 um.
-     - ``tests/test_placement.py`` asserts that node B is innermost. The ``array_lsb_top_parasitic`` row of ``signoff run signoff/cdac8_sky130.toml`` measures 1.75 % at ff_cold on the extracted array. On the whole block the ``lsb_top_parasitic`` row of the same run measures 2.07 % at ff_cold (35.4 fF), with node B's route carried down to its reset and the reset's drains. ``studies/parasitic_hand.py`` sums the extracted capacitances on node B and the reset's junctions and overlaps from the same run to within 0.04 % of the bench at ff_cold and 1.2 % at ss_hot.
+     - ``tests/test_placement.py`` asserts that node B is innermost. The ``array_lsb_top_parasitic`` row of ``signoff run signoff/cdac8_sky130.toml`` measures 1.75 % at ff_cold on the extracted array. On the whole block the ``lsb_top_parasitic`` row of the same run measures 2.07 % at ff_cold (35.4 fF), with node B's route carried down to its reset and the reset's drains. ``studies/parasitic_hand.py`` sums the extracted capacitances on node B and the reset's junctions and overlaps from the same run to within 0.04 % of the bench at ff_cold and 1.2 % at ss_hot. On SG13G2 the TopMetal1 channel between bottom plates is 11.48 um wide, and the unit sizing study in ``unit_sizing.md`` sized the unit at 10 x 10 um, where its extraction of the array gives node B 66.0 fF. In ``signoff run signoff/cdac8_sg13g2.toml`` on commit 5a7d14e the whole block's ``lsb_top_parasitic`` row measures 3.72 % at ff_cold, inside the 5 % limit, while the array alone measures 3.39 % against the 2 % design target, open in ``signoff/pending`` as ``cdac8_sg13g2:spec:array_lsb_top_parasitic``.
    * - 4
      - INL, not DNL, sets the node B parasitic budget.
      - high
      - A parasitic Cp gives 7 Cp/(16 C0 + Cp) LSB of DNL but about twice that of INL, so at the 5 % limit INL from Cp alone is 0.56 LSB and the inl row fails while the parasitic row passes.
      - The design target is 2 % of 14 C0 at the low-capacitance corner, where INL from Cp is about 0.23 LSB.
-     - ``tests/test_model.py::test_planted_node_b_parasitic_matches_hand_calculation`` gives 0.296 LSB of DNL and 0.556 LSB of INL for Cp = 0.7 C0. On the whole block node B's parasitic is 2.07 % at ff_cold and the inl_corners row measures 0.095 LSB there, in ``signoff run signoff/cdac8_sky130.toml``.
+     - ``tests/test_model.py::test_planted_node_b_parasitic_matches_hand_calculation`` gives 0.296 LSB of DNL and 0.556 LSB of INL for Cp = 0.7 C0. On the whole block node B's parasitic is 2.07 % at ff_cold and the inl_corners row measures 0.095 LSB there, in ``signoff run signoff/cdac8_sky130.toml``. On SG13G2 the same run measures 0.381 LSB of INL at ff_cold with node B at 3.72 %, inside the limit.
    * - 5
      - Budgets assumed too large a unit and did not follow the capacitor corner.
      - medium
@@ -72,7 +72,7 @@ This table follows each finding of the design review of the cdac8 plan, and each
      - medium
      - A stand-in with 92 MIM units and 116 switches took 6 s at a 20 ps step but 24 to 55 s at 5 ps.
      - Transient benches use a fixed largest time step, and the CI time is measured whenever a bench is added.
-     - The README records the CI time of each run. The ``settling`` and ``hold`` transients of the whole block run with fixed 5 ps and 20 ps steps. The linearity transient runs at a fixed 200 ps step, within 0.002 LSB of a 25 ps run at each corner, and the carry and charge transients at 500 ps. The README records the CI time with all of them in.
+     - The README records the CI time of each run. The ``settling`` and ``hold`` transients of the whole block run with fixed 5 ps and 20 ps steps. The linearity transient runs at a fixed 200 ps step, within 0.002 LSB of a 25 ps run at each corner, and the carry and charge transients at 500 ps. The README records the CI time with all of them in. With SG13G2 added the benches did not fit the 60-minute CI. The SG13G2 linearity deck now goes straight to source stepping for its operating point and the SG13G2 settling deck runs at a 10 ps step, each of which halves its run, and the SG13G2 linearity, carry and charge benches run in ``benches/sg13g2/cdac8_full.toml`` outside CI, their rows open in ``signoff/pending`` with the figures they met.
    * - R1
      - Nothing says who returns the LSB array to the recycling state before sampling ends.
      - medium

@@ -849,6 +849,125 @@ def test_switch_ring_refuses_a_layout_without_the_block(tmp_path):
         switch_ring(gds, dict(SWITCH_REPORT, block="other"), "sky130")
 
 
+SG13G2_SWITCH_REPORT = dict(SWITCH_REPORT, kit="sg13g2")
+
+
+def implant_switch_layout(path, gap=0, reach=RING_MARGIN, net="vss", capacitor=False, transistors=True,
+                          strapped=False):
+    """A pmos and an nmos in an SG13G2 ring of Activ under pSD, tied through Cont to Metal1 labelled with a net.
+
+    The pmos sits on the left in its n-well, the nmos on the right. A gap opens the ring on its right side, where
+    reach sets its inner edge from the nmos diffusion. Strapped, the nmos source joins the ring on Metal1 and a
+    Metal1 strap labelled vdd joins the two drains, so vdd lies one channel away from the ring's ground.
+    """
+    kit = SG13G2
+    layers = kit.device_layers
+    active, contact, metal = kit.tie_stack[0], kit.tie_stack[1], kit.switch_rules["device_metal"]
+    half = kit.device_rules["contact"] // 2
+    case = KitSketch(kit, "switch_case")
+
+    def contacted(x, y):
+        case.box(contact, x - half, y - half, x + half, y + half)
+        case.box(metal, x - 180, y - 180, x + 180, y + 180)
+
+    if transistors:
+        case.box(layers["diff"], 0, 0, 2000, 1000)
+        case.box(layers["psd"], -100, -100, 2100, 1100)
+        case.box(layers["nwell"], -310, -310, 2310, 1310)
+        case.box(layers["poly"], 935, -200, 1065, 1200)
+        case.box(layers["diff"], 6000, 500, 9000, 1500)
+        case.box(layers["poly"], 7435, 300, 7565, 1700)
+        for x, y in ((400, 500), (1600, 500), (6400, 1000), (8600, 1000)):
+            contacted(x, y)
+    if capacitor:
+        case.box(kit.capacitor, 3000, 200, 5000, 1200)
+
+    # the implant follows the ring, since inside it the nmos diffusion must stay bare Activ
+    left, bottom, right, top = -RING_MARGIN, -RING_MARGIN, 9000 + reach, 1500 + RING_MARGIN
+    middle = (bottom + top) // 2
+    for side in ((left - RING_WIDTH, bottom - RING_WIDTH, right + RING_WIDTH, bottom),
+                 (left - RING_WIDTH, top, right + RING_WIDTH, top + RING_WIDTH),
+                 (left - RING_WIDTH, bottom, left, top),
+                 (right, bottom, right + RING_WIDTH, middle),
+                 (right, middle + gap, right + RING_WIDTH, top)):
+        case.box(active, *side)
+        case.box(kit.tap_implant, *side)
+
+    x, y = left + 2000, bottom - RING_WIDTH // 2
+    contacted(x, y)
+    if net:
+        case.label(metal, net, x, y)
+
+    if strapped:
+        # nmos source down to the ring
+        contacted(6400, y)
+        case.box(metal, 6250, y - 150, 6550, 1150)
+
+        # both drains up to a strap on vdd
+        case.box(metal, 1450, 350, 1750, 2100)
+        case.box(metal, 8450, 850, 8750, 2100)
+        case.box(metal, 1450, 1800, 8750, 2100)
+        case.label(metal, "vdd", 5000, 1950)
+    return case.write(path)
+
+
+def test_switch_ring_on_sg13g2_closed_and_tied_passes(tmp_path):
+    gds = implant_switch_layout(tmp_path / "switch.gds")
+
+    assert switch_ring(gds, SG13G2_SWITCH_REPORT, "sg13g2") == []
+
+
+def test_switch_ring_on_sg13g2_with_a_gap_fails(tmp_path):
+    failures = switch_ring(implant_switch_layout(tmp_path / "switch.gds", gap=1), SG13G2_SWITCH_REPORT, "sg13g2")
+
+    assert failures == ["the transistors of switch_case, (0.000, 0.000) to (9.000, 1.500) um, lie in no closed "
+                        "tap ring"]
+
+
+def test_switch_ring_on_sg13g2_one_nm_clear_of_the_diffusion_passes(tmp_path):
+    gds = implant_switch_layout(tmp_path / "switch.gds", reach=1)
+
+    assert switch_ring(gds, SG13G2_SWITCH_REPORT, "sg13g2") == []
+
+
+# where the ring's Activ meets a transistor's, the two are one diffusion that a gate crosses, so no tap ring is left
+@pytest.mark.parametrize("reach", [0, -1])
+def test_switch_ring_on_sg13g2_touching_or_inside_the_diffusion_fails(tmp_path, reach):
+    gds = implant_switch_layout(tmp_path / "switch.gds", reach=reach)
+
+    assert switch_ring(gds, SG13G2_SWITCH_REPORT, "sg13g2") == [
+        "cell switch_case has no tap shapes, so no ring holds its switches"]
+
+
+@pytest.mark.parametrize("net, reached", [(None, "no labelled Metal1"), ("vdd", "Metal1 labelled vdd")])
+def test_switch_ring_on_sg13g2_not_tied_to_vss_fails(tmp_path, net, reached):
+    failures = switch_ring(implant_switch_layout(tmp_path / "switch.gds", net=net), SG13G2_SWITCH_REPORT, "sg13g2")
+
+    assert failures == [f"the tap ring round the transistors of switch_case is not tied to vss, its tap reaches "
+                        f"{reached}"]
+
+
+def test_switch_ring_on_sg13g2_holding_a_capacitor_fails(tmp_path):
+    gds = implant_switch_layout(tmp_path / "switch.gds", capacitor=True)
+    failures = switch_ring(gds, SG13G2_SWITCH_REPORT, "sg13g2")
+
+    assert len(failures) == 1 and "also holds capacitors at (3.000, 0.200) um" in failures[0]
+
+
+def test_switch_ring_on_sg13g2_refuses_a_block_whose_only_activ_is_the_ring(tmp_path):
+    gds = implant_switch_layout(tmp_path / "switch.gds", transistors=False)
+
+    with pytest.raises(CheckError, match="holds no transistor diffusion"):
+        switch_ring(gds, SG13G2_SWITCH_REPORT, "sg13g2")
+
+
+def test_switch_ring_on_sg13g2_traces_no_net_through_a_channel(tmp_path):
+    # tracing from all of Activ would run from the ring's ground through the nmos channel to the vdd strap
+    gds = implant_switch_layout(tmp_path / "switch.gds", strapped=True)
+
+    assert switch_ring(gds, SG13G2_SWITCH_REPORT, "sg13g2") == []
+
+
 # faults planted in the library's cdac8 array
 
 def test_unit_count_sees_a_unit_erased_from_cdac8(kit, cdac8, tmp_path):

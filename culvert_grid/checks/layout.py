@@ -347,6 +347,8 @@ def substrate_taps(kit, layout, cell):
 
     taps = region(kit.tie_stack[0])
     if kit.tap_implant:
+        # diffusion that a gate crosses is a transistor's, and so is a ring drawn into it
+        taps = taps.not_interacting(region(kit.device_layers["poly"]))
         taps = (taps & region(kit.tap_implant)) - region(kit.device_layers["nwell"])
     return taps.merged()
 
@@ -360,7 +362,8 @@ def _tie_extractor(kit, layout, cell):
     if kit.tap_implant:
         implant = extractor.make_layer(layout.layer(*kit.layers[kit.tap_implant]), kit.tap_implant)
         well = extractor.make_layer(layout.layer(*kit.layers[kit.device_layers["nwell"]]), "nwell")
-        taps = (stack[0] & implant) - well
+        gates = extractor.make_layer(layout.layer(*kit.layers[kit.device_layers["poly"]]), "gates")
+        taps = (stack[0].not_interacting(gates) & implant) - well
         extractor.register(taps, "substrate_taps")
         stack[0] = taps
     for lower, upper in zip(stack, stack[1:]):
@@ -429,9 +432,11 @@ def switch_ring(gds, report, kit=None):
         raise CheckError(f"the {kit.name} tie stack does not reach {metal}, where the switch rows label ground")
     diffusion = kdb.Region(cell.begin_shapes_rec(layout.layer(*kit.layers[kit.device_layers["diff"]]))).merged()
     taps = substrate_taps(kit, layout, cell)
-    # on a kit that marks its taps by implant the diffusion layer holds the taps too
+    # on a kit that marks its taps by implant the diffusion layer holds the taps too, and a transistor's
+    # diffusion is the part that a gate crosses
     if kit.tap_implant:
-        diffusion -= taps
+        gates = kdb.Region(cell.begin_shapes_rec(layout.layer(*kit.layers[kit.device_layers["poly"]])))
+        diffusion = diffusion.interacting(gates)
     capacitors = kdb.Region(cell.begin_shapes_rec(layout.layer(*kit.layers[kit.capacitor]))).merged()
     if diffusion.is_empty():
         raise CheckError(f"cell {block} holds no transistor diffusion, so it has no switch row to check")

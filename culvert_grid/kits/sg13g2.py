@@ -89,7 +89,7 @@ KIT = make(
     pin_length=1000,
     side_separation=4000,
 
-    # the node A tie's bottom-plate tab reaches 1.36 um beyond the plate, over the row's tracks
+    # the node A tie's bottom-plate tab reaches 1.42 um beyond the plate, over the row's tracks
     underpass_margin=1600,
     underpass_space=300,
 

@@ -1,6 +1,6 @@
 # culvert-grid
 
-culvert-grid is a Python library of matched layout primitives on laygo2 templates and grids. It draws the same circuits on SKY130 and SG13G2. Its central block is cdac8, an 8-bit differential series-split capacitive DAC with its attenuation capacitors, bottom-plate switches and charge-recycling sequence. On SKY130 the whole cdac8 is drawn, with its capacitor array `cdac8_array`, its switch rows and their drivers.
+culvert-grid is a Python library of matched layout primitives on laygo2 templates and grids. It draws the same circuits on SKY130 and SG13G2. Its central block is cdac8, an 8-bit differential series-split capacitive DAC with its attenuation capacitors, bottom-plate switches and charge-recycling sequence. On both kits the whole cdac8 is drawn, with its capacitor array `cdac8_array`, its switch rows and their drivers. SKY130's devices are drawn by the library, and SG13G2's come from the kit's own SG13_dev PCells.
 
 ## Building and testing
 
@@ -11,18 +11,18 @@ make
 make test
 ```
 
-`make` creates a Python environment in `.venv` from `requirements.txt` and writes every view under `build/KIT/`. `make test` runs pytest and then `signoff run` on each configuration in `signoff/`.
+`make` creates a Python environment in `.venv` from `requirements.txt` and writes every view under `build/KIT/`, for KIT `sky130` and `sg13g2`. `make test` runs pytest and then `signoff run` on each configuration in `signoff/`, `cdac8_sky130.toml` and `cdac8_sg13g2.toml`, side by side.
 
-The required tools are `signoff`, Magic, Netgen, KLayout and ngspice, with the process kits under `$PDK_ROOT`. `signoff` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has every failure listed in `signoff/pending`, and is not signed off.
+The required tools are `signoff`, Magic, Netgen, KLayout and ngspice, with the process kits under `$PDK_ROOT`. The SG13G2 build runs the kit's PCells in the `klayout` binary, with `KLAYOUT_PATH` set to the kit's klayout folder, and keeps the cells it draws under `build/pcells`. `signoff` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has every failure listed in `signoff/pending`, and is not signed off.
 
 ## Views
 
 | view | path | committed |
 |---|---|---|
-| layout | `build/sky130/gds/CELL.gds` | no |
-| SPICE netlist | `views/sky130/CELL.spice` | yes |
-| LEF abstract | `views/sky130/CELL.lef` | yes |
-| placement report | `views/sky130/CELL.placement.json` and `.md` | yes |
+| layout | `build/KIT/gds/CELL.gds` | no |
+| SPICE netlist | `views/KIT/CELL.spice` | yes |
+| LEF abstract | `views/KIT/CELL.lef` | yes |
+| placement report | `views/KIT/CELL.placement.json` and `.md` | yes |
 
 CELL is `cdac8`, the whole block, `cdac8_array`, its capacitor array, or `cdac10_array`, a second array of a 10-bit DAC that is signed off alongside it. The device, logic and switch cells described in `doc/cdac8_switches.md` have a layout and a SPICE netlist only.
 
@@ -41,7 +41,7 @@ A vector past one of these limits stops the build with an error that names it, a
 | limit | error |
 |---|---|
 | every bit with an odd unit count places one unit within one pitch of the centre, so at most nine bits have odd counts | no free position within one pitch of the centre for the odd unit of a bit |
-| a tile row holds one met2 track per bottom-plate net in it, 12 with the 8 um unit (7 at 4 um), so seven MSB pairs are too many | row R needs N bottom-plate tracks, a tile of S um holds M |
+| a tile row holds one bottom-plate track per net in it, on SKY130 12 met2 tracks with the 8 um unit (7 at 4 um) and on SG13G2 14 Metal4 tracks with the 10 um unit, so seven MSB pairs are too many | row R needs N bottom-plate tracks, a tile of S um holds M |
 | the units of one side must fit the array size given with `--size` | N units do not fit a S x S array |
 | each attenuation unit sits next to a node A tile, to which its bottom plate is tied, so a single MSB pair cannot hold two or more attenuation units | the attenuation unit at a column and row has no node A neighbour to tie its bottom plate to |
 | each node must be joined in one piece by routes in the gaps | no free gap leads to a piece of the node, or the node cannot be joined without cutting the straps that hold it together |
@@ -56,53 +56,53 @@ The array can be built with another unit capacitor for a study, for example with
 PYTHONPATH=. .venv/bin/python -m culvert_grid --kit sky130 --block cdac8_array --unit-side 6 --out build/u6
 ```
 
-The side is given in um of capm and defaults to the kit's sized unit. A side below the kit's minimum (4 um on SKY130), zero or negative stops the build with an error and writes nothing. A side whose rows need more bottom-plate tracks than a tile holds stops the same way, which at present includes the 4 um minimum, where a tile holds 7 tracks and the busiest row needs 8.
+The side is given in um of MIM and defaults to the kit's sized unit, 8 um on SKY130 and 10 um on SG13G2. A side below the kit's minimum (4 um on SKY130, 5 um on SG13G2), zero or negative stops the build with an error and writes nothing. Below 5 um on SG13G2 the node A tie of an attenuation unit finds no room beside the fence on its gap. A side whose rows need more bottom-plate tracks than a tile holds stops the same way, which at present includes SKY130's 4 um minimum, where a tile holds 7 tracks and the busiest row needs 8.
 
 ## Performance
 
-The figures below come from one run of `signoff run signoff/cdac8_sky130.toml` on the extracted layouts, every row at the three corners and the dnl, inl, atten_gain_error and sndr rows also on 40 mismatch samples at tt. Every row of the specification is met. `doc/cdac8.md` is the datasheet.
+The SKY130 figures come from one run of `signoff run signoff/cdac8_sky130.toml` on commit 2006518, and the SG13G2 figures from one run of `signoff run signoff/cdac8_sg13g2.toml` on commit 5a7d14e, when that configuration still held the linearity, carry and charge benches that now stand in `benches/sg13g2/cdac8_full.toml`. Both ran on the extracted layouts, every row at the three corners of the kit and the dnl, inl, atten_gain_error and sndr rows also on 40 mismatch samples at tt. Every row of both specifications is met. Of the project's own rows, the SG13G2 arrays miss the 2 % design target for node B's parasitic, and the SG13G2 block misses the area goal; both stay open in `signoff/pending`. `doc/cdac8.md` is the datasheet.
 
-| figure | tt | ss_hot | ff_cold | limit | row |
-|---|---|---|---|---|---|
-| cdac8 DNL, no mismatch (LSB) | 0.054 | 0.051 | 0.061 | 0.5 | `dnl_corners` |
-| cdac8 INL, no mismatch (LSB) | 0.085 | 0.083 | 0.095 | 0.5 | `inl_corners` |
-| cdac8 DNL, worst of 40 samples (LSB) | 0.065 | | | 0.5 | `dnl` |
-| cdac8 INL, worst of 40 samples (LSB) | 0.096 | | | 0.5 | `inl` |
-| cdac8 LSB segment gain error (LSB) | 0.045 | 0.042 | 0.049 | 1 | `atten_gain_error_corners` |
-| cdac8 DNL with the sky130_fd_pr MIM mismatch, worst of 40 seeds (LSB) | 0.266 | 0.267 | 0.271 | 0.5 | `dnl_fd_pr` |
-| cdac8 INL with the sky130_fd_pr MIM mismatch, worst of 40 seeds (LSB) | 0.211 | 0.207 | 0.218 | 0.5 | `inl_fd_pr` |
-| cdac8 DNL at the major carries, transistor level (LSB) | 0.054 | 0.048 | 0.060 | 0.5 | `carry_dnl` |
-| cdac8 behavioural SNDR, lowest of 40 samples (dB) | 49.76 | | | 48 | `sndr`, stretch |
-| cdac8 reference charge against a binary-weighted array | 0.144 | 0.139 | 0.149 | 1 | `reference_charge`, stretch |
-| cdac8 pair 7 settling to 0.5 LSB (ns) | 2.89 | 4.20 | 2.23 | 5 | `msb_settling` |
-| cdac8 node B parasitic, share of the LSB array (%) | 1.82 | 1.60 | 2.07 | 5 | `lsb_top_parasitic` |
-| cdac8 node B parasitic (fF) | 35.6 | 35.4 | 35.4 | | the same bench |
-| cdac8 node B margin to the rails (mV) | 125.3 | 111.7 | 139.0 | 0 | `node_b_rails` |
-| cdac8 LSB plates off their state with every request held high (mV) | 0.31 | 1.05 | 0.26 | 5 | `lsb_recycling_hold` |
-| cdac8 area per side (um2) | 47,290 | | | 50,000 | goal `area_per_side_um2` |
-| cdac8_array node B parasitic, share of the LSB array (%) | 1.53 | 1.35 | 1.75 | 2 | `array_lsb_top_parasitic` |
-| cdac8_array node B parasitic (fF) | 29.9 | 29.9 | 29.9 | | the same bench |
-| cdac8_array DNL from the wiring alone (LSB) | 0.012 | 0.011 | 0.014 | 0.05 | `array_wiring_dnl` |
-| cdac8_array INL from the wiring alone (LSB) | 0.018 | 0.016 | 0.021 | 0.05 | `array_wiring_inl` |
-| cdac8_array area per side (um2) | 16,764 | | | | half of `cdac8_array.area_um2` |
-| lsb_b_switch_4 settling to 1/128 of the span (ns) | 2.91 | 3.85 | 2.41 | 5 | `lsb_switch_settling` |
-| msb_a_switch_8 settling to 1/128 of the span (ns) | 2.78 | 4.47 | 2.21 | 5 | `msb_switch_settling` |
-| cdac10_array node B parasitic, share of the LSB array (%) | 1.59 | 1.40 | 1.81 | 2 | `array10_lsb_top_parasitic` |
-| cdac10_array area per side (um2) | 34,324 | | | | half of `cdac10_array.area_um2` |
+| figure | SKY130 tt | ss_hot | ff_cold | SG13G2 tt | ss_hot | ff_cold | limit | row |
+|---|---|---|---|---|---|---|---|---|
+| cdac8 DNL, no mismatch (LSB) | 0.054 | 0.051 | 0.061 | 0.192 | 0.176 | 0.212 | 0.5 | `dnl_corners` |
+| cdac8 INL, no mismatch (LSB) | 0.085 | 0.083 | 0.095 | 0.344 | 0.315 | 0.381 | 0.5 | `inl_corners` |
+| cdac8 DNL, worst of 40 samples (LSB) | 0.065 | | | 0.226 | | | 0.5 | `dnl` |
+| cdac8 INL, worst of 40 samples (LSB) | 0.096 | | | 0.356 | | | 0.5 | `inl` |
+| cdac8 LSB segment gain error (LSB) | 0.045 | 0.042 | 0.049 | 0.182 | 0.167 | 0.201 | 1 | `atten_gain_error_corners` |
+| cdac8 DNL with the sky130_fd_pr MIM mismatch, worst of 40 seeds (LSB) | 0.266 | 0.267 | 0.271 | | | | 0.5 | `dnl_fd_pr`, SKY130 only |
+| cdac8 INL with the sky130_fd_pr MIM mismatch, worst of 40 seeds (LSB) | 0.211 | 0.207 | 0.218 | | | | 0.5 | `inl_fd_pr`, SKY130 only |
+| cdac8 DNL at the major carries, transistor level (LSB) | 0.054 | 0.048 | 0.060 | 0.192 | 0.176 | 0.212 | 0.5 | `carry_dnl` |
+| cdac8 behavioural SNDR, lowest of 40 samples (dB) | 49.76 | | | 49.30 | | | 48 | `sndr`, stretch |
+| cdac8 reference charge against a binary-weighted array | 0.144 | 0.139 | 0.149 | 0.160 | 0.155 | 0.166 | 1 | `reference_charge`, stretch |
+| cdac8 pair 7 settling to 0.5 LSB (ns) | 2.89 | 4.20 | 2.23 | 2.81 | 4.85 | 1.84 | 5 | `msb_settling` |
+| cdac8 node B parasitic, share of the LSB array (%) | 1.82 | 1.60 | 2.07 | 3.36 | 3.06 | 3.72 | 5 | `lsb_top_parasitic` |
+| cdac8 node B margin to the rails (mV) | 125.3 | 111.7 | 139.0 | 90.2 | 80.1 | 100.9 | 0 | `node_b_rails` |
+| cdac8 LSB plates off their state with every request held high (mV) | 0.31 | 1.05 | 0.26 | 0.05 | 0.67 | 0.02 | 5 | `lsb_recycling_hold` |
+| cdac8 area per side (um2) | 47,290 | | | 88,647 | | | 50,000 | goal `area_per_side_um2`, open on SG13G2 |
+| cdac8_array node B parasitic, share of the LSB array (%) | 1.53 | 1.35 | 1.75 | 3.06 | 2.79 | 3.39 | 2 | `array_lsb_top_parasitic`, open on SG13G2 |
+| cdac8_array DNL from the wiring alone (LSB) | 0.012 | 0.011 | 0.014 | 0.011 | 0.010 | 0.013 | 0.05 | `array_wiring_dnl` |
+| cdac8_array INL from the wiring alone (LSB) | 0.018 | 0.016 | 0.021 | 0.019 | 0.017 | 0.021 | 0.05 | `array_wiring_inl` |
+| cdac8_array area per side (um2) | 16,764 | | | 49,001 | | | | half of `cdac8_array.area_um2` |
+| lsb_b_switch_4 settling to 1/128 of the span (ns) | 2.91 | 3.85 | 2.41 | 2.20 | 3.56 | 1.52 | 5 | `lsb_switch_settling` |
+| msb_a_switch_8 settling to 1/128 of the span (ns) | 2.78 | 4.47 | 2.21 | 2.71 | 4.40 | 1.85 | 5 | `msb_switch_settling` |
+| cdac10_array node B parasitic, share of the LSB array (%) | 1.59 | 1.40 | 1.81 | 3.19 | 2.90 | 3.53 | 2 | `array10_lsb_top_parasitic`, open on SG13G2 |
+| cdac10_array area per side (um2) | 34,324 | | | 101,174 | | | | half of `cdac10_array.area_um2` |
+
+On SG13G2 node B's parasitic sets most of the nonlinearity. The 1.64 um width and space of TopMetal1 make the channel between bottom plates 11.48 um wide, so node B's route and the joins across the channel carry 66.0 fF on the array alone in the extraction of the unit sizing study, about twice SKY130's, and the LSB segment's gain error is 0.17 to 0.20 LSB over the corners against 0.04 to 0.05 LSB on SKY130. The SG13G2 switches' plates, 455 fF and 910 fF for the four-unit LSB half and pair 7's half, carry the 10 um unit's larger capacitance.
 
 The resets of nodes A and B settle slowly at vdd/2, so the sampling phase needs some 40 ns. The benches start each conversion from a complete reset, and the weakness stays listed in `signoff/pending` as `culvert:miss:reset_settles_slowly`. The paper's capacitance and reference energy figures are recomputed beside the paper's own in `doc/paper_figures.md`.
 
-The unit capacitor is an 8 x 8 um MIM, chosen by the study in `doc/unit_sizing.md`. The whole block is described in `doc/cdac8_block.md`, the array in `doc/cdac8_array.md`, the switch templates and their sizing in `doc/cdac8_switches.md`, and `doc/design_review.rst` follows each design review finding to the test or run that covers it.
+The unit capacitor is an 8 x 8 um MIM on SKY130 and a 10 x 10 um cap_cmim on SG13G2, each chosen by the study in `doc/unit_sizing.md`. The whole block is described in `doc/cdac8_block.md`, the array in `doc/cdac8_array.md`, the switch templates and their sizing in `doc/cdac8_switches.md`, and `doc/design_review.rst` follows each design review finding to the test or run that covers it.
 
-A clean clone passed `.ci/run` in 41 min 33 s held to two cores with taskset (`make test` 2,492 s), for pytest and one `signoff run` of the whole block, both arrays, the device, logic and switch test cells, seven planted faults and every bench, the linearity bench on 40 mismatch samples at tt besides the three corners. Other work ran on the machine's other six cores meanwhile.
+The CI was last timed before SG13G2 joined it: a clean clone passed `.ci/run` in 41 min 33 s held to two cores with taskset, for the SKY130 configuration alone. The SG13G2 linearity, carry and charge benches, 43 runs of about 50 s and six of about 5 minutes, take some half an hour of two cores on their own, so they run in `benches/sg13g2/cdac8_full.toml` outside CI, and their rows stay open in `signoff/pending` with the figures they met.
 
 ## Code
 
 | package | contents |
 |---|---|
-| `culvert_grid.kits` | one kit object per kit, holding every layer, rule, laygo2 grid and tile dimension, checked complete when loaded |
+| `culvert_grid.kits` | one kit object per kit, holding every layer, rule, laygo2 grid and tile dimension, checked complete when loaded, and the runner that draws SG13G2's PCells under klayout into a GDS library and a shape and pin table |
 | `culvert_grid.placement` | unit maps from a weight vector and an intent |
-| `culvert_grid.primitives` | laygo2 templates for the unit tile, dummy tile, joins, ties, fences, vias, shielded routing tree and guard ring, the SKY130 transistors and taps, and one-row logic cells, each drawn as one cell |
+| `culvert_grid.primitives` | laygo2 templates for the unit tile, dummy tile, joins, ties, fences, vias, shielded routing tree and guard ring, the SKY130 transistors and taps, SG13G2's transistors, taps and guard ring wrapped from its PCells, and one-row logic cells on both kits, each drawn as one cell |
 | `culvert_grid.blocks` | the plan of cdac8 (vectors, net names, port order, requests), the router of node A and node B, the capacitor arrays, the device and logic test cells, the switch cells and the floorplan of the whole block |
 | `culvert_grid.views` | GDS cell hierarchy (klayout.db), SPICE (jinja2), LEF and the placement report |
 | `culvert_grid.checks` | placement invariants and layout checks on a built GDS, the switch row's guard ring among them |

@@ -1,6 +1,6 @@
-# cdac8_array on SKY130
+# cdac8_array
 
-`cdac8_array` is the capacitor array of cdac8 on SKY130. It holds both sides of the differential DAC, each a series-split array of 46 unit capacitors after "Linearity Analysis on a Series-Split Capacitor Array for High-Speed SAR ADCs" (sections 3.1 and 3.2). The P side sits on the left and the N side, its mirror image about the block's vertical axis, on the right.
+`cdac8_array` is the capacitor array of cdac8. It holds both sides of the differential DAC, each a series-split array of 46 unit capacitors after "Linearity Analysis on a Series-Split Capacitor Array for High-Speed SAR ADCs" (sections 3.1 and 3.2). The P side sits on the left and the N side, its mirror image about the block's vertical axis, on the right. This page describes the array on SKY130, and its last section gives what differs on SG13G2.
 
 ![Layout of cdac8_array: P side left, N side right](cdac8_array.png)
 
@@ -164,3 +164,40 @@ The stubs over the bottom-plate margin add 0.70 fF. The met4 top plate, 0.4 um i
 | Cp as a share of the LSB array (%) | 1.59 | 1.40 | 1.81 |
 
 The cell has 68,647 um2 for both sides.
+
+## SG13G2
+
+The same code draws `cdac8_array` on SG13G2 from the `sg13g2` kit object, with the placement, routing trees, ties, fences, guard ring and cell hierarchy described above. The unit capacitor, the metal stack and the gap between tiles differ.
+
+| item | SKY130 | SG13G2 |
+|---|---|---|
+| unit capacitor | sky130_fd_pr__cap_mim_m3_1, drawn by the library | cap_cmim, from the kit's cmim PCell |
+| capacitor | 8 x 8 um | 10 x 10 um |
+| bottom plate | met3, capm plus 0.5 um on each side | Metal5, MIM plus 1.2 um on each side |
+| top-plate contacts | 5 x 5 via3 | 8 x 8 Vmim of 0.42 um at a 1.26 um pitch, drawn by the PCell |
+| top plate, stubs, joins, ties, routes and fence bars | met4 | TopMetal1 |
+| shield plane | met3 | Metal5 |
+| route, shield gap and shield line | 0.4 um each | 1.64 um each |
+| gap between bottom plates | 4.6 um | 11.48 um |
+| pitch | 13.6 um | 23.88 um |
+| bottom-plate tracks | met2, 12 a tile | Metal4, 14 a tile |
+| collectors and bottom-plate pins | met1 | Metal3 |
+| vias from track to collector, bottom plate to track and top plate to bottom plate | via1, via2, via3 | Via3, Via4, TopVia1 |
+
+The cmim PCell, drawn for a 10 um square, gives the MIM, Metal5 0.6 um round it, a TopMetal1 plate 0.04 um beyond it and the Vmim array, and its rectangles go into the unit and dummy tile cells. The library's own Metal5 plate, TopMetal1 top plate and stubs lie over them. The 10 um side comes from the unit sizing study (SG13G2 unit capacitor sizing, section Choice of unit). The kit draws no side below 5 um, where the node A tie of an attenuation unit would meet the fence on its gap.
+
+TopMetal1 lines and spaces are at least 1.64 um wide, so a shielded route with its two gaps and two shield lines spans 8.2 um. With a plate spacing of 1.49 um and a clearance of 0.15 um on each side, the gap between bottom plates is 11.48 um, and the capacitor covers less than a fifth of its tile. The Metal5 margin of 1.2 um is twice the 0.6 um by which Metal5 must enclose the MIM, so that a tie's Metal5 tab beside the plate keeps a Metal5 space from the fence plane on the gap.
+
+The node A tie of an attenuation unit is a TopMetal1 strap 1.64 um wide. It keeps the wide TopMetal1 space of 1.64 um from the unit's own top plate, which is node B, so its TopVia1 lands beyond the Metal5 plate, on a Metal5 tab that reaches 1.42 um past the plate's edge. The strap runs low along the plate's edge, a TopMetal1 space clear of the fence on the gap, and on into the neighbour's stub on the tile's centre line, so that no neck or notch forms where it passes below the neighbour's top plate. The Metal4 ground shield under an attenuation unit reaches 1.6 um past the plate, over the tab, where SKY130's reaches 1.0 um.
+
+The routes run between TopMetal1 shield lines over a Metal5 plane 8.2 um wide, with TopVia1s down to the plane at a 2.1 um pitch. A fence is a TopMetal1 bar over a Metal5 plane that drops through a Via4 onto the row's Metal4 ground track, and a dummy tile straps its top plate to its bottom plate through three TopVia1s. The guard ring is a 0.4 um band of Activ in pSD, contacted to a Metal1 band all round and tied once through Via1, Via2 and Via3 onto the lowest Metal4 ground track. The unit map is that of SKY130 at the larger pitch, and its largest gradient error, that of msb1a and msb1b, is 9.6e-4 LSB in `views/sg13g2/cdac8_array.placement.md`.
+
+| figure | tt | ss_hot | ff_cold | limit |
+|---|---|---|---|---|
+| node B parasitic as a share of the LSB array (%) | 3.06 | 2.79 | 3.39 | 2, design target |
+| wiring DNL (LSB) | 0.011 | 0.010 | 0.013 | 0.05 |
+| wiring INL (LSB) | 0.019 | 0.017 | 0.021 | 0.05 |
+
+Source: `signoff run signoff/cdac8_sg13g2.toml` on commit 5a7d14e, the `array_parasitic` and `array_weights` benches of `benches/sg13g2/` on the extracted array. The cell measures 98,003 um2 for both sides in the same run, and `cdac10_array` 202,348 um2, with node B's parasitic at 3.53 % of its LSB array at ff_cold.
+
+The wiring error meets its target as on SKY130. Node B's parasitic misses the 2 % design target at every corner, so `array_lsb_top_parasitic` and `array10_lsb_top_parasitic` stay open in `signoff/pending`. The joins across the 11.48 um gap cost more than node B's route along it (SG13G2 unit capacitor sizing, section Node B parasitic), and neither a Metal3 shield plane under node B nor narrower joins are drawn yet. On the whole block node B's parasitic is 3.72 % of the LSB array at ff_cold in the same run, inside the 5 % limit.

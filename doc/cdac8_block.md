@@ -1,6 +1,6 @@
-# cdac8 block on SKY130
+# cdac8 block
 
-The cell `cdac8` is the whole DAC: the capacitor array `cdac8_array` on top, and under it the switch rows of both sides in a substrate guard ring of their own. The block is 270.74 um wide and 349.34 um tall, which is 47,290 um2 a side against the goal of 50,000 um2 (`area_per_side_um2` in `signoff run signoff/cdac8_sky130.toml`). It is built by `python -m culvert_grid --kit sky130 --block cdac8`, and its schematic, LEF and placement report are committed under `views/sky130/`.
+The cell `cdac8` is the whole DAC: the capacitor array `cdac8_array` on top, and under it the switch rows of both sides in a substrate guard ring of their own. This page describes the block on SKY130, and its last section gives what differs on SG13G2. On SKY130 the block is 270.74 um wide and 349.34 um tall, which is 47,290 um2 a side against the goal of 50,000 um2 (`area_per_side_um2` in `signoff run signoff/cdac8_sky130.toml`). It is built by `python -m culvert_grid --kit sky130 --block cdac8`, and its schematic, LEF and placement report are committed under `views/sky130/`.
 
 ## Ports
 
@@ -86,3 +86,32 @@ Source: `signoff run signoff/cdac8_sky130.toml` at the commit that hung the rese
 The script fails past 20 %, which a factor of 2 in either term or the two switch kinds swapped between the sides (at tt and ff_cold) exceeds.
 
 `studies/parasitic_hand.py` sums every extracted capacitance on node B that is neither to an LSB plate nor to node A, and adds the reset switches' junctions and gate overlaps from the model's area and perimeter terms at the corner. At ff_cold node B has 31.0 fF of wiring to vss, 1.4 fF to vcm, 0.7 fF to sample_top, vdd and the MSB plates, and 2.2 fF in the reset, 35.4 fF in all, against 35.4 fF from the bench. At ss_hot the bench reads 1.2 % low, because the off p switch of each b half passes the vrefp drive on through its subthreshold transconductance at 125 C. The script fails past 5 %.
+
+## SG13G2
+
+The same code draws `cdac8` on SG13G2, with the floorplan, rows, bands and ports above. The block is 452.94 um wide and 391.43 um tall, 177,294 um2 or 88,647 um2 a side in `signoff run signoff/cdac8_sg13g2.toml` on commit 5a7d14e, against the goal of 50,000 um2. The array sets the width, and alone it takes 98,003 um2 for both sides, 98 % of the goal, because the TopMetal1 channel makes each tile 23.88 um wide. The area goal stays open in `signoff/pending`.
+
+The layers by role come from the kit's switch and block rules.
+
+| role | SKY130 | SG13G2 |
+|---|---|---|
+| band tracks | met3, 0.4 um at a 0.8 um pitch | Metal3, 0.3 um at a 0.6 um pitch |
+| risers from the cells' lines and beside the axis | met4, 0.4 um wide | Metal4, 0.3 um wide |
+| collector lanes below the array | met1 | Metal2 |
+| node routes down to the resets | met4, with met4 shield lines over a met3 plane | TopMetal1, with TopMetal1 shield lines over a Metal5 plane |
+| drop onto a reset's drain strap | via3 onto met3 | TopVia1, Metal5, Via4, Metal4 and Via3 onto Metal3 |
+| switch ring | tap contacted to li1, tied to the ground rail by an mcon and a met1 strap | Activ in pSD contacted to Metal1, tied to the ground rail by a Metal1 strap |
+
+The array's collectors are Metal3 on SG13G2, the layer of the bands, so they cannot come down through the bands on their own layer. Each collector drops through a Via2 to Metal2 inside its pin at the array's lower edge, runs down on Metal2 under the bands, and climbs back through a Via2 onto its track.
+
+The array's routes are TopMetal1, so node A and node B come down to their resets on TopMetal1 in their shields and drop onto the reset's Metal3 drain strap through TopVia1, Metal5, Via4, Metal4 and Via3, with a pad on each metal between. The routes then pass above the Metal4 risers, and only the drop's Metal4 pad is kept clear of them. As on SKY130, the reset's drains are the only part of node A or node B outside the shield.
+
+| figure | tt | ss_hot | ff_cold | limit |
+|---|---|---|---|---|
+| msb_settle_ns (ns) | 2.81 | 4.85 | 1.84 | 5 |
+| lsb_top_pct (%) | 3.36 | 3.06 | 3.72 | 5 |
+| lsb_state_error_mv (mV) | 0.05 | 0.67 | 0.02 | 5 |
+
+Source: `signoff run signoff/cdac8_sg13g2.toml` on commit 5a7d14e, at the SG13G2 corners of 1.2 V at tt, 1.08 V at ss_hot and 1.32 V at ff_cold, with the settling deck then at a 5 ps step. The deck has since taken a 10 ps step, to fit the CI. The SG13G2 settling and parasitic decks run ngspice's KLU solver, because the default solver fails gmin stepping on the block's operating point and falls back on slow source stepping.
+
+Pair 7 settles 0.15 ns inside the limit at ss_hot. Node B's parasitic on the whole block is 3.72 % at ff_cold, 0.33 points over that of the array alone, and inside the 5 % limit but not the 2 % design target.

@@ -1,6 +1,6 @@
-# cdac8 switches on SKY130
+# cdac8 switches
 
-The bottom plates of cdac8 are driven by unit-scaled switches. Each half of an MSB pair has three switches, to its side's input, to `vrefp` and to `vrefn`, and each half of an LSB pair has two, to `vrefp` and to `vrefn`. A bit of n units has n unit switches in parallel on each of its paths, so every bit settles with the same time constant. This page records the device templates, the switch cells and the sizing study that fixes the unit switch. The rows of switch cells under the array and their wiring are described with the whole block in `doc/cdac8_block.md`.
+The bottom plates of cdac8 are driven by unit-scaled switches. Each half of an MSB pair has three switches, to its side's input, to `vrefp` and to `vrefn`, and each half of an LSB pair has two, to `vrefp` and to `vrefn`. A bit of n units has n unit switches in parallel on each of its paths, so every bit settles with the same time constant. This page records the device templates, the switch cells and the sizing study that fixes the unit switch on SKY130, and its last section gives what differs on SG13G2. The rows of switch cells under the array and their wiring are described with the whole block in `doc/cdac8_block.md`.
 
 ## Device templates and logic cells
 
@@ -101,3 +101,34 @@ Source: `signoff run signoff/cdac8_sky130.toml`, and `signoff sim signoff/cdac8_
 ## Area
 
 `studies/switch_row_area.py` builds the sixteen switch cells of one side, the fourteen halves and the two resets, and adds up their bounding boxes, 19,450 um2 in a run of the study on the cells as they are now, with the ports' full-width tracks and lines. The MSB cells are about twice as wide as their switches need, because the switches sit beyond the end of the driver row. Two of them still fit side by side in a row of the block, so the block keeps them as they are.
+
+## SG13G2
+
+On SG13G2 the switch cells have the same driver, request logic, ports and arrangement, built from the kit's own devices. The library draws no SG13G2 transistor. It takes nmos and pmos, which draw sg13_lv_nmos and sg13_lv_pmos with 0.13 um gates, and the ptap1 and ntap1 taps from the kit's SG13_dev PCells, as it takes cmim for the array's unit. `culvert_grid.kits.pcells` runs them under `klayout -zz -r culvert_grid/kits/draw_pcells.py` with KLAYOUT_PATH set to the kit's klayout folder, because the PCell library does not import into the pip klayout module. Each variant comes back flattened to rectangles, with a table of its shapes, and is kept under `build/pcells` by its parameters and the runner's text. The build stops if a PCell draws a shape that is not a rectangle or one on a layer that the kit does not name.
+
+`culvert_grid.primitives.pcell_devices` wraps them as the transistor, tap, guard ring and via stack templates. A transistor is one PCell of several fingers. Because the PCell goes on without contacts where it cannot draw a finger, the template counts the gates and contacted metal columns it drew and stops on a shortfall, and finger widths must be a multiple of 10 nm. The template adds the gate contacts above the diffusion, a poly bar over them and a Metal1 bar of at least the first metal's least area. A substrate tap is a ptap1 0.3 um across, and a well tap an ntap1 1 um across, for the width rule of the nBuLay that it draws. `culvert_grid.primitives.pcell_logic` builds the one-row logic cells from the same PCells, each row one PCell with a finger a gate, over tap PCells under 0.52 um Metal1 rails. With no local interconnect, the gates are contacted on poly pads at two levels of the 1.14 um band between the rows, the nets cross the band on Metal1, and the pins are Metal1 pads. The six test cells of the first table try these templates at the same widths with the SG13G2 devices, and `signoff run signoff/cdac8_sg13g2.toml` checks them and the five switch cells as cells of their own.
+
+| item | SKY130 | SG13G2 |
+|---|---|---|
+| unit switch, n and p | 0.42 um and 1.0 um by 0.15 um | 0.42 um and 1.0 um by 0.13 um |
+| driver devices, n and p | 0.84 um and 2.0 um | 0.5 um and 1.0 um |
+| channel tracks | met3, 0.4 um at a 0.8 um pitch | Metal3, 0.3 um at a 0.6 um pitch |
+| driver pins | li1, reached through an mcon and a met1 landing | Metal1, which takes the Via1 directly |
+| second-metal landing round a channel via | 90 nm on each side | 5 nm beside and 50 nm beyond |
+| ground riser of the channel | in the first cell's supply column | from the ground rail carried 0.5 um past the row's left end |
+| substrate tap of an n switch | as long as the diffusion | 1 um, centred on the diffusion |
+| gate pin of a switch | over the first gate's centre | 15 nm right of the first gate's centre |
+| drain strap | across the middle of the n diffusion | 40 nm above the middle of the n diffusion |
+| space between switches | 0.6 um | 0.8 um |
+
+The logic cells' Metal1 pins take the channel's Via1 directly, so the Metal2 landings are the least that the vias need. The first cell's input pin lies too near its supply column for a ground riser there, so the ground rail runs on past the row's left end and rises beyond it. A ptap1 shorter than 1 um falls below the least pSD area. The gate pin's via sits right of the first gate to leave room for the poly bar's endcap beside it, and the drain strap sits above the middle of the n diffusion to stay clear of the gate pin below it.
+
+The unit switches keep their SKY130 widths, and the sizing study above runs on SKY130 only. The `lsb_switch` and `msb_switch` benches of `benches/sg13g2/` drive the extracted cells into 455 fF and 910 fF, four and eight 151.6 fF units, each load seen as 0.75 of its units against the rest of node A, and the same rows hold them to 5 ns.
+
+| corner | lsb_b_switch_4 settled (ns) | msb_a_switch_8 settled (ns) |
+|---|---|---|
+| tt | 2.20 | 2.71 |
+| ss_hot | 3.56 | 4.40 |
+| ff_cold | 1.52 | 1.85 |
+
+Source: `signoff run signoff/cdac8_sg13g2.toml` on commit 5a7d14e, at 1.2 V at tt, 1.08 V at ss_hot and 1.32 V at ff_cold.
