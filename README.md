@@ -94,7 +94,7 @@ The resets of nodes A and B settle slowly at vdd/2, so the sampling phase needs 
 
 The unit capacitor is an 8 x 8 um MIM on SKY130 and a 10 x 10 um cap_cmim on SG13G2, each chosen by the study in `doc/unit_sizing.md`. The whole block is described in `doc/cdac8_block.md`, the array in `doc/cdac8_array.md`, the switch templates and their sizing in `doc/cdac8_switches.md`, and `doc/design_review.rst` follows each design review finding to the test or run that covers it.
 
-The CI was last timed before SG13G2 joined it: a clean clone passed `.ci/run` in 41 min 33 s held to two cores with taskset, for the SKY130 configuration alone. The SG13G2 linearity, carry and charge benches, 43 runs of about 50 s and six of about 5 minutes, take some half an hour of two cores on their own, so they run in `benches/sg13g2/cdac8_full.toml` outside CI, and their rows stay open in `signoff/pending` with the figures they met.
+A clean clone of commit 794e50f passed `.ci/run` in 54 min 15 s held to two cores with taskset (`make test` 3,252 s). That covers pytest and the two configurations side by side: on SKY130 the whole block, both arrays, the device, logic and switch test cells, seven planted faults and every bench, with the linearity bench on 40 mismatch samples at tt besides the three corners, and on SG13G2 the same cells, six faults and every bench but linearity, carry and charge. Those three, 43 runs of about 50 s and six of about 5 minutes, would take the CI past its 60 minutes, so they run in `benches/sg13g2/cdac8_full.toml` outside CI, and their rows stay open in `signoff/pending` with the figures they met. Other work ran on the machine's other cores for part of the run.
 
 ## Code
 

@@ -121,7 +121,7 @@ On SG13G2 the switch cells have the same driver, request logic, ports and arrang
 | drain strap | across the middle of the n diffusion | 40 nm above the middle of the n diffusion |
 | space between switches | 0.6 um | 0.8 um |
 
-The logic cells' Metal1 pins take the channel's Via1 directly, so the Metal2 landings are the least that the vias need. The first cell's input pin lies too near its supply column for a ground riser there, so the ground rail runs on past the row's left end and rises beyond it. A ptap1 shorter than 1 um falls below the least pSD area. The gate pin's via sits right of the first gate to leave room for the poly bar's endcap beside it, and the drain strap sits above the middle of the n diffusion to stay clear of the gate pin below it.
+The logic cells' Metal1 pins take the channel's Via1 directly, so the Metal2 landings are the least that the vias need. The first cell's input pin lies too near its supply column for a ground riser there, so the ground rail runs on past the row's left end and rises beyond it. A ptap1 shorter than 1 um falls below the least pSD area. The gate pin's via sits right of the first gate, so that the Metal1 bar over the gate contacts encloses it by a full endcap on one side, and the drain strap sits above the middle of the n diffusion to stay clear of the gate pin below it.
 
 The unit switches keep their SKY130 widths, and the sizing study above runs on SKY130 only. The `lsb_switch` and `msb_switch` benches of `benches/sg13g2/` drive the extracted cells into 455 fF and 910 fF, four and eight 151.6 fF units, each load seen as 0.75 of its units against the rest of node A, and the same rows hold them to 5 ns.
 
