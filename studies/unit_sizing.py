@@ -11,6 +11,7 @@ from collections import defaultdict
 from dataclasses import dataclass
 from pathlib import Path
 
+import klayout.db as kdb
 import numpy as np
 from scipy import stats
 
@@ -43,6 +44,8 @@ SG13G2_CORNERS = (("typical", "cap_typ"), ("low", "cap_bcs"), ("high", "cap_wcs"
 SG13G2_ROUTE_AF_PER_UM = 234.0
 # Magic's names for the kit's top-plate and shield-plane layers
 MAGIC_LAYERS = {"TopMetal1": "allm6 metal6", "Metal5": "allm5 metal5"}
+# Magic names the substrate so when no tap ties it to a net
+SUBSTRATE = "sub"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FARADS_IN_FF = {"a": 1e-3, "f": 1.0, "p": 1e3, "": 1e15}
 MAGIC_EXTRACT = """crashbackups stop
@@ -440,30 +443,41 @@ def collector_span(kit):
     return -cdac8.frame_origin(kit, array.collectors)[0] * kit.dbu_um
 
 
-def node_b_capacitance(netlist, units):
-    """Node B's parasitic in fF on the worse side of an extracted array: its capacitance to every net but its
-    own LSB bottom plates and node A, as the array parasitic bench counts it."""
+def read_extraction(netlist, units):
+    """Capacitance in fF between each pair of nets of a flat extraction, and the (top, bottom) nets of each of
+    its cap_cmim units."""
     pairs = defaultdict(float)
-    devices = 0
+    devices = []
     for line in netlist.splitlines():
         fields = line.split()
         if not fields or fields[0][0] in "*+.":
             continue
         if fields[0][0] in "Xx" and len(fields) >= 4 and fields[3] == "cap_cmim":
-            devices += 1
+            devices.append((fields[1], fields[2]))
             continue
         value = re.fullmatch(rf"({NUMBER})([afp]?)", fields[3]) if len(fields) == 4 and fields[0][0] in "Cc" else None
         if not value:
             sys.exit(f"the extracted array holds an unparsed line: {line}")
         pairs[fields[1], fields[2]] += float(value.group(1)) * FARADS_IN_FF[value.group(2)]
-    if devices != units:
-        sys.exit(f"the extracted array holds {devices} cap_cmim units, not {units}")
+    if len(devices) != units:
+        sys.exit(f"the extracted array holds {len(devices)} cap_cmim units, not {units}")
+    return pairs, devices
 
+
+def excluded_nets(side):
+    """Node A and the LSB bottom plates of a side, whose capacitance to node B is no parasitic."""
+    return {plan.top_net("A", side)} | {plan.bottom_net(bit.name, side) for bit in plan.switched(BITS)
+                                        if bit.node == "B"}
+
+
+def node_b_capacitance(netlist, units):
+    """Node B's parasitic in fF on the worse side of an extracted array: its capacitance to every net but its
+    own LSB bottom plates and node A, as the array parasitic bench counts it."""
+    pairs, _ = read_extraction(netlist, units)
     worst = 0.0
     for side in plan.SIDES:
         node = plan.top_net("B", side)
-        excluded = {plan.top_net("A", side)} | {plan.bottom_net(bit.name, side) for bit in plan.switched(BITS)
-                                                if bit.node == "B"}
+        excluded = excluded_nets(side)
         coupled = defaultdict(float)
         for (first, second), value in pairs.items():
             if node in (first, second) and first != second:
@@ -474,21 +488,21 @@ def node_b_capacitance(netlist, units):
     return worst
 
 
-def extracted_node_b(root, kit, units, size):
-    """Node B's parasitic in fF of the array built with units of the given side in um, from Magic's typical
-    SG13G2 rules."""
+def magic_setup(root):
+    """Magic's startup file for the kit, once Magic itself is found."""
     if shutil.which("magic") is None:
         sys.exit("magic is not on the path")
     rcfile = root / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
     if not rcfile.is_file():
         sys.exit(f"{rcfile} is missing from the kit")
-    try:
-        array = cdac8.build_array(kit, unit_side=round(size / kit.dbu_um))
-    except BuildError as error:
-        sys.exit(f"the array of {size:g} x {size:g} um units does not build: {error}")
+    return rcfile
+
+
+def magic_extract(rcfile, write_gds):
+    """Magic's flat extraction with the typical SG13G2 rules of the array that write_gds writes to a path."""
     with tempfile.TemporaryDirectory() as folder:
         folder = Path(folder)
-        array.write_gds(folder / "cdac8_array.gds")
+        write_gds(folder / "cdac8_array.gds")
         (folder / "extract.tcl").write_text(MAGIC_EXTRACT)
         run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), "extract.tcl"], cwd=folder,
                              capture_output=True, text=True, timeout=600)
@@ -498,7 +512,89 @@ def extracted_node_b(root, kit, units, size):
         shorts = [line for line in (run.stdout + run.stderr).splitlines() if "shorted" in line]
         if shorts:
             sys.exit("magic finds shorted ports in the array:\n" + "\n".join(shorts))
-        return node_b_capacitance(netlist.read_text(), units)
+        return netlist.read_text()
+
+
+def build_array(kit, size, straps=True):
+    """The array of units of the given side in um, with or without the top-plate straps between its tiles.
+
+    Without straps the array keeps its routes, and each tile's top plate becomes a net of its own.
+    """
+    routed = cdac8.route_array
+    if not straps:
+        cdac8.route_array = lambda *arguments: (routed(*arguments)[0], set())
+    try:
+        return cdac8.build_array(kit, unit_side=round(size / kit.dbu_um))
+    except BuildError as error:
+        sys.exit(f"the array of {size:g} x {size:g} um units does not build: {error}")
+    finally:
+        cdac8.route_array = routed
+
+
+def extracted_node_b(root, kit, units, size):
+    """Node B's parasitic in fF of the array built with units of the given side in um, from Magic's typical
+    SG13G2 rules."""
+    rcfile = magic_setup(root)
+    array = build_array(kit, size)
+    return node_b_capacitance(magic_extract(rcfile, array.write_gds), units)
+
+
+def untapped(kit, array):
+    """A writer of the array without its substrate taps, so that Magic gives the substrate a net of its own."""
+    def write(path):
+        array.write_gds(path)
+        layout = kdb.Layout()
+        layout.read(str(path))
+        for name in (*kit.tie_stack[:2], kit.tap_implant):
+            index = layout.find_layer(*kit.layers[name])
+            if index is not None:
+                layout.clear_layer(index)
+        layout.write(str(path))
+    return write
+
+
+def node_b_split(pairs, devices, side):
+    """Node B's parasitic in fF on one side of an extraction whose substrate is a net of its own.
+
+    The labelled net and the other pieces of node B, which are the top plates of units on node A or on an LSB
+    bottom plate that no strap joins to it, each give their capacitance to the substrate and to every other
+    net but node A and the LSB bottom plates. Returns these four figures and the number of other pieces.
+    """
+    node = plan.top_net("B", side)
+    excluded = excluded_nets(side)
+    pieces = {top for top, bottom in devices if bottom in excluded} - {node} - excluded
+    split = {(part, kind): 0.0 for part in ("labelled", "pieces") for kind in ("substrate", "ground")}
+    for (first, second), value in pairs.items():
+        for own, other in ((first, second), (second, first)):
+            if (own == node or own in pieces) and other != node and other not in pieces | excluded:
+                split["labelled" if own == node else "pieces", "substrate" if other == SUBSTRATE else "ground"] += value
+    if not split["labelled", "substrate"] + split["labelled", "ground"]:
+        sys.exit(f"the extracted array gives {node} no capacitance")
+    return split, len(pieces)
+
+
+def node_b_parts(strapped, unstrapped, units):
+    """Parts of node B's parasitic in fF on the worse side, from extractions without substrate taps of the array
+    with and without its straps: the route, the straps and the tile plates, each to the substrate and to
+    ground shapes. Returns the side, the parts and the number of pieces that node B falls into without straps."""
+    whole, apart = read_extraction(strapped, units), read_extraction(unstrapped, units)
+    if not any(SUBSTRATE in pair for pair in whole[0]) or not any(SUBSTRATE in pair for pair in apart[0]):
+        sys.exit(f"the extraction gives the substrate no net {SUBSTRATE} of its own")
+    totals = {}
+    for side in plan.SIDES:
+        split, pieces = node_b_split(*whole, side)
+        if pieces:
+            sys.exit(f"node B of side {side} is in {pieces + 1} pieces although its straps are drawn")
+        totals[side] = split
+    side = max(plan.SIDES, key=lambda name: sum(totals[name].values()))
+    split, pieces = node_b_split(*apart, side)
+    parts = {}
+    for kind in ("substrate", "ground"):
+        parts["route", kind] = split["labelled", kind]
+        parts["tiles", kind] = split["pieces", kind]
+        parts["straps", kind] = totals[side]["labelled", kind] - split["labelled", kind] - split["pieces", kind]
+        parts["total", kind] = totals[side]["labelled", kind]
+    return side, parts, pieces + 1
 
 
 def node_b_parasitic(placement, size, kit=KIT, wiring=SKY130_WIRING):
@@ -767,6 +863,41 @@ def extraction_section(root, kit, placement, wiring, low, limits):
     print(f"the kit's unit, {side:g} x {side:g} um: Cp = {extracted[side]:.1f} fF, {percent:.3f} % of {LSB_UNITS} C0 "
           f"({status(percent, limits)})")
     print()
+    return extracted[side]
+
+
+def check_untapped(total, extracted):
+    """Stop unless node B's parasitic without the taps is within 1 % of the figure with them: the taps only tie
+    the substrate to ground."""
+    if abs(total / extracted - 1) > 0.01:
+        sys.exit(f"without its taps the array gives node B {total:.1f} fF, not the {extracted:.1f} fF it has with them")
+
+
+def parts_section(root, kit, placement, wiring, low, extracted):
+    """Node B's parasitic of the array at the kit's unit, split into its route, its straps and its tile plates,
+    each to the substrate and to ground shapes, beside the estimate of each part."""
+    side = round(kit.unit_side * kit.dbu_um, 3)
+    units = 2 * placement.tiles_per_row ** 2
+    rcfile = magic_setup(root)
+    strapped, unstrapped = build_array(kit, side), build_array(kit, side, straps=False)
+    name, parts, pieces = node_b_parts(magic_extract(rcfile, untapped(kit, strapped)),
+                                       magic_extract(rcfile, untapped(kit, unstrapped)), units)
+    check_untapped(parts["total", "substrate"] + parts["total", "ground"], extracted)
+
+    estimate = node_b_parasitic(placement, side, kit, wiring)
+    lsb = LSB_UNITS * low(side)
+    print(f"Magic, typical rules, flat extraction of the kit's unit, {side:g} x {side:g} um, side {name}, without the "
+          f"substrate taps and once more without the straps between tiles, where node B falls into {pieces} pieces; "
+          f"percentages of {LSB_UNITS} C0 at the low corner")
+    print()
+    rows = []
+    for part, label, guess in (("route", "shielded exit route", estimate[1]), ("straps", "joins", estimate[2]),
+                               ("tiles", "tile top plates", estimate[3]), ("total", "total", estimate[4])):
+        both = parts[part, "substrate"] + parts[part, "ground"]
+        rows.append((label, f"{parts[part, 'substrate']:.1f}", f"{parts[part, 'ground']:.1f}", f"{both:.1f}",
+                     f"{both / lsb * 100:.3f}", f"{guess:.1f}"))
+    table(("part", "to the substrate (fF)", "to ground shapes (fF)", "Cp (fF)", f"Cp (% of {LSB_UNITS} C0)",
+           "estimate (fF)"), rows)
 
 
 def sg13g2_study(arguments):
@@ -838,9 +969,12 @@ def sg13g2_study(arguments):
            ("direct join", f"{wiring.join_ff:.2f} fF for a {kit.stub_width * kit.dbu_um:g} um strap across the "
                            f"{kit.gap * kit.dbu_um:g} um gap"),
            ("top-plate fringe", f"{wiring.fringe_ff_per_tile:.2f} fF for the four stub ends of a tile")])
-    parasitic_percent = parasitic_section(placement, kit, wiring, lambda size: cmim_capacitance(cmim, "low", size),
-                                          limits)
-    extraction_section(root, kit, placement, wiring, lambda size: cmim_capacitance(cmim, "low", size), limits)
+    def low(size):
+        return cmim_capacitance(cmim, "low", size)
+
+    parasitic_percent = parasitic_section(placement, kit, wiring, low, limits)
+    extracted = extraction_section(root, kit, placement, wiring, low, limits)
+    parts_section(root, kit, placement, wiring, low, extracted)
     area = area_section(placement.tiles_per_row, kit, collector_span(kit), limits)
     figures = (("cap_cmim", cmim.mismatch, 0.0),)
     sigma_dnl, pass_set = mismatch_section(arguments, limits, figures)

@@ -369,9 +369,137 @@ def test_the_sg13g2_study_prints_its_figures(capsys):
         extracted[size] = row.group(1)
     assert f"the kit's unit, 10 x 10 um: Cp = {extracted['10']} fF" in printed
 
+    # the parts add up to the extracted figure, and each stands beside its estimate
+    assert "without the substrate taps and once more without the straps between tiles" in printed
+    parts = {}
+    for label, estimate in (("shielded exit route", "14.2"), ("joins", "19.8"), ("tile top plates", "4.8"),
+                            ("total", "38.7")):
+        row = re.search(rf"^\| {label} \| ([0-9.]+) \| ([0-9.]+) \| ([0-9.]+) \| [0-9.]+ \| {estimate} \|$", printed,
+                        re.M)
+        assert row, f"no parts row for {label}"
+        parts[label] = [float(value) for value in row.groups()]
+    assert parts["total"][2] == pytest.approx(float(extracted["10"]), abs=0.05 + 0.01 * parts["total"][2])
+    assert sum(parts[label][2] for label in ("shielded exit route", "joins", "tile top plates")) == \
+        pytest.approx(parts["total"][2], abs=0.15)
+
     assert "| 4 x 4 | below the kit's 5 um minimum | - | - |" in printed
     assert "| 10 x 10 | 214.9 x 224.5 | 48,243 | 96 |" in printed
     assert "| cap_cmim | 8 x 8 | 0.125 | 0.028 | 0.028 | 0.019 |" in printed
     assert "| 4 x 4 | 0.166 | 1.000 | below the kit's 5 um minimum | - | yes | - | - |" in printed
     assert "| 10 x 10 | 0.067 | 1.000 | 2.026 | 48,243 | yes | no | yes |" in printed
     assert printed.endswith("no size meets every criterion\nleast Cp with mismatch and area met: 10 x 10 um, 2.026 %\n")
+
+
+def strapped_extraction(n_substrate):
+    return f"""* NGSPICE file created from flat.ext - technology: ihp-sg13g2
+X0 midp lsb3a_p cap_cmim l=10u w=10u
+X1 midp topp cap_cmim l=10u w=10u
+X2 midn lsb3a_n cap_cmim l=10u w=10u
+X3 midn topn cap_cmim l=10u w=10u
+C0 midp sub 10f
+C1 vss midp 6f
+C2 midp lsb3a_p 5f
+C3 topp midp 2f
+C4 midn sub {n_substrate}
+C5 midn vss 4f
+C6 lsb3a_p sub 9f
+"""
+
+
+def unstrapped_extraction():
+    return """* NGSPICE file created from flat.ext - technology: ihp-sg13g2
+X0 a_1# lsb3a_p cap_cmim l=10u w=10u
+X1 a_2# topp cap_cmim l=10u w=10u
+X2 b_1# lsb3a_n cap_cmim l=10u w=10u
+X3 b_2# topn cap_cmim l=10u w=10u
+C0 midp vss 3f
+C1 sub midp 0.5f
+C2 a_1# sub 4f
+C3 vss a_2# 1f
+C4 a_1# lsb3a_p 5f
+C5 a_1# a_2# 1f
+C6 topp a_2# 2f
+C7 midn vss 2f
+C8 b_1# sub 7f
+C9 b_2# vss 3f
+"""
+
+
+@pytest.mark.parametrize("n_substrate, side", [("5f", "p"), ("20f", "n")])
+def test_node_b_parts_are_those_of_the_worse_side(n_substrate, side):
+    found, parts, pieces = unit_sizing.node_b_parts(strapped_extraction(n_substrate), unstrapped_extraction(), 4)
+
+    assert (found, pieces) == (side, 3)
+    expected = {"p": {("route", "substrate"): 0.5, ("route", "ground"): 3.0, ("tiles", "substrate"): 4.0,
+                      ("tiles", "ground"): 1.0, ("straps", "substrate"): 5.5, ("straps", "ground"): 2.0,
+                      ("total", "substrate"): 10.0, ("total", "ground"): 6.0},
+                "n": {("route", "substrate"): 0.0, ("route", "ground"): 2.0, ("tiles", "substrate"): 7.0,
+                      ("tiles", "ground"): 3.0, ("straps", "substrate"): 13.0, ("straps", "ground"): -1.0,
+                      ("total", "substrate"): 20.0, ("total", "ground"): 4.0}}[side]
+    assert parts == pytest.approx(expected)
+
+
+def test_parts_without_a_substrate_net_stop_the_study():
+    with pytest.raises(SystemExit, match="no net sub of its own"):
+        unit_sizing.node_b_parts(strapped_extraction("5f").replace(" sub ", " vss "), unstrapped_extraction(), 4)
+
+
+def test_a_strapped_node_b_in_pieces_stops_the_study():
+    strapped = strapped_extraction("5f").replace("X1 midp topp", "X1 a_9# topp")
+
+    with pytest.raises(SystemExit, match="side p is in 2 pieces although its straps are drawn"):
+        unit_sizing.node_b_parts(strapped, unstrapped_extraction(), 4)
+
+
+def test_garbled_parts_stop_the_study():
+    with pytest.raises(SystemExit, match="unparsed line"):
+        unit_sizing.node_b_parts(strapped_extraction("5f"), unstrapped_extraction().replace("3f", "3 fF"), 4)
+
+
+def test_parts_without_the_labelled_node_b_stop_the_study():
+    unstrapped = "\n".join(line for line in unstrapped_extraction().splitlines() if not line.startswith("C0 midp"))
+    unstrapped = unstrapped.replace("C1 sub midp 0.5f", "")
+
+    with pytest.raises(SystemExit, match="gives midp no capacitance"):
+        unit_sizing.node_b_parts(strapped_extraction("5f"), unstrapped, 4)
+
+
+@pytest.mark.parametrize("total", [99.1, 100.9])
+def test_untapped_parasitic_within_one_percent_passes(total):
+    unit_sizing.check_untapped(total, 100.0)
+
+
+@pytest.mark.parametrize("total", [98.9, 101.1])
+def test_untapped_parasitic_past_one_percent_stops_the_study(total):
+    with pytest.raises(SystemExit, match="without its taps"):
+        unit_sizing.check_untapped(total, 100.0)
+
+
+def test_the_array_without_straps_keeps_its_routes():
+    strapped = unit_sizing.build_array(SG13G2, 10.0)
+    unstrapped = unit_sizing.build_array(SG13G2, 10.0, straps=False)
+
+    assert unit_sizing.cdac8.route_array is unit_sizing.routing.route_array
+    assert any(tile.joins for tile in strapped.tiles.values())
+    assert not any(tile.joins for tile in unstrapped.tiles.values())
+    assert [(route.node, route.exit, route.edges) for route in unstrapped.routes] == \
+        [(route.node, route.exit, route.edges) for route in strapped.routes]
+
+
+def test_the_untapped_array_loses_only_its_taps(tmp_path):
+    array = unit_sizing.build_array(SG13G2, 10.0)
+    array.write_gds(tmp_path / "tapped.gds")
+    unit_sizing.untapped(SG13G2, array)(tmp_path / "untapped.gds")
+    counts = {}
+    for name in ("tapped", "untapped"):
+        layout = unit_sizing.kdb.Layout()
+        layout.read(str(tmp_path / f"{name}.gds"))
+        top = layout.top_cell()
+        counts[name] = {(info.layer, info.datatype): unit_sizing.kdb.Region(top.begin_shapes_rec(index)).area()
+                        for index, info in zip(layout.layer_indexes(), layout.layer_infos())}
+
+    taps = {SG13G2.layers[name] for name in ("Activ", "Cont", "pSD")}
+    assert all(counts["tapped"][layer] > 0 for layer in taps)
+    assert all(counts["untapped"].get(layer, 0) == 0 for layer in taps)
+    assert {layer: area for layer, area in counts["tapped"].items() if layer not in taps} == \
+        {layer: area for layer, area in counts["untapped"].items() if layer not in taps}
