@@ -404,10 +404,11 @@ def test_deck_of_an_unknown_kit_is_refused():
 
 
 def script_copy(tmp_path, *names):
-    """Copies of bench scripts in a tree of their own, so that --write-deck writes there."""
+    """Copies of bench scripts and the post step script that they import, in a tree of their own, so that
+    --write-deck writes there."""
     folder = tmp_path / "benches" / "sky130"
     folder.mkdir(parents=True)
-    for name in names:
+    for name in (*names, "post_step.py"):
         shutil.copy(ROOT / "benches/sky130" / name, folder / name)
     return folder
 

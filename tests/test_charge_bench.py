@@ -302,10 +302,11 @@ def test_deck_of_an_unknown_kit_is_refused():
 
 
 def script_copy(tmp_path):
-    """Copies of the charge script and the carry script that it imports, so that --write-deck writes beside them."""
+    """Copies of the charge script and the carry and post step scripts that it imports, so that --write-deck
+    writes beside them."""
     folder = tmp_path / "benches" / "sky130"
     folder.mkdir(parents=True)
-    for name in ("charge.py", "carry.py"):
+    for name in ("charge.py", "carry.py", "post_step.py"):
         shutil.copy(ROOT / "benches/sky130" / name, folder / name)
     return folder
 

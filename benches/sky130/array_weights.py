@@ -1,7 +1,3 @@
-import argparse
-import math
-import os
-import re
 import sys
 from pathlib import Path
 
@@ -9,7 +5,9 @@ import numpy as np
 
 # the post step runs from the project's root with this file's folder on the path, so the root is added
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import post_step  # noqa: E402
 from culvert_grid import kits, model  # noqa: E402
 from culvert_grid.blocks import plan  # noqa: E402
 from culvert_grid.placement import parse_vector  # noqa: E402
@@ -24,7 +22,6 @@ ATTENUATION_UNITS = next(bit.units for bit in BITS if bit.name == plan.ATTENUATI
 # a resistor this large gives the floating nodes a DC level and, at 1 MHz, conducts under 2e-9 of what one unit
 # does on either kit
 FLOAT_OHMS = "1e15"
-FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$")
 
 
 class WeightsError(Exception):
@@ -79,21 +76,7 @@ def deck(kit_name="sky130"):
 
 def read_figures(text):
     """Every 'name = number' line of a run log; a name given twice or a number that does not parse fails."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if not match:
-            continue
-        name, value = match.groups()
-        if name in figures:
-            raise WeightsError(f"{name} is printed twice")
-        try:
-            figures[name] = float(value)
-        except ValueError:
-            raise WeightsError(f"{name} = {value} is not a number") from None
-        if not math.isfinite(figures[name]):
-            raise WeightsError(f"{name} = {value} is not finite")
-    return figures
+    return post_step.read_figures(text, error=WeightsError)
 
 
 def side_steps(figures, side):
@@ -151,28 +134,10 @@ def figures_of(figures):
 
 
 def post(folder):
-    log = Path(folder) / "run.log"
-    try:
-        text = log.read_text()
-    except OSError as error:
-        raise WeightsError(f"cannot read {log}: {error.strerror or error}") from None
-    for name, value in figures_of(read_figures(text)).items():
-        print(f"{name} = {value:.6g}")
+    post_step.print_figures(figures_of(read_figures(post_step.read_log(folder, WeightsError))))
 
 
 if __name__ == "__main__":
-    parser = argparse.ArgumentParser(description="post step of the array weights bench, or with --write-deck its deck")
-    parser.add_argument("--write-deck", action="store_true")
-    parser.add_argument("--kit", default="sky130", choices=sorted(kits.KNOWN), help="kit of the deck to write")
-    options = parser.parse_args()
-    if options.write_deck:
-        deck_path(options.kit).parent.mkdir(exist_ok=True)
-        deck_path(options.kit).write_text(deck(options.kit))
-        sys.exit(0)
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        sys.exit("array_weights: SIGNOFF_DIR is not set")
-    try:
-        post(folder)
-    except (WeightsError, ValueError) as error:
-        sys.exit(f"array_weights: {error}")
+    post_step.main("array_weights", "post step of the array weights bench, or with --write-deck its deck",
+                   "kit of the deck to write", deck_path, deck, lambda folder, kit: post(folder),
+                   (WeightsError, ValueError))

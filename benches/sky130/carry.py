@@ -1,14 +1,12 @@
-import argparse
-import math
-import os
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 # the post step runs from the project's root with this file's folder on the path, so the root is added
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import post_step  # noqa: E402
 from culvert_grid import kits, model  # noqa: E402
 from culvert_grid.blocks import plan  # noqa: E402
 from culvert_grid.placement import parse_vector  # noqa: E402
@@ -45,7 +43,6 @@ STEP_PS = 500
 DRIFT_NS = 2.5
 DRIFT_LIMIT_LSB = 0.01
 
-NAME = re.compile(r"^(\w+) = (.*?)\s*$")
 
 
 class CarryError(Exception):
@@ -219,24 +216,7 @@ def deck(kit="sky130"):
 
 def read_figures(text, names, error=CarryError):
     """The value printed once under each name as 'name = number'; a missing, repeated or unreadable one fails."""
-    found = {}
-    for line in text.splitlines():
-        match = NAME.match(line.strip())
-        if not match or match.group(1) not in names:
-            continue
-        name, value = match.groups()
-        if name in found:
-            raise error(f"{name} is printed twice")
-        try:
-            found[name] = float(value)
-        except ValueError:
-            raise error(f"{name} = {value!r} is not a number") from None
-        if not math.isfinite(found[name]):
-            raise error(f"{name} = {value} is not finite")
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise error(f"the run log has no {', '.join(missing)}")
-    return found
+    return post_step.read_figures(text, names, error)
 
 
 def check_finished(figures, labels, stop_ns, error=CarryError):
@@ -309,28 +289,9 @@ def figures_of(text, kit="sky130"):
 
 
 def post(folder, kit="sky130"):
-    log = Path(folder) / "run.log"
-    try:
-        text = log.read_text()
-    except OSError as error:
-        raise CarryError(f"cannot read {log}: {error.strerror or error}") from None
-    for name, value in figures_of(text, kit).items():
-        print(f"{name} = {value:.6g}")
+    post_step.print_figures(figures_of(post_step.read_log(folder, CarryError), kit))
 
 
 if __name__ == "__main__":
-    parser = argparse.ArgumentParser(description="post step of the carry bench, or with --write-deck its deck")
-    parser.add_argument("--write-deck", action="store_true")
-    parser.add_argument("--kit", default="sky130", choices=sorted(kits.KNOWN), help="kit of the deck or the run")
-    options = parser.parse_args()
-    if options.write_deck:
-        deck_path(options.kit).parent.mkdir(exist_ok=True)
-        deck_path(options.kit).write_text(deck(options.kit))
-        sys.exit(0)
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        sys.exit("carry: SIGNOFF_DIR is not set")
-    try:
-        post(folder, options.kit)
-    except CarryError as error:
-        sys.exit(f"carry: {error}")
+    post_step.main("carry", "post step of the carry bench, or with --write-deck its deck", "kit of the deck or the run",
+                   deck_path, deck, post, CarryError)

@@ -1,5 +1,3 @@
-import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -8,6 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import carry  # noqa: E402
+import post_step  # noqa: E402
 from carry import Conversion, code_centre, ns  # noqa: E402
 from culvert_grid import kits  # noqa: E402
 
@@ -154,28 +153,9 @@ def figures_of(text):
 
 
 def post(folder):
-    log = Path(folder) / "run.log"
-    try:
-        text = log.read_text()
-    except OSError as error:
-        raise ChargeError(f"cannot read {log}: {error.strerror or error}") from None
-    for name, value in figures_of(text).items():
-        print(f"{name} = {value:.6g}")
+    post_step.print_figures(figures_of(post_step.read_log(folder, ChargeError)))
 
 
 if __name__ == "__main__":
-    parser = argparse.ArgumentParser(description="post step of the charge bench, or with --write-deck its deck")
-    parser.add_argument("--write-deck", action="store_true")
-    parser.add_argument("--kit", default="sky130", choices=sorted(kits.KNOWN), help="kit of the deck to write")
-    options = parser.parse_args()
-    if options.write_deck:
-        deck_path(options.kit).parent.mkdir(exist_ok=True)
-        deck_path(options.kit).write_text(deck(options.kit))
-        sys.exit(0)
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        sys.exit("charge: SIGNOFF_DIR is not set")
-    try:
-        post(folder)
-    except ChargeError as error:
-        sys.exit(f"charge: {error}")
+    post_step.main("charge", "post step of the charge bench, or with --write-deck its deck", "kit of the deck to write",
+                   deck_path, deck, lambda folder, kit: post(folder), ChargeError)

@@ -1,4 +1,3 @@
-import argparse
 import os
 import re
 import sys
@@ -10,6 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import post_step  # noqa: E402
 from array_weights import WeightsError, read_figures  # noqa: E402
 from culvert_grid import kits, model  # noqa: E402
 from culvert_grid.blocks import plan  # noqa: E402
@@ -231,35 +231,17 @@ def figures_of(figures, unit_sigma=None):
 
 def post(folder, kit_name, pdk):
     """Print the figures of the run in folder; pdk is PDK_ROOT, read only on a kit with fd_pr figures."""
-    log = Path(folder) / "run.log"
-    try:
-        text = log.read_text()
-    except OSError as error:
-        raise WeightsError(f"cannot read {log}: {error.strerror or error}") from None
+    text = post_step.read_log(folder, WeightsError)
     kit = kits.load(kit_name)
     unit_sigma = None
     if kit_name in FD_PR_KITS:
         if not pdk:
             raise WeightsError(f"PDK_ROOT is not set, so the {kit_name} MIM model cannot be read")
         unit_sigma = fd_pr_unit_sigma(Path(pdk) / FD_PR_KITS[kit_name], kit.unit_side * kit.dbu_um)
-    found = figures_of(read_figures(text), unit_sigma)
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
+    post_step.print_figures(figures_of(read_figures(text), unit_sigma))
 
 
 if __name__ == "__main__":
-    parser = argparse.ArgumentParser(description="post step of the linearity bench, or with --write-deck its deck")
-    parser.add_argument("--write-deck", action="store_true")
-    parser.add_argument("--kit", default="sky130", choices=sorted(kits.KNOWN), help="kit of the block")
-    options = parser.parse_args()
-    if options.write_deck:
-        deck_path(options.kit).parent.mkdir(exist_ok=True)
-        deck_path(options.kit).write_text(deck(options.kit))
-        sys.exit(0)
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        sys.exit("linearity: SIGNOFF_DIR is not set")
-    try:
-        post(folder, options.kit, os.environ.get("PDK_ROOT"))
-    except (WeightsError, ValueError) as error:
-        sys.exit(f"linearity: {error}")
+    post_step.main("linearity", "post step of the linearity bench, or with --write-deck its deck", "kit of the block",
+                   deck_path, deck, lambda folder, kit: post(folder, kit, os.environ.get("PDK_ROOT")),
+                   (WeightsError, ValueError))
