@@ -1,8 +1,6 @@
 import importlib.util
 import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -16,6 +14,7 @@ KITS = ["sky130", "sg13g2"]
 sys.path.insert(0, str(ROOT / "tests/cases"))
 
 from array_standin import BITS, PORTS, standin  # noqa: E402
+from bench_run import figures, run_deck  # noqa: E402
 
 UNIT_FF = 100.0
 ATTEN_FF = 200.0
@@ -33,15 +32,8 @@ def deck_path(kit):
 
 
 def run(tmp_path, cell, kit="sky130", models=()):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    deck = deck_path(kit).read_text().split("\n", 1)
-    (tmp_path / "cell.sp").write_text(cell)
-    (tmp_path / "bench.sp").write_text("\n".join([deck[0], *models, ".include cell.sp", deck[1]]))
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
-    figures = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", done.stdout, re.M))
-    return done, {name: float(value) for name, value in figures.items()}
+    done = run_deck(tmp_path, deck_path(kit).read_text(), cell, models=models, timeout=60)
+    return done, figures(done.stdout)
 
 
 @pytest.mark.parametrize("kit", KITS)

@@ -1,7 +1,6 @@
 import importlib.util
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -14,6 +13,7 @@ from culvert_grid import BuildError, kits, model
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tests/cases"))
 
+import bench_run  # noqa: E402
 from array_standin import standin  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("array_weights", ROOT / "benches/sky130/array_weights.py")
@@ -137,15 +137,7 @@ def test_deck_of_an_unknown_kit_fails():
 
 
 def run_deck(tmp_path, deck, cell, models=()):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    title, body = deck.split("\n", 1)
-    (tmp_path / "cell.sp").write_text(cell)
-    (tmp_path / "bench.sp").write_text("\n".join([title, *models, ".include cell.sp", body]))
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    (tmp_path / "run.log").write_text(done.stdout)
-    return done
+    return bench_run.run_deck(tmp_path, deck, cell, models=models)
 
 
 @pytest.mark.parametrize("kit", KITS)

@@ -1,8 +1,6 @@
 import importlib.util
 import math
 import re
-import shutil
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -15,7 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 HOLD_GENERATOR = ROOT / "benches/sky130/hold.py"
 sys.path.insert(0, str(ROOT / "tests/cases"))
 
-from block_standin import PORTS, standin  # noqa: E402
+from bench_run import figures, run_deck  # noqa: E402
+from block_standin import PORTS, parasitic_standin, standin  # noqa: E402
 
 KITS = ["sky130", "sg13g2"]
 SUPPLY = {"sky130": 1.8, "sg13g2": 1.2}
@@ -33,15 +32,8 @@ def bench_deck(kit, name):
 
 
 def run(tmp_path, deck, cell, vdd=VDD):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    title, rest = deck.read_text().split("\n", 1)
-    (tmp_path / "cell.sp").write_text(cell)
-    (tmp_path / "bench.sp").write_text(f"{title}\n.include cell.sp\n.param vdd={vdd}\n{rest}")
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
-    figures = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", done.stdout, re.M))
-    return done, {name: float(value) for name, value in figures.items()}
+    done = run_deck(tmp_path, deck.read_text(), cell, vdd, timeout=60)
+    return done, figures(done.stdout)
 
 
 def limit(figure, kit="sky130"):
@@ -289,24 +281,13 @@ def test_switch_bench_without_the_cell_prints_no_figure(tmp_path, kit, bench):
 
 # node B parasitic of the SG13G2 block
 
-def parasitic_standin(parasitic_ff, half_ff=1050.0, atten_ff=300.0):
-    """A cdac8 whose LSB halves hang on the references through 1 kOhm and whose node B has parasitic_ff to vss."""
-    lines = [f".subckt cdac8 {' '.join(PORTS)}"]
-    for side in ("p", "n"):
-        lines += [f"Ca{side} mid{side} a{side} {half_ff}f", f"Ra{side} a{side} vrefp 1k",
-                  f"Cb{side} mid{side} b{side} {half_ff}f", f"Rb{side} b{side} vrefn 1k",
-                  f"Catten{side} mid{side} top{side} {atten_ff}f",
-                  f"Cparasitic{side} mid{side} vss {parasitic_ff[side]}f"]
-    return "\n".join(lines + [".ends cdac8"]) + "\n"
-
-
 def run_parasitic(tmp_path, cell):
     return run(tmp_path, bench_deck("sg13g2", "cdac8_parasitic.sp"), cell, SUPPLY["sg13g2"])
 
 
 @pytest.mark.parametrize("parasitic", [{"p": 72.0, "n": 60.0}, {"p": 60.0, "n": 72.0}], ids=["p_worse", "n_worse"])
 def test_sg13g2_parasitic_reports_the_worse_side_of_a_standin(tmp_path, parasitic):
-    _, figures = run_parasitic(tmp_path, parasitic_standin(parasitic))
+    _, figures = run_parasitic(tmp_path, parasitic_standin(parasitic, 1050.0, 300.0))
 
     # the hold resistors and the plate resistors shift the ratio figure by under 1e-3 points
     assert figures["lsb_top_pct"] == pytest.approx(100 * 72.0 / 2100.0, abs=1e-3)
@@ -323,7 +304,7 @@ def test_sg13g2_parasitic_reports_the_worse_side_of_a_standin(tmp_path, parasiti
 def test_sg13g2_parasitic_just_past_and_just_under_the_limit(tmp_path, margin_pct):
     row = limit("parasitic.lsb_top_pct", "sg13g2")
     target = row + margin_pct
-    _, figures = run_parasitic(tmp_path, parasitic_standin({"p": 21.0 * target, "n": 60.0}))
+    _, figures = run_parasitic(tmp_path, parasitic_standin({"p": 21.0 * target, "n": 60.0}, 1050.0, 300.0))
 
     assert figures["lsb_top_pct"] == pytest.approx(target, abs=1e-3)
     assert (figures["lsb_top_pct"] > row) == (margin_pct > 0)

@@ -19,6 +19,7 @@ LIMITS = ROOT / "signoff/cdac8_sky130.limits.toml"
 VDD = 1.8
 sys.path.insert(0, str(ROOT / "tests/cases"))
 
+import bench_run  # noqa: E402
 from switched_standin import standin  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("carry", GENERATOR)
@@ -275,15 +276,7 @@ def test_the_sg13g2_post_step_fails_on_a_run_that_ends_at_the_sky130_time(tmp_pa
 # the deck on a stand-in of capacitors and ideal switches
 
 def run_deck(tmp_path, cell):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    title, rest = DECK.read_text().split("\n", 1)
-    (tmp_path / "cell.sp").write_text(cell)
-    (tmp_path / "bench.sp").write_text(f"{title}\n.include cell.sp\n.param vdd={VDD}\n{rest}")
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    (tmp_path / "run.log").write_text(done.stdout)
-    return done
+    return bench_run.run_deck(tmp_path, DECK.read_text(), cell, VDD)
 
 
 def node_b_extremes(code, vin, side, parasitic=0.0, lsb_samples=False):

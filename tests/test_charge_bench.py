@@ -21,6 +21,7 @@ sys.path.insert(0, str(ROOT / "tests/cases"))
 sys.path.insert(0, str(ROOT / "benches/sky130"))
 sys.path.insert(0, str(ROOT / "studies"))
 
+import bench_run  # noqa: E402
 import paper_figures  # noqa: E402
 from switched_standin import UNIT_FF as STANDIN_UNIT_FF  # noqa: E402
 from switched_standin import standin  # noqa: E402
@@ -203,13 +204,7 @@ def test_the_post_step_prints_the_figures(tmp_path):
 # the deck on a stand-in of capacitors and ideal switches
 
 def run_deck(tmp_path, cell, deck=DECK, vdd=VDD, models=()):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    title, rest = deck.read_text().split("\n", 1)
-    (tmp_path / "cell.sp").write_text(cell)
-    (tmp_path / "bench.sp").write_text("\n".join([title, *models, ".include cell.sp", f".param vdd={vdd}", rest]))
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    return subprocess.run(["ngspice", "-b", "bench.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    return bench_run.run_deck(tmp_path, deck.read_text(), cell, vdd, models)
 
 
 def ideal_charges():

@@ -1,7 +1,6 @@
 import importlib.util
 import os
 import re
-import shutil
 import subprocess
 import sys
 import tomllib
@@ -14,6 +13,9 @@ from culvert_grid import BuildError, kits, model
 from culvert_grid.blocks import plan
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tests/cases"))
+
+import bench_run  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("linearity", ROOT / "benches/sky130/linearity.py")
 linearity = importlib.util.module_from_spec(spec)
@@ -456,15 +458,7 @@ def standin(parasitic, slow=None):
 
 
 def run_deck(tmp_path, cell, kit="sky130", vdd=SPAN):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    title, rest = linearity.deck(kit).split("\n", 1)
-    (tmp_path / "cell.sp").write_text(cell)
-    (tmp_path / "bench.sp").write_text(f"{title}\n.include cell.sp\n.param vdd={vdd}\n{rest}")
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    (tmp_path / "run.log").write_text(done.stdout)
-    return done
+    return bench_run.run_deck(tmp_path, linearity.deck(kit), cell, vdd)
 
 
 def test_deck_on_a_stand_in_gives_the_planted_steps(tmp_path):

@@ -1,18 +1,20 @@
 import importlib.util
 import re
-import shutil
-import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tests/cases"))
+
+from bench_run import figures, run_deck  # noqa: E402
+from block_standin import parasitic_standin  # noqa: E402
+
 spec = importlib.util.spec_from_file_location("parasitic_hand", ROOT / "studies/parasitic_hand.py")
 HAND = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(HAND)
 DECK = ROOT / "benches/sky130/cdac8_parasitic.sp"
-PORTS = ("vinp vinn vrefp vrefn vcm topp topn sample sample_top up[7] up[6] up[5] up[4] up[3] up[2] up[1] "
-         "dn[7] dn[6] dn[5] dn[4] dn[3] dn[2] dn[1] vdd vss")
 
 TT = HAND.Corner("tt", 1.8, 27.0)
 NFET = "Xn midp sample_top vcm vss sky130_fd_pr__nfet_01v8 ad=0.0777 pd=0.79 as=0.0777 ps=0.79 w=0.42 l=0.15"
@@ -197,27 +199,13 @@ def test_unknown_corner_fails(tmp_path, header):
     assert HAND.main([str(netlist(tmp_path)), str(folder)]) == 2
 
 
-def standin(parasitic_ff, half_ff=700.0, atten_ff=280.0):
-    """A cdac8 whose LSB halves hang on the references through 1 kOhm and whose node B has parasitic_ff to vss."""
-    lines = [f".subckt cdac8 {PORTS}"]
-    for side in ("p", "n"):
-        lines += [f"Ca{side} mid{side} a{side} {half_ff}f", f"Ra{side} a{side} vrefp 1k",
-                  f"Cb{side} mid{side} b{side} {half_ff}f", f"Rb{side} b{side} vrefn 1k",
-                  f"Catten{side} mid{side} top{side} {atten_ff}f",
-                  f"Cparasitic{side} mid{side} vss {parasitic_ff[side]}f"]
-    return "\n".join(lines + [".ends cdac8"]) + "\n"
+def standin(parasitic_ff):
+    return parasitic_standin(parasitic_ff, 700.0, 280.0)
 
 
 def run_bench(tmp_path, cell):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    title, body = DECK.read_text().split("\n", 1)
-    (tmp_path / "cell.sp").write_text(cell)
-    (tmp_path / "bench.sp").write_text(f"{title}\n.param vdd=1.8\n.include cell.sp\n{body}")
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
-    figures = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", done.stdout, re.M))
-    return done, {name: float(value) for name, value in figures.items()}
+    done = run_deck(tmp_path, DECK.read_text(), cell, 1.8, timeout=60)
+    return done, figures(done.stdout)
 
 
 @pytest.mark.parametrize("parasitic", [{"p": 30.0, "n": 20.0}, {"p": 20.0, "n": 30.0}], ids=["p_worse", "n_worse"])

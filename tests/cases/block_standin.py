@@ -63,3 +63,15 @@ def standin(steps=None, delay_ns=0.5, faults=None, offsets=None):
                   f"Tline sent vss drive vss z0=50 td={delay_ns}n", "Rend drive vss 50", follower,
                   f".ends standin_gate_{side}"]
     return "\n".join(lines) + "\n"
+
+
+def parasitic_standin(parasitic_ff, half_ff, atten_ff):
+    """A cdac8 whose LSB halves of half_ff hang on the references through 1 kOhm, with atten_ff from node B to
+    node A and parasitic_ff[side] from node B to vss."""
+    lines = [f".subckt cdac8 {' '.join(PORTS)}"]
+    for side in plan.SIDES:
+        lines += [f"Ca{side} mid{side} a{side} {half_ff}f", f"Ra{side} a{side} vrefp 1k",
+                  f"Cb{side} mid{side} b{side} {half_ff}f", f"Rb{side} b{side} vrefn 1k",
+                  f"Catten{side} mid{side} top{side} {atten_ff}f",
+                  f"Cparasitic{side} mid{side} vss {parasitic_ff[side]}f"]
+    return "\n".join(lines + [".ends cdac8"]) + "\n"
