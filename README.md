@@ -60,7 +60,7 @@ The side is given in um of MIM and defaults to the kit's sized unit, 8 um on SKY
 
 ## Performance
 
-The SKY130 figures come from one run of `signoff run signoff/cdac8_sky130.toml` on commit 2006518, and the SG13G2 figures from one run of `signoff run signoff/cdac8_sg13g2.toml` on commit 5a7d14e, when that configuration still held the linearity, carry and charge benches that now stand in `benches/sg13g2/cdac8_full.toml`. Both ran on the extracted layouts, every row at the three corners of the kit and the dnl, inl, atten_gain_error and sndr rows also on 40 mismatch samples at tt. Every row of both specifications is met. Of the project's own rows, the SG13G2 arrays miss the 2 % design target for node B's parasitic, and the SG13G2 block misses the area goal; both stay open in `signoff/pending`. `doc/cdac8.md` is the datasheet.
+The SKY130 figures come from one run of `signoff run signoff/cdac8_sky130.toml` on commit 2006518, and the SG13G2 figures from one run of `signoff run signoff/cdac8_sg13g2.toml` on commit 5a7d14e, when that configuration still held the linearity, carry and charge benches that now stand in `benches/sg13g2/cdac8_full.toml`. A run of `signoff run benches/sg13g2/cdac8_full.toml`, which holds them, on commit 0dfaaa5 gave the same figure for every SG13G2 row and caught all seven planted faults. Both ran on the extracted layouts, every row at the three corners of the kit and the dnl, inl, atten_gain_error and sndr rows also on 40 mismatch samples at tt. Every row of both specifications is met. Of the project's own rows, the SG13G2 arrays miss the 2 % design target for node B's parasitic, and the SG13G2 block misses the area goal; both stay open in `signoff/pending`. `doc/cdac8.md` is the datasheet.
 
 | figure | SKY130 tt | ss_hot | ff_cold | SG13G2 tt | ss_hot | ff_cold | limit | row |
 |---|---|---|---|---|---|---|---|---|
