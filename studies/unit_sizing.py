@@ -515,14 +515,20 @@ def magic_extract(rcfile, write_gds):
         return netlist.read_text()
 
 
-def build_array(kit, size, straps=True):
-    """The array of units of the given side in um, with or without the top-plate straps between its tiles.
+def build_array(kit, size, node_b_straps=True):
+    """The array of units of the given side in um, with or without the top-plate straps between node B's tiles.
 
-    Without straps the array keeps its routes, and each tile's top plate becomes a net of its own.
+    Without them the array keeps its routes and node A's straps, and each of node B's tiles becomes a net of its
+    own.
     """
     routed = cdac8.route_array
-    if not straps:
-        cdac8.route_array = lambda *arguments: (routed(*arguments)[0], set())
+
+    def without_node_b_straps(tiles, *arguments):
+        routes, joins = routed(tiles, *arguments)
+        return routes, {join for join in joins if tiles[join[1], join[2]].top != "B"}
+
+    if not node_b_straps:
+        cdac8.route_array = without_node_b_straps
     try:
         return cdac8.build_array(kit, unit_side=round(size / kit.dbu_um))
     except BuildError as error:
@@ -573,10 +579,11 @@ def node_b_split(pairs, devices, side):
     return split, len(pieces)
 
 
-def node_b_parts(strapped, unstrapped, units):
+def node_b_parts(strapped, unstrapped, units, tiles):
     """Parts of node B's parasitic in fF on the worse side, from extractions without substrate taps of the array
-    with and without its straps: the route, the straps and the tile plates, each to the substrate and to
-    ground shapes. Returns the side, the parts and the number of pieces that node B falls into without straps."""
+    with and without node B's straps: the route, the straps and the tile plates, each to the substrate and to
+    ground shapes. Without straps node B must fall into its route and each of its tiles. Returns the side and
+    the parts."""
     whole, apart = read_extraction(strapped, units), read_extraction(unstrapped, units)
     if not any(SUBSTRATE in pair for pair in whole[0]) or not any(SUBSTRATE in pair for pair in apart[0]):
         sys.exit(f"the extraction gives the substrate no net {SUBSTRATE} of its own")
@@ -588,13 +595,16 @@ def node_b_parts(strapped, unstrapped, units):
         totals[side] = split
     side = max(plan.SIDES, key=lambda name: sum(totals[name].values()))
     split, pieces = node_b_split(*apart, side)
+    if pieces != tiles:
+        sys.exit(f"without its straps node B of side {side} falls into its route and {pieces} pieces with a unit, "
+                 f"not into its route and its {tiles} tiles")
     parts = {}
     for kind in ("substrate", "ground"):
         parts["route", kind] = split["labelled", kind]
         parts["tiles", kind] = split["pieces", kind]
         parts["straps", kind] = totals[side]["labelled", kind] - split["labelled", kind] - split["pieces", kind]
         parts["total", kind] = totals[side]["labelled", kind]
-    return side, parts, pieces + 1
+    return side, parts
 
 
 def node_b_parasitic(placement, size, kit=KIT, wiring=SKY130_WIRING):
@@ -879,16 +889,16 @@ def parts_section(root, kit, placement, wiring, low, extracted):
     side = round(kit.unit_side * kit.dbu_um, 3)
     units = 2 * placement.tiles_per_row ** 2
     rcfile = magic_setup(root)
-    strapped, unstrapped = build_array(kit, side), build_array(kit, side, straps=False)
-    name, parts, pieces = node_b_parts(magic_extract(rcfile, untapped(kit, strapped)),
-                                       magic_extract(rcfile, untapped(kit, unstrapped)), units)
+    strapped, unstrapped = build_array(kit, side), build_array(kit, side, node_b_straps=False)
+    name, parts = node_b_parts(magic_extract(rcfile, untapped(kit, strapped)),
+                               magic_extract(rcfile, untapped(kit, unstrapped)), units, placement.node_b_tiles)
     check_untapped(parts["total", "substrate"] + parts["total", "ground"], extracted)
 
     estimate = node_b_parasitic(placement, side, kit, wiring)
     lsb = LSB_UNITS * low(side)
     print(f"Magic, typical rules, flat extraction of the kit's unit, {side:g} x {side:g} um, side {name}, without the "
-          f"substrate taps and once more without the straps between tiles, where node B falls into {pieces} pieces; "
-          f"percentages of {LSB_UNITS} C0 at the low corner")
+          f"substrate taps and once more without the straps between node B's tiles, where node B falls into its route "
+          f"and its {placement.node_b_tiles} tiles; percentages of {LSB_UNITS} C0 at the low corner")
     print()
     rows = []
     for part, label, guess in (("route", "shielded exit route", estimate[1]), ("straps", "joins", estimate[2]),

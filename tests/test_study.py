@@ -370,7 +370,7 @@ def test_the_sg13g2_study_prints_its_figures(capsys):
     assert f"the kit's unit, 10 x 10 um: Cp = {extracted['10']} fF" in printed
 
     # the parts add up to the extracted figure, and each stands beside its estimate
-    assert "without the substrate taps and once more without the straps between tiles" in printed
+    assert "once more without the straps between node B's tiles, where node B falls into its route and its 16 tiles" in printed
     parts = {}
     for label, estimate in (("shielded exit route", "14.2"), ("joins", "19.8"), ("tile top plates", "4.8"),
                             ("total", "38.7")):
@@ -427,9 +427,9 @@ C9 b_2# vss 3f
 
 @pytest.mark.parametrize("n_substrate, side", [("5f", "p"), ("20f", "n")])
 def test_node_b_parts_are_those_of_the_worse_side(n_substrate, side):
-    found, parts, pieces = unit_sizing.node_b_parts(strapped_extraction(n_substrate), unstrapped_extraction(), 4)
+    found, parts = unit_sizing.node_b_parts(strapped_extraction(n_substrate), unstrapped_extraction(), 4, 2)
 
-    assert (found, pieces) == (side, 3)
+    assert found == side
     expected = {"p": {("route", "substrate"): 0.5, ("route", "ground"): 3.0, ("tiles", "substrate"): 4.0,
                       ("tiles", "ground"): 1.0, ("straps", "substrate"): 5.5, ("straps", "ground"): 2.0,
                       ("total", "substrate"): 10.0, ("total", "ground"): 6.0},
@@ -441,19 +441,19 @@ def test_node_b_parts_are_those_of_the_worse_side(n_substrate, side):
 
 def test_parts_without_a_substrate_net_stop_the_study():
     with pytest.raises(SystemExit, match="no net sub of its own"):
-        unit_sizing.node_b_parts(strapped_extraction("5f").replace(" sub ", " vss "), unstrapped_extraction(), 4)
+        unit_sizing.node_b_parts(strapped_extraction("5f").replace(" sub ", " vss "), unstrapped_extraction(), 4, 2)
 
 
 def test_a_strapped_node_b_in_pieces_stops_the_study():
     strapped = strapped_extraction("5f").replace("X1 midp topp", "X1 a_9# topp")
 
     with pytest.raises(SystemExit, match="side p is in 2 pieces although its straps are drawn"):
-        unit_sizing.node_b_parts(strapped, unstrapped_extraction(), 4)
+        unit_sizing.node_b_parts(strapped, unstrapped_extraction(), 4, 2)
 
 
 def test_garbled_parts_stop_the_study():
     with pytest.raises(SystemExit, match="unparsed line"):
-        unit_sizing.node_b_parts(strapped_extraction("5f"), unstrapped_extraction().replace("3f", "3 fF"), 4)
+        unit_sizing.node_b_parts(strapped_extraction("5f"), unstrapped_extraction().replace("3f", "3 fF"), 4, 2)
 
 
 def test_parts_without_the_labelled_node_b_stop_the_study():
@@ -461,7 +461,23 @@ def test_parts_without_the_labelled_node_b_stop_the_study():
     unstrapped = unstrapped.replace("C1 sub midp 0.5f", "")
 
     with pytest.raises(SystemExit, match="gives midp no capacitance"):
-        unit_sizing.node_b_parts(strapped_extraction("5f"), unstrapped, 4)
+        unit_sizing.node_b_parts(strapped_extraction("5f"), unstrapped, 4, 2)
+
+
+@pytest.mark.parametrize("tiles", [1, 3])
+def test_unstrapped_tiles_that_are_not_one_piece_each_stop_the_study(tiles):
+    with pytest.raises(SystemExit, match=f"falls into its route and 2 pieces with a unit, not into its route and its "
+                                         f"{tiles} tiles"):
+        unit_sizing.node_b_parts(strapped_extraction("5f"), unstrapped_extraction(), 4, tiles)
+
+
+def test_a_tile_on_a_piece_of_node_a_is_not_lost():
+    # had node A lost its straps too, an attenuation unit's bottom plate would be a piece of node A, and its top
+    # plate would count as no part of node B
+    unstrapped = unstrapped_extraction().replace("X1 a_2# topp", "X1 a_2# c_1#").replace("C6 topp a_2#", "C6 c_1# a_2#")
+
+    with pytest.raises(SystemExit, match="falls into its route and 1 pieces with a unit"):
+        unit_sizing.node_b_parts(strapped_extraction("5f"), unstrapped, 4, 2)
 
 
 @pytest.mark.parametrize("total", [99.1, 100.9])
@@ -475,13 +491,15 @@ def test_untapped_parasitic_past_one_percent_stops_the_study(total):
         unit_sizing.check_untapped(total, 100.0)
 
 
-def test_the_array_without_straps_keeps_its_routes():
+def test_the_array_without_node_b_straps_keeps_its_routes_and_node_a_straps():
     strapped = unit_sizing.build_array(SG13G2, 10.0)
-    unstrapped = unit_sizing.build_array(SG13G2, 10.0, straps=False)
+    unstrapped = unit_sizing.build_array(SG13G2, 10.0, node_b_straps=False)
 
     assert unit_sizing.cdac8.route_array is unit_sizing.routing.route_array
-    assert any(tile.joins for tile in strapped.tiles.values())
-    assert not any(tile.joins for tile in unstrapped.tiles.values())
+    assert any(tile.joins for tile in strapped.tiles.values() if tile.top == "B")
+    assert not any(tile.joins for tile in unstrapped.tiles.values() if tile.top == "B")
+    assert [tile.joins for tile in unstrapped.tiles.values() if tile.top == "A"] == \
+        [tile.joins for tile in strapped.tiles.values() if tile.top == "A"]
     assert [(route.node, route.exit, route.edges) for route in unstrapped.routes] == \
         [(route.node, route.exit, route.edges) for route in strapped.routes]
 

@@ -88,7 +88,7 @@ The SKY130 figures come from one run of `signoff run signoff/cdac8_sky130.toml` 
 | cdac10_array node B parasitic, share of the LSB array (%) | 1.59 | 1.40 | 1.81 | 3.19 | 2.90 | 3.53 | 2 | `array10_lsb_top_parasitic`, open on SG13G2 |
 | cdac10_array area per side (um2) | 34,324 | | | 101,174 | | | | half of `cdac10_array.area_um2` |
 
-On SG13G2 node B's parasitic sets most of the nonlinearity. The 1.64 um width and space of TopMetal1 make the channel between bottom plates 11.48 um wide. In the extraction of the unit sizing study node B carries 66.0 fF on the array alone, about twice SKY130's, and its route, the joins across the channel and the tile top plates each take roughly a third. The LSB segment's gain error is 0.17 to 0.20 LSB over the corners against 0.04 to 0.05 LSB on SKY130. The SG13G2 switches' plates, 455 fF and 910 fF for the four-unit LSB half and pair 7's half, carry the 10 um unit's larger capacitance.
+On SG13G2 node B's parasitic sets most of the nonlinearity. The 1.64 um width and space of TopMetal1 make the channel between bottom plates 11.48 um wide. In the extraction of the unit sizing study node B carries 66.0 fF on the array alone, about twice SKY130's, of which its route takes 18.5 fF, the joins across the channel 20.4 fF and the tile top plates 27.1 fF. The LSB segment's gain error is 0.17 to 0.20 LSB over the corners against 0.04 to 0.05 LSB on SKY130. The SG13G2 switches' plates, 455 fF and 910 fF for the four-unit LSB half and pair 7's half, carry the 10 um unit's larger capacitance.
 
 The resets of nodes A and B settle slowly at vdd/2, so the sampling phase needs some 40 ns. The benches start each conversion from a complete reset, and the weakness stays listed in `signoff/pending` as `culvert:miss:reset_settles_slowly`. The paper's capacitance and reference energy figures are recomputed beside the paper's own in `doc/paper_figures.md`.
 

@@ -131,7 +131,7 @@ Every figure in this section was printed by one run of the study script, from th
 PDK_ROOT=/opt/pdk PYTHONPATH=. .venv/bin/python studies/unit_sizing.py --kit sg13g2 --seed 1 --samples 2000
 ```
 
-The run reads the capacitor models under `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models`, Magic's extraction rules under `$PDK_ROOT/ihp-sg13g2/libs.tech/magic`, the limits of the SG13G2 specification and the tile and array plan of the `sg13g2` kit. It runs ngspice once, Magic once for each side that it extracts and twice more for the kit's unit, and took 14.4 s on one core. The script stops with an error if a model section or a line of the cap_cmim models is missing or not in the expected form, if the 4 x 4 um unit does not come out at 24.64, 22.24 and 27.04 fF, if ngspice disagrees with the model files by more than 0.1 %, if Magic's rules no longer give the route figure below within 1 %, if an array does not build, if Magic's extraction of an array shorts two ports, loses a unit or cannot be read, if an array without its taps gives the substrate no net of its own or changes node B's parasitic by more than 1 %, or if node B falls apart while its straps are drawn.
+The run reads the capacitor models under `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models`, Magic's extraction rules under `$PDK_ROOT/ihp-sg13g2/libs.tech/magic`, the limits of the SG13G2 specification and the tile and array plan of the `sg13g2` kit. It runs ngspice once, Magic once for each side that it extracts and twice more for the kit's unit, and took 17.9 s on one core. The script stops with an error if a model section or a line of the cap_cmim models is missing or not in the expected form, if the 4 x 4 um unit does not come out at 24.64, 22.24 and 27.04 fF, if ngspice disagrees with the model files by more than 0.1 %, if Magic's rules no longer give the route figure below within 1 %, if an array does not build, if Magic's extraction of an array shorts two ports, loses a unit or cannot be read, if an array without its taps gives the substrate no net of its own or changes node B's parasitic by more than 1 %, or if node B falls apart while its straps are drawn.
 
 ## Unit tile
 
@@ -220,20 +220,20 @@ The signed-off array is measured by the `array_parasitic` bench of the SG13G2 si
 
 ### Parts of the extracted parasitic
 
-The same run extracts the array of the kit's 10 x 10 um unit twice more, to show where node B's parasitic lies. Both copies leave out the substrate taps, so that Magic gives the substrate a net of its own, and the second also leaves out the straps between tiles while it keeps the routes. Node B then falls into 15 pieces, the route and 14 groups of tiles. The straps' part is what the whole array has beyond the route and the tiles. Without its taps the array gives node B the same 66.0 fF as with them, and the script stops if the two differ by more than 1 %. The figures are those of side P, the worse side.
+The same run extracts the array of the kit's 10 x 10 um unit twice more, to show where node B's parasitic lies. Both copies leave out the substrate taps, so that Magic gives the substrate a net of its own, and the second also leaves out the straps between node B's tiles while it keeps the routes and node A's straps. Node B then falls into its route and its 16 tiles, and the script stops if it does not. The straps' part is what the whole array has beyond the route and the tiles. Without its taps the array gives node B the same 66.0 fF as with them, and the script stops if the two differ by more than 1 %. The figures are those of side P, the worse side.
 
 | part | to the substrate (fF) | to ground shapes (fF) | Cp (fF) | Cp (% of 14 C0) | estimate (fF) |
 |---|---|---|---|---|---|
 | shielded exit route | 0.2 | 18.3 | 18.5 | 0.965 | 14.2 |
-| joins | 18.1 | 5.9 | 24.0 | 1.255 | 19.8 |
-| tile top plates | 19.3 | 4.2 | 23.5 | 1.230 | 4.8 |
+| joins | 15.4 | 5.0 | 20.4 | 1.065 | 19.8 |
+| tile top plates | 22.0 | 5.1 | 27.1 | 1.419 | 4.8 |
 | total | 37.6 | 28.4 | 66.0 | 3.449 | 38.7 |
 
 Source: studies/unit_sizing.py --kit sg13g2, run with seed 1.
 
-The estimate comes within a third of the route and the joins, but it gives the tile top plates a fifth of their part. It counts only the stub ends in the gap, while Magic's rules give every TopMetal1 edge its fringe to the substrate, even where the tile's own bottom plate lies beyond the edge. The 20 joins cost 1.2 fF each, and the 16 tile plates 1.5 fF each.
+The estimate comes within 4 % of the joins and within a quarter of the route, but it gives the tile top plates less than a fifth of their part. It counts only the stub ends in the gap, while Magic's rules give every TopMetal1 edge its fringe to the substrate, even where the tile's own bottom plate lies beyond the edge. The 20 joins cost 1.0 fF each, and the 16 tile plates 1.7 fF each.
 
-The route and the tile plates alone give 42.0 fF, 2.195 % of 14 C0, so no change to the joins brings this array within the 2 % target. The target needs smaller top-plate outlines or a shorter route besides fewer joins. A ground plane under the joins would not help, because Magic's rules give TopMetal1 more capacitance per area to every metal below it than to the substrate, from 12.475 aF/um2 to Metal3 up to 42.708 aF/um2 to Metal5, against 5.649 aF/um2.
+The route and the tile plates alone give 45.6 fF, 2.384 % of 14 C0, so no change to the joins brings this array within the 2 % target. The target needs smaller top-plate outlines or a shorter route besides fewer joins. A ground plane under the joins would not help, because Magic's rules give TopMetal1 more capacitance per area to every metal below it than to the substrate, from 12.475 aF/um2 to Metal3 up to 42.708 aF/um2 to Metal5, against 5.649 aF/um2.
 
 ## Area
 
