@@ -792,17 +792,6 @@ def switch_layout(path, gap=0, reach=RING_MARGIN, net="vss", capacitor=False, di
     return case.write(path)
 
 
-def test_switch_ring_closed_and_tied_passes(tmp_path):
-    assert switch_ring(switch_layout(tmp_path / "switch.gds"), SWITCH_REPORT, "sky130") == []
-
-
-def test_switch_ring_with_a_gap_fails(tmp_path):
-    failures = switch_ring(switch_layout(tmp_path / "switch.gds", gap=1), SWITCH_REPORT, "sky130")
-
-    assert failures == ["the transistors of switch_case, (0.000, 0.000) to (9.000, 1.500) um, lie in no closed "
-                        "tap ring"]
-
-
 def test_switch_ring_one_nm_inside_the_diffusion_fails(tmp_path):
     failures = switch_ring(switch_layout(tmp_path / "switch.gds", reach=-1), SWITCH_REPORT, "sky130")
 
@@ -811,27 +800,6 @@ def test_switch_ring_one_nm_inside_the_diffusion_fails(tmp_path):
 
 def test_switch_ring_at_the_diffusion_edge_passes(tmp_path):
     assert switch_ring(switch_layout(tmp_path / "switch.gds", reach=0), SWITCH_REPORT, "sky130") == []
-
-
-@pytest.mark.parametrize("net, reached", [(None, "no labelled met1"), ("vdd", "met1 labelled vdd")])
-def test_switch_ring_not_tied_to_vss_fails(tmp_path, net, reached):
-    failures = switch_ring(switch_layout(tmp_path / "switch.gds", net=net), SWITCH_REPORT, "sky130")
-
-    assert failures == [f"the tap ring round the transistors of switch_case is not tied to vss, its tap reaches "
-                        f"{reached}"]
-
-
-def test_switch_ring_holding_a_capacitor_fails(tmp_path):
-    failures = switch_ring(switch_layout(tmp_path / "switch.gds", capacitor=True), SWITCH_REPORT, "sky130")
-
-    assert len(failures) == 1 and "also holds capacitors" in failures[0]
-
-
-def test_switch_ring_refuses_a_block_without_transistors(tmp_path):
-    gds = switch_layout(tmp_path / "switch.gds", diffusion=False)
-
-    with pytest.raises(CheckError, match="holds no transistor diffusion"):
-        switch_ring(gds, SWITCH_REPORT, "sky130")
 
 
 def test_switch_ring_refuses_a_report_without_its_block(tmp_path):
@@ -911,17 +879,54 @@ def implant_switch_layout(path, gap=0, reach=RING_MARGIN, net="vss", capacitor=F
     return case.write(path)
 
 
-def test_switch_ring_on_sg13g2_closed_and_tied_passes(tmp_path):
-    gds = implant_switch_layout(tmp_path / "switch.gds")
+# the switch ring cases of both kits, and the option that draws each case without its transistors
+SWITCH_CASES = {"sky130": (switch_layout, SWITCH_REPORT, "met1", {"diffusion": False}),
+                "sg13g2": (implant_switch_layout, SG13G2_SWITCH_REPORT, "Metal1", {"transistors": False})}
 
-    assert switch_ring(gds, SG13G2_SWITCH_REPORT, "sg13g2") == []
+
+@pytest.mark.parametrize("kit", SWITCH_CASES)
+def test_switch_ring_closed_and_tied_passes(tmp_path, kit):
+    layout, report, _, _ = SWITCH_CASES[kit]
+
+    assert switch_ring(layout(tmp_path / "switch.gds"), report, kit) == []
 
 
-def test_switch_ring_on_sg13g2_with_a_gap_fails(tmp_path):
-    failures = switch_ring(implant_switch_layout(tmp_path / "switch.gds", gap=1), SG13G2_SWITCH_REPORT, "sg13g2")
+@pytest.mark.parametrize("kit", SWITCH_CASES)
+def test_switch_ring_with_a_gap_fails(tmp_path, kit):
+    layout, report, _, _ = SWITCH_CASES[kit]
+    failures = switch_ring(layout(tmp_path / "switch.gds", gap=1), report, kit)
 
     assert failures == ["the transistors of switch_case, (0.000, 0.000) to (9.000, 1.500) um, lie in no closed "
                         "tap ring"]
+
+
+@pytest.mark.parametrize("kit", SWITCH_CASES)
+@pytest.mark.parametrize("net, reached", [(None, "no labelled {metal}"), ("vdd", "{metal} labelled vdd")])
+def test_switch_ring_not_tied_to_vss_fails(tmp_path, kit, net, reached):
+    layout, report, metal, _ = SWITCH_CASES[kit]
+    failures = switch_ring(layout(tmp_path / "switch.gds", net=net), report, kit)
+
+    assert failures == [f"the tap ring round the transistors of switch_case is not tied to vss, its tap reaches "
+                        f"{reached.format(metal=metal)}"]
+
+
+@pytest.mark.parametrize("kit", SWITCH_CASES)
+def test_switch_ring_holding_a_capacitor_fails(tmp_path, kit):
+    layout, report, _, _ = SWITCH_CASES[kit]
+    failures = switch_ring(layout(tmp_path / "switch.gds", capacitor=True), report, kit)
+
+    assert failures == ["the tap ring round the transistors of switch_case also holds capacitors at (3.000, 0.200) um, "
+                        "so it is not the switch row's own"]
+
+
+# on SG13G2 the block's only Activ is then the ring
+@pytest.mark.parametrize("kit", SWITCH_CASES)
+def test_switch_ring_refuses_a_block_without_transistors(tmp_path, kit):
+    layout, report, _, bare = SWITCH_CASES[kit]
+    gds = layout(tmp_path / "switch.gds", **bare)
+
+    with pytest.raises(CheckError, match="holds no transistor diffusion"):
+        switch_ring(gds, report, kit)
 
 
 def test_switch_ring_on_sg13g2_one_nm_clear_of_the_diffusion_passes(tmp_path):
@@ -937,28 +942,6 @@ def test_switch_ring_on_sg13g2_touching_or_inside_the_diffusion_fails(tmp_path, 
 
     assert switch_ring(gds, SG13G2_SWITCH_REPORT, "sg13g2") == [
         "cell switch_case has no tap shapes, so no ring holds its switches"]
-
-
-@pytest.mark.parametrize("net, reached", [(None, "no labelled Metal1"), ("vdd", "Metal1 labelled vdd")])
-def test_switch_ring_on_sg13g2_not_tied_to_vss_fails(tmp_path, net, reached):
-    failures = switch_ring(implant_switch_layout(tmp_path / "switch.gds", net=net), SG13G2_SWITCH_REPORT, "sg13g2")
-
-    assert failures == [f"the tap ring round the transistors of switch_case is not tied to vss, its tap reaches "
-                        f"{reached}"]
-
-
-def test_switch_ring_on_sg13g2_holding_a_capacitor_fails(tmp_path):
-    gds = implant_switch_layout(tmp_path / "switch.gds", capacitor=True)
-    failures = switch_ring(gds, SG13G2_SWITCH_REPORT, "sg13g2")
-
-    assert len(failures) == 1 and "also holds capacitors at (3.000, 0.200) um" in failures[0]
-
-
-def test_switch_ring_on_sg13g2_refuses_a_block_whose_only_activ_is_the_ring(tmp_path):
-    gds = implant_switch_layout(tmp_path / "switch.gds", transistors=False)
-
-    with pytest.raises(CheckError, match="holds no transistor diffusion"):
-        switch_ring(gds, SG13G2_SWITCH_REPORT, "sg13g2")
 
 
 def test_switch_ring_on_sg13g2_traces_no_net_through_a_channel(tmp_path):

@@ -370,7 +370,8 @@ def test_the_sg13g2_study_prints_its_figures(capsys):
     assert f"the kit's unit, 10 x 10 um: Cp = {extracted['10']} fF" in printed
 
     # the parts add up to the extracted figure, and each stands beside its estimate
-    assert "once more without the straps between node B's tiles, where node B falls into its route and its 16 tiles" in printed
+    assert ("once more without the straps between node B's tiles, where node B falls into its route and its 16 "
+            "tiles") in printed
     parts = {}
     for label, estimate in (("shielded exit route", "14.2"), ("joins", "19.8"), ("tile top plates", "4.8"),
                             ("total", "38.7")):

@@ -339,18 +339,22 @@ def _unclosed(nets, taps, side, array, split):
             f"the array at {nets.box(array)}")
 
 
+def _taps_of(kit, diffusion, region):
+    """The substrate taps in a tap-layer region: all of it, and on a kit that marks taps by implant, only where
+    that implant covers it outside the n-well and no gate crosses it. region(name) gives a layer's region."""
+    if not kit.tap_implant:
+        return diffusion
+    # diffusion that a gate crosses is a transistor's, and so is a ring drawn into it
+    gates = region(kit.device_layers["poly"])
+    return (diffusion.not_interacting(gates) & region(kit.tap_implant)) - region(kit.device_layers["nwell"])
+
+
 def substrate_taps(kit, layout, cell):
-    """Merged substrate tap of a cell: the tap layer, and on a kit that marks taps by implant, only where that
-    implant covers it outside the n-well."""
+    """Merged substrate tap of a cell."""
     def region(name):
         return kdb.Region(cell.begin_shapes_rec(layout.layer(*kit.layers[name]))).merged()
 
-    taps = region(kit.tie_stack[0])
-    if kit.tap_implant:
-        # diffusion that a gate crosses is a transistor's, and so is a ring drawn into it
-        taps = taps.not_interacting(region(kit.device_layers["poly"]))
-        taps = (taps & region(kit.tap_implant)) - region(kit.device_layers["nwell"])
-    return taps.merged()
+    return _taps_of(kit, region(kit.tie_stack[0]), region).merged()
 
 
 def _tie_extractor(kit, layout, cell):
@@ -360,12 +364,8 @@ def _tie_extractor(kit, layout, cell):
     # a kit that marks its taps by implant draws its channels on the same layer, so only the substrate tap
     # starts the stack, and no net runs on through a transistor
     if kit.tap_implant:
-        implant = extractor.make_layer(layout.layer(*kit.layers[kit.tap_implant]), kit.tap_implant)
-        well = extractor.make_layer(layout.layer(*kit.layers[kit.device_layers["nwell"]]), "nwell")
-        gates = extractor.make_layer(layout.layer(*kit.layers[kit.device_layers["poly"]]), "gates")
-        taps = (stack[0].not_interacting(gates) & implant) - well
-        extractor.register(taps, "substrate_taps")
-        stack[0] = taps
+        stack[0] = _taps_of(kit, stack[0], lambda name: extractor.make_layer(layout.layer(*kit.layers[name]), name))
+        extractor.register(stack[0], "substrate_taps")
     for lower, upper in zip(stack, stack[1:]):
         extractor.connect(lower)
         extractor.connect(lower, upper)
