@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-# the post step runs from the project's root with this file's folder on the path, so the root is added
+# the post step runs from the project's root with this file's folder on the path, so both are added
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 

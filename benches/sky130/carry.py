@@ -2,7 +2,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-# the post step runs from the project's root with this file's folder on the path, so the root is added
+# the post step runs from the project's root with this file's folder on the path, so both are added
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
@@ -42,7 +42,6 @@ STEP_PS = 500
 # a level that still moves by more than DRIFT_LIMIT_LSB over the last DRIFT_NS has not settled
 DRIFT_NS = 2.5
 DRIFT_LIMIT_LSB = 0.01
-
 
 
 class CarryError(Exception):
