@@ -36,7 +36,7 @@ This table follows each finding of the design review of the cdac8 plan, and each
      - high
      - A parasitic Cp gives 7 Cp/(16 C0 + Cp) LSB of DNL but about twice that of INL, so at the 5 % limit INL from Cp alone is 0.56 LSB and the inl row fails while the parasitic row passes.
      - The design target is 2 % of 14 C0 at the low-capacitance corner, where INL from Cp is about 0.23 LSB.
-     - ``tests/test_model.py::test_planted_node_b_parasitic_matches_hand_calculation`` gives 0.296 LSB of DNL and 0.556 LSB of INL for Cp = 0.7 C0. On the whole block node B's parasitic is 2.07 % at ff_cold and the inl_corners row measures 0.095 LSB there, in ``signoff run signoff/cdac8_sky130.toml``. On SG13G2 the same run measures 0.381 LSB of INL at ff_cold with node B at 3.72 %, inside the limit.
+     - ``tests/test_model.py::test_planted_node_b_parasitic_matches_hand_calculation`` gives 0.296 LSB of DNL and 0.556 LSB of INL for Cp = 0.7 C0. On the whole block node B's parasitic is 2.07 % at ff_cold and the inl_corners row measures 0.095 LSB there, in ``signoff run signoff/cdac8_sky130.toml``. On SG13G2 ``signoff run signoff/cdac8_sg13g2.toml`` on commit 5a7d14e measures 0.381 LSB of INL at ff_cold with node B at 3.72 %, inside the limit.
    * - 5
      - Budgets assumed too large a unit and did not follow the capacitor corner.
      - medium

@@ -60,7 +60,7 @@ The side is given in um of MIM and defaults to the kit's sized unit, 8 um on SKY
 
 ## Performance
 
-The SKY130 figures come from one run of `signoff run signoff/cdac8_sky130.toml` on commit 2006518, and the SG13G2 figures from one run of `signoff run signoff/cdac8_sg13g2.toml` on commit 5a7d14e, when that configuration still held the linearity, carry and charge benches that now stand in `benches/sg13g2/cdac8_full.toml`. A run of `signoff run benches/sg13g2/cdac8_full.toml`, which holds them, on commit 0dfaaa5 gave the same figure for every SG13G2 row and caught all seven planted faults. Both ran on the extracted layouts, every row at the three corners of the kit and the dnl, inl, atten_gain_error and sndr rows also on 40 mismatch samples at tt. Every row of both specifications is met. Of the project's own rows, the SG13G2 arrays miss the 2 % design target for node B's parasitic, and the SG13G2 block misses the area goal; both stay open in `signoff/pending`. `doc/cdac8.md` is the datasheet.
+The SKY130 figures come from one run of `signoff run signoff/cdac8_sky130.toml` on commit 2006518, and the SG13G2 figures from one run of `signoff run signoff/cdac8_sg13g2.toml` on commit 5a7d14e, when that configuration still held the linearity, carry and charge benches that now stand in `benches/sg13g2/cdac8_full.toml`. A run of `signoff run benches/sg13g2/cdac8_full.toml`, which holds them, on commit 0dfaaa5 gave the same worst figure for every SG13G2 row and caught all seven planted faults. Of the figures in the table below, only the INL without mismatch at ss_hot moved, from 0.315 to 0.316 LSB. Both ran on the extracted layouts, every row at the three corners of the kit and the dnl, inl, atten_gain_error and sndr rows also on 40 mismatch samples at tt. Every row of both specifications is met. Of the project's own rows, the SG13G2 arrays miss the 2 % design target for node B's parasitic, and the SG13G2 block misses the area goal; both stay open in `signoff/pending`. `doc/cdac8.md` is the datasheet.
 
 | figure | SKY130 tt | ss_hot | ff_cold | SG13G2 tt | ss_hot | ff_cold | limit | row |
 |---|---|---|---|---|---|---|---|---|
@@ -94,7 +94,7 @@ The resets of nodes A and B settle slowly at vdd/2, so the sampling phase needs 
 
 The unit capacitor is an 8 x 8 um MIM on SKY130 and a 10 x 10 um cap_cmim on SG13G2, each chosen by the study in `doc/unit_sizing.md`. The whole block is described in `doc/cdac8_block.md`, the array in `doc/cdac8_array.md`, the switch templates and their sizing in `doc/cdac8_switches.md`, and `doc/design_review.rst` follows each design review finding to the test or run that covers it.
 
-A clean clone of commit 794e50f passed `.ci/run` in 54 min 15 s held to two cores with taskset (`make test` 3,252 s). That covers pytest and the two configurations side by side: on SKY130 the whole block, both arrays, the device, logic and switch test cells, seven planted faults and every bench, with the linearity bench on 40 mismatch samples at tt besides the three corners, and on SG13G2 the same cells, six faults and every bench but linearity, carry and charge. Those three, 43 runs of about 50 s and six of about 5 minutes, would take the CI past its 60 minutes, so they run in `benches/sg13g2/cdac8_full.toml` outside CI, and their rows stay open in `signoff/pending` with the figures they met. Other work ran on the machine's other cores for part of the run.
+A clean clone of commit 541537d passed `.ci/run` in 55 min 18 s held to two cores with taskset (`make test` 3,315 s), with nothing else running on the machine. That covers pytest and the two configurations side by side: on SKY130 the whole block, both arrays, the device, logic and switch test cells, seven planted faults and every bench, with the linearity bench on 40 mismatch samples at tt besides the three corners, and on SG13G2 the same cells, six faults and every bench but linearity, carry and charge. Those three, 43 runs of about 50 s and six of about 5 minutes, would take the CI past its 60 minutes, so they run in `benches/sg13g2/cdac8_full.toml` outside CI, and their rows stay open in `signoff/pending` with the figures they met.
 
 ## Code
 
