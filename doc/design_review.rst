@@ -115,3 +115,9 @@ This table follows each finding of the design review of the cdac8 plan, and each
      - A report without side n passed the centroid, neighbour and dummy-ring checks, and the shield check skipped a top-plate net that had lost its label.
      - Every check first requires both sides, and on each side exactly the bits of the report's vector. A bit with fewer or more units than the vector gives fails the placement checks, and a top-plate net of the vector without a label on the layout fails the shield check.
      - ``tests/test_checks.py``: ``test_checks_refuse_a_report_without_side_n``, ``test_checks_refuse_a_side_missing_a_bit`` and ``test_checks_refuse_an_unknown_bit`` on each of the five checks, ``test_placement_checks_fail_a_missing_unit`` and ``test_shield_fails_a_top_plate_net_unlabelled_in_cdac8``.
+   * - 18
+     - The top-plate resets settle slowly at vcm.
+     - high
+     - After 40 ns of sampling, a conversion's levels depend on the conversion before.
+     - Not fixed. The datasheet states the conditions of every figure.
+     - ``culvert:miss:reset_settles_slowly`` and ``sample_settling``, open.

@@ -54,7 +54,8 @@ def test_resets_move_both_nodes_towards_vcm(tmp_path):
 
 
 @pytest.mark.xfail(strict=True, reason="the unit-scaled transmission gates conduct weakly at vdd/2: from 0.125 V "
-                   "node B is still 0.23 V from vcm 5 ns after the reset closes, so sampling needs some 40 ns")
+                   "node B is still 0.23 V from vcm 5 ns after the reset closes, so a conversion that follows "
+                   "another depends on the one before")
 def test_resets_settle_within_one_conversion_cycle(tmp_path):
     levels = reset_levels(tmp_path, 5)
 

@@ -60,7 +60,7 @@ The side is given in um of MIM and defaults to the kit's sized unit, 8 um on SKY
 
 ## Performance
 
-The SKY130 figures come from one run of `signoff run signoff/cdac8_sky130.toml` on commit 2006518, and the SG13G2 figures from one run of `signoff run signoff/cdac8_sg13g2.toml` on commit 5a7d14e, when that configuration still held the linearity, carry and charge benches that now stand in `benches/sg13g2/cdac8_full.toml`. A run of `signoff run benches/sg13g2/cdac8_full.toml`, which holds them, on commit 0dfaaa5 gave the same worst figure for every SG13G2 row and caught all seven planted faults. Of the figures in the table below, only the INL without mismatch at ss_hot moved, from 0.315 to 0.316 LSB. Both ran on the extracted layouts, every row at the three corners of the kit and the dnl, inl, atten_gain_error and sndr rows also on 40 mismatch samples at tt. Every row of both specifications is met. Of the project's own rows, the SG13G2 arrays miss the 2 % design target for node B's parasitic, and the SG13G2 block misses the area goal; both stay open in `signoff/pending`. `doc/cdac8.md` is the datasheet.
+The SKY130 figures come from one run of `signoff run signoff/cdac8_sky130.toml` on commit 2006518, and the SG13G2 figures from one run of `signoff run signoff/cdac8_sg13g2.toml` on commit 5a7d14e, when that configuration still held the linearity, carry and charge benches that now stand in `benches/sg13g2/cdac8_full.toml`. A run of `signoff run benches/sg13g2/cdac8_full.toml`, which holds them, on commit 0dfaaa5 gave the same worst figure for every SG13G2 row and caught all seven planted faults. Of the figures in the table below, only the INL without mismatch at ss_hot moved, from 0.315 to 0.316 LSB. Both ran on the extracted layouts, every row at the three corners of the kit and the dnl, inl, atten_gain_error and sndr rows also on 40 mismatch samples at tt. Both ran under the reference, common-mode and timing conditions that the Operation section of the datasheet, `doc/cdac8.md`, lists. SG13G2 misses atten_gain_error_target, the 0.1 LSB design target for the LSB segment's gain error, and the rows sample_settling and device_stress have no bench yet on either kit. These rows stay open in `signoff/pending`, and every other row of both specifications is met. Of the project's own rows, the SG13G2 arrays miss the 2 % design target for node B's parasitic and the SG13G2 block misses the area goal, and both stay open there too.
 
 | figure | SKY130 tt | ss_hot | ff_cold | SG13G2 tt | ss_hot | ff_cold | limit | row |
 |---|---|---|---|---|---|---|---|---|
@@ -68,7 +68,7 @@ The SKY130 figures come from one run of `signoff run signoff/cdac8_sky130.toml` 
 | cdac8 INL, no mismatch (LSB) | 0.085 | 0.083 | 0.095 | 0.344 | 0.315 | 0.381 | 0.5 | `inl_corners` |
 | cdac8 DNL, worst of 40 samples (LSB) | 0.065 | | | 0.226 | | | 0.5 | `dnl` |
 | cdac8 INL, worst of 40 samples (LSB) | 0.096 | | | 0.356 | | | 0.5 | `inl` |
-| cdac8 LSB segment gain error (LSB) | 0.045 | 0.042 | 0.049 | 0.182 | 0.167 | 0.201 | 1 | `atten_gain_error_corners` |
+| cdac8 LSB segment gain error (LSB) | 0.045 | 0.042 | 0.049 | 0.182 | 0.167 | 0.201 | 1 and 0.1 | `atten_gain_error_corners` and `atten_gain_error_target`, the second open on SG13G2 |
 | cdac8 DNL with the sky130_fd_pr MIM mismatch, worst of 40 seeds (LSB) | 0.266 | 0.267 | 0.271 | | | | 0.5 | `dnl_fd_pr`, SKY130 only |
 | cdac8 INL with the sky130_fd_pr MIM mismatch, worst of 40 seeds (LSB) | 0.211 | 0.207 | 0.218 | | | | 0.5 | `inl_fd_pr`, SKY130 only |
 | cdac8 DNL at the major carries, transistor level (LSB) | 0.054 | 0.048 | 0.060 | 0.192 | 0.176 | 0.212 | 0.5 | `carry_dnl` |
@@ -90,7 +90,7 @@ The SKY130 figures come from one run of `signoff run signoff/cdac8_sky130.toml` 
 
 On SG13G2 node B's parasitic sets most of the nonlinearity. The 1.64 um width and space of TopMetal1 make the channel between bottom plates 11.48 um wide. In the extraction of the unit sizing study node B carries 66.0 fF on the array alone, about twice SKY130's, of which its route takes 18.5 fF, the joins across the channel 20.4 fF and the tile top plates 27.1 fF. The LSB segment's gain error is 0.17 to 0.20 LSB over the corners against 0.04 to 0.05 LSB on SKY130. The SG13G2 switches' plates, 455 fF and 910 fF for the four-unit LSB half and pair 7's half, carry the 10 um unit's larger capacitance.
 
-The resets of nodes A and B settle slowly at vdd/2, so the sampling phase needs some 40 ns. The benches start each conversion from a complete reset, and the weakness stays listed in `signoff/pending` as `culvert:miss:reset_settles_slowly`. The paper's capacitance and reference energy figures are recomputed beside the paper's own in `doc/paper_figures.md`.
+The resets of nodes A and B settle slowly at vdd/2. With 40 ns of sampling a conversion that follows another fails, because its comparison levels depend on the conversion before, and its DNL at the major carries misses 0.5 LSB at tt and ss_hot. The first conversion after power-up fails the same way, so the figures above hold only for a conversion from a complete reset. On SKY130 at the slow and cold crossing, ss at 1.62 V and -40 C, the resets do not settle and conversions in a row fail. The other crossings are not run yet. The weakness stays listed in `signoff/pending` as `culvert:miss:reset_settles_slowly`. The paper's capacitance and reference energy figures are recomputed beside the paper's own in `doc/paper_figures.md`.
 
 The unit capacitor is an 8 x 8 um MIM on SKY130 and a 10 x 10 um cap_cmim on SG13G2, each chosen by the study in `doc/unit_sizing.md`. The whole block is described in `doc/cdac8_block.md`, the array in `doc/cdac8_array.md`, the switch templates and their sizing in `doc/cdac8_switches.md`, and `doc/design_review.rst` follows each design review finding to the test or run that covers it.
 

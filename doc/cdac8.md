@@ -21,7 +21,7 @@ The block is 270.74 x 349.34 um on SKY130 and 452.94 x 391.43 um on SG13G2, the 
 
 ## Operation
 
-While `sample` and `sample_top` are high, nodes A and B sit at vcm, the MSB bottom plates follow their side's input, and every LSB a half rests on vrefp and every b half on vrefn whatever the requests. `sample_top` falls first and `sample` a little later. The MSB plates then join the recycling state, every a half on vrefp and every b half on vrefn, and the comparator takes the first decision from topp and topn. For each later decision the SAR logic raises one request of the next pair, from pair 7 down to pair 1, and holds it until the next sample. No half moves back during a conversion.
+While `sample` and `sample_top` are high, nodes A and B sit at vcm, the MSB bottom plates follow their side's input, and every LSB a half rests on vrefp and every b half on vrefn whatever the requests. `sample_top` falls first and `sample` a little later. The MSB plates then leave the input and join the recycling state, every a half on vrefp and every b half on vrefn. Nodes A and B follow the plates, so the comparator takes the first decision from topp and topn only once node A has settled, not as `sample` falls. For each later decision the SAR logic raises one request of the next pair, from pair 7 down to pair 1, and holds it until the next sample. No half moves back during a conversion.
 
 | request | P side | N side |
 |---|---|---|
@@ -29,6 +29,18 @@ While `sample` and `sample_top` are high, nodes A and B sit at vcm, the MSB bott
 | up[k] | the b half moves from vrefn to vrefp | the a half moves from vrefp to vrefn |
 
 Pairs 7 to 4 are msb4 to msb1 and pairs 3 to 1 are lsb3 to lsb1. The input full scale is 31.75/30 of the reference span on each side, because the input is sampled on 30 of the 31.75 units seen at node A.
+
+The benches drive the block as in the table below, and every figure of this datasheet holds under these conditions only. With the references at the rails, the lowest and highest codes need inputs beyond the rails, because of the 31.75/30 full scale.
+
+| condition | level or time |
+|---|---|
+| vrefp | vdd |
+| vrefn | vss |
+| vcm | vdd/2 |
+| common mode of vinp and vinn | vcm |
+| `sample` falls | 0.5 ns after `sample_top` (1 ns in the hold bench) |
+| first request rises | 5 ns after `sample` falls, or later |
+| start of each conversion | a complete reset, the DC operating point with `sample` and `sample_top` high |
 
 ## Specification
 
@@ -50,9 +62,12 @@ Every figure is measured on the extracted block, on SKY130 by one run of `signof
 | atten_gain_error_corners | at most 1 LSB | 0.049 LSB | ff_cold | 0.201 LSB | ff_cold | met |
 | msb_settling, pair 7 settles to 0.5 LSB | at most 5 ns | 4.20 ns | ss_hot | 4.85 ns | ss_hot | met |
 | lsb_top_parasitic, node B parasitic of the LSB array | at most 5 % | 2.07 % | ff_cold | 3.72 % | ff_cold | met |
-| carry_dnl, DNL at the major carries at transistor level | at most 0.5 LSB | 0.060 LSB | ff_cold | 0.212 LSB | ff_cold | met |
+| carry_dnl, DNL at the major carries at transistor level | at most 0.5 LSB | 0.060 LSB | ff_cold | 0.212 LSB | ff_cold | met from a complete reset |
 | sndr, behavioural, stretch | at least 48 dB | 49.76 dB | tt, sample 29 | 49.30 dB | tt, sample 11 | met |
 | reference_charge, against a binary-weighted array, stretch | at most 1 | 0.149 | ff_cold | 0.166 | ff_cold | met |
+| atten_gain_error_target, atten_gain_error without mismatch against the design target | at most 0.1 LSB | 0.049 LSB | ff_cold | 0.201 LSB | ff_cold | met on SKY130, open on SG13G2 |
+| sample_settling, nodes A and B and the MSB plates in the second of two conversions | at most 10 ns | | | | | open |
+| device_stress, each device's margin to its oxide's rated voltage | at least 0 mV | | | | | open |
 | area per side, goal | at most 50,000 um2 | 47,290 um2 | | 88,647 um2 | | met on SKY130, open on SG13G2 |
 
 The project adds rows of its own in the same runs. The sky130_fd_pr rows exist on SKY130 only, where the kit ships a second MIM mismatch figure.
@@ -64,7 +79,7 @@ The project adds rows of its own in the same runs. The sky130_fd_pr rows exist o
 | node_b_rails, node B's margin to the rails at codes 15, 16, 239 and 240 | at least 0 mV | 111.7 mV | ss_hot | 80.1 mV | ss_hot | met |
 | lsb_recycling_hold, LSB plates with every request held high | at most 5 mV | 1.05 mV | ss_hot | 0.67 mV | ss_hot | met |
 
-The SG13G2 area goal stays open in `signoff/pending`. The 1.64 um width and space of TopMetal1 make the SG13G2 tile 23.88 um wide against 13.6 um on SKY130, so its array alone takes 49,001 um2 a side.
+The rows sample_settling and device_stress stay open on both kits in `signoff/pending`, because the sampling bench that measures them is not built yet. On SG13G2 atten_gain_error_target stays open until node B's compensation is drawn, and the area goal stays open too. The 1.64 um width and space of TopMetal1 make the SG13G2 tile 23.88 um wide against 13.6 um on SKY130, so its array alone takes 49,001 um2 a side.
 
 An ideal converter gives 49.75 dB with this FFT (`tests/test_model.py`), so the measured weights cost no SNDR that the row can see.
 
@@ -89,4 +104,6 @@ The plots are drawn by `scripts/plot_linearity.py` from the nominal SKY130 runs 
 
 ## Known limitation
 
-The resets of nodes A and B are unit-scaled transmission gates, eight units on node A and four on node B, which conduct weakly at vdd/2. From the extremes a conversion leaves, node B is still 0.23 V from vcm 5 ns after `sample_top` rises (`tests/test_reset_speed.py`, on the schematic cells with each node's capacitance, tt), so the sampling phase needs some 40 ns. The benches start each conversion from a complete reset. This is listed as the miss `culvert:miss:reset_settles_slowly` until larger or boosted resets are drawn. The SG13G2 resets are drawn the same way, and its benches also start each conversion from a complete reset.
+The resets of nodes A and B are unit-scaled transmission gates, eight units on node A and four on node B, which conduct weakly at vdd/2. From the extremes a conversion leaves, node B is still 0.23 V from vcm 5 ns after `sample_top` rises (`tests/test_reset_speed.py`, on the schematic cells with each node's capacitance, tt). With 40 ns of sampling a conversion that follows another therefore fails, because its comparison levels depend on the conversion before, and its DNL at the major carries misses 0.5 LSB at tt and ss_hot. The first conversion after power-up fails the same way. The figures of the specification table hold for a conversion from a complete reset. On SKY130 at the slow and cold crossing, ss at 1.62 V and -40 C, the resets do not settle, so conversions in a row fail there. The other crossings are not run yet.
+
+The weakness is listed as the miss `culvert:miss:reset_settles_slowly` until larger or boosted resets are drawn. The SG13G2 resets are drawn the same way.
