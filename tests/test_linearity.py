@@ -115,7 +115,7 @@ def test_the_kits_differ_only_in_timing_and_solver_options():
 
 def test_only_the_sg13g2_deck_goes_straight_to_source_stepping():
     assert ".options noopiter gminsteps=0" in linearity.deck("sg13g2").splitlines()
-    assert not any(line.startswith(".options") for line in linearity.deck("sky130").splitlines())
+    assert [line for line in linearity.deck("sky130").splitlines() if line.startswith(".options")] == [".options klu"]
 
 
 def test_a_deck_of_an_unknown_kit_fails():

@@ -37,8 +37,9 @@ DRIFT_NS = 1.0
 FIRST_REQUEST_NS = {"sky130": 12.5, "sg13g2": 10.5}
 
 # On SG13G2 the block's operating point fails plain Newton and both gmin methods before source stepping finds it,
-# some 45 s of a run, so the deck goes to source stepping at once.
-OPTIONS = {"sky130": [], "sg13g2": [".options noopiter gminsteps=0"]}
+# some 45 s of a run, so the deck goes to source stepping at once. KLU takes a SKY130 run at tt from 98 s to 54 s,
+# and its figures at the three corners and on two samples came out within 0.00003 LSB of the default solver's.
+OPTIONS = {"sky130": [".options klu"], "sg13g2": [".options noopiter gminsteps=0"]}
 INTERVAL_NS = {"sky130": (6.5, 6.5, 7.5, 9.5, 9.5, 9.5, 9.5), "sg13g2": (8.5, 8.5, 8.5, 9.5, 9.5, 9.5, 9.5)}
 
 # An a half rests on vrefp and a b half on vrefn, and a request moves its half to the other reference, so on
