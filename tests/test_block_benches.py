@@ -157,17 +157,25 @@ def test_settling_without_the_cell_prints_no_figure(tmp_path, kit):
     assert FAILED.search(done.stdout + done.stderr)
 
 
-def test_sg13g2_settling_deck_is_the_sky130_deck_with_the_klu_solver_and_a_longer_step():
-    lines = bench_deck("sg13g2", "cdac8_settling.sp").read_text().splitlines(keepends=True)
+def without_solver_note(lines):
+    """The deck's lines less the comment lines just above its KLU option, which give each kit's own timings."""
     solver = lines.index(".options klu\n")
+    start = solver
+    while lines[start - 1].startswith("* "):
+        start -= 1
+    assert lines[start - 1] == "\n" and start < solver
+    return lines[:start] + lines[solver:]
 
-    assert lines[1].startswith("* a copy of benches/sky130/cdac8_settling.sp, which holds no value of either kit")
-    assert lines[2] == "* and a 10 ps largest step\n"
-    assert lines[solver - 4] == "\n" and all(line.startswith("* ") for line in lines[solver - 3:solver])
-    kept = lines[:1] + lines[3:solver - 4] + lines[solver + 1:]
-    sky130 = bench_deck("sky130", "cdac8_settling.sp").read_text()
-    assert "".join(kept) == sky130.replace("tran 5p 21.5n 0 5p\n", "tran 10p 21.5n 0 10p\n")
+
+def test_sg13g2_settling_deck_is_the_sky130_deck_with_a_longer_step():
+    sg13g2 = bench_deck("sg13g2", "cdac8_settling.sp").read_text().splitlines(keepends=True)
+    sky130 = bench_deck("sky130", "cdac8_settling.sp").read_text().splitlines(keepends=True)
+
+    assert sg13g2[1] == ("* a copy of benches/sky130/cdac8_settling.sp, which holds no value of either kit, with a "
+                         "10 ps largest step\n")
     assert "tran 5p 21.5n 0 5p\n" in sky130
+    expected = [line.replace("tran 5p 21.5n 0 5p", "tran 10p 21.5n 0 10p") for line in without_solver_note(sky130)]
+    assert without_solver_note(sg13g2[:1] + sg13g2[2:]) == expected
 
 
 # bottom-plate switch cells

@@ -1,6 +1,5 @@
 pair 7 settling of the whole cdac8 at node A of both sides
-* a copy of benches/sky130/cdac8_settling.sp, which holds no value of either kit, with the KLU solver added
-* and a 10 ps largest step
+* a copy of benches/sky130/cdac8_settling.sp, which holds no value of either kit, with a 10 ps largest step
 * both inputs sit at vcm, so node A starts at vcm on each side and only pair 7 moves it; dn[7] lowers the
 * a half of pair 7 on the P side (topp falls) and raises its b half on the N side (topn rises)
 
