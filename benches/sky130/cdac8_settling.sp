@@ -16,7 +16,7 @@ Vsample_top sample_top 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
 Vsample sample 0 pwl(0 {vdd} 1.5n {vdd} 1.55n 0)
 Vrequest request 0 pwl(0 0 6.5n 0 6.55n {vdd})
 
-* KLU runs the SKY130 block at tt in 125 s in place of 222 s, with the same figures at every corner.
+* KLU runs the SKY130 block at tt in 125 s in place of 222 s, with the same settling time at every corner.
 .options klu
 
 .control
