@@ -78,6 +78,18 @@ def test_undefined_tap_implant_or_capacitor_via_stops_the_load(layer):
         kits.make(**without_layer(SG13G2, layer))
 
 
+def test_wide_line_spaces_on_an_undefined_layer_stop_the_load():
+    with pytest.raises(BuildError, match="kit sg13g2 measures wide-line spaces on layers it does not define: "
+                                         "TopMetal2$"):
+        kits.make(**without_layer(SG13G2, "TopMetal2"))
+
+
+@pytest.mark.parametrize("lengths", [(390, 0, 1000), (390, 240), (390, 240.0, 1000), (390, True, 1000)])
+def test_a_wide_line_space_without_a_positive_width_space_and_run_stops_the_load(lengths):
+    with pytest.raises(BuildError, match="kit sg13g2 gives a wide-line space that is not a positive width"):
+        kits.make(**{**entries(SG13G2), "wide_spaces": ((("Metal5",), *lengths),)})
+
+
 def test_tile_pitch_follows_the_unit_side(kit):
     # a 6 um unit keeps the gap between plates and shrinks the pitch by what it loses, 2 um on sky130
     assert kit.tile(6000).pitch == kit.tile().pitch - (kit.unit_side - 6000)

@@ -91,6 +91,10 @@ class Kit:
     underpass_margin: int
     underpass_space: int
 
+    # wide-line spaces that the project measures itself, each (layers, width, space, run): a line wider than
+    # width keeps space from other metal on its layer wherever the two run side by side for more than run
+    wide_spaces: tuple
+
     # transistors, taps and their contacts; "drawn" by the library or taken from the kit's "pcells"
     devices: str
     tie_stack: tuple
@@ -165,6 +169,15 @@ class Kit:
         missing = sorted(set(self.device_layers.values()) - set(self.layers))
         if missing:
             raise BuildError(f"kit {self.name} names device layers it does not define: {', '.join(missing)}")
+        for layers, *lengths in self.wide_spaces:
+            missing = sorted(set(layers) - set(self.layers))
+            if missing:
+                raise BuildError(f"kit {self.name} measures wide-line spaces on layers it does not define: "
+                                 f"{', '.join(missing)}")
+            if len(lengths) != 3 or any(isinstance(length, bool) or not isinstance(length, int) or length <= 0
+                                        for length in lengths):
+                raise BuildError(f"kit {self.name} gives a wide-line space that is not a positive width, space "
+                                 f"and run in nm: {lengths}")
         if self.unit_side < self.unit_side_min:
             raise BuildError(f"kit {self.name} sizes its unit below its own minimum side")
 

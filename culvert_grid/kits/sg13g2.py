@@ -27,6 +27,7 @@ KIT = make(
         "MIM": (36, 0), "Vmim": (129, 0),
         "TopVia1": (125, 0),
         "TopMetal1": (126, 0), "TopMetal1.pin": (126, 2), "TopMetal1.label": (126, 25),
+        "TopMetal2": (134, 0),
         "boundary": (189, 4),
     },
     lef_layers={"Metal1": "Metal1", "Metal2": "Metal2", "Metal3": "Metal3", "Metal4": "Metal4", "Metal5": "Metal5",
@@ -92,6 +93,14 @@ KIT = make(
     # the node A tie's bottom-plate tab reaches 1.42 um beyond the plate, over the row's tracks
     underpass_margin=1600,
     underpass_space=300,
+    # The kit's deck misses a wide-line space where both facing lines are wide, because the wide part of one
+    # shields the other's edge in its check, so the project measures these rules itself.
+    wide_spaces=(
+        (("Metal1",), 300, 220, 1000),
+        (("Metal2", "Metal3", "Metal4", "Metal5"), 390, 240, 1000),
+        (("Metal1", "Metal2", "Metal3", "Metal4", "Metal5"), 10000, 600, 10000),
+        (("TopMetal2",), 5000, 5000, 50000),
+    ),
 
     devices="pcells",
     tie_stack=("Activ", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3"),

@@ -75,6 +75,8 @@ KIT = make(
     # a track that passes under a node A bottom plate drops to met1 beneath a ground met2 shield
     underpass_margin=1000,
     underpass_space=300,
+    # Magic's full SKY130 rules, which the sign-off runs, hold the wide-metal spaces
+    wide_spaces=(),
 
     devices="drawn",
     tie_stack=("tap", "licon1", "li1", "mcon", "met1"),

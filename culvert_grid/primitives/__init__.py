@@ -118,6 +118,26 @@ def join(kit, tile, direction):
     return template(f"join_{direction}", [[0, 0], [tile.pitch, tile.pitch]], [strap])
 
 
+def _tie_via(kit, tile):
+    """Inner edge of a bottom tie's via, which keeps the strap the wide top-plate space from the tile's own top
+    plate, the other node."""
+    own_edge = max(top_plate_edges(kit, tile)[1], tile.top[1])
+    return max(tile.capacitor[1] + kit.tie_via_offset, own_edge + kit.top_plate_wide_space + kit.via_enclosure)
+
+
+def tie_tab(kit, tile):
+    """How far a bottom tie's bottom-plate tab reaches past the plate, zero where the via lands on the plate."""
+    reach = _tie_via(kit, tile) + kit.via_size[kit.vias[-1]] + kit.device_rules["via_metal_enclosure"]
+    return max(0, reach - tile.plate[1])
+
+
+def _tab_space(kit):
+    """The space that a tab's end, a strap's width long, keeps from other bottom-plate metal under the
+    wide-line rules, zero where none applies."""
+    return max((space for layers, width, space, run in kit.wide_spaces
+                if kit.bottom_plate in layers and kit.route_width > max(width, run)), default=0)
+
+
 def bottom_tie(kit, tile, direction):
     """A narrow top-plate strap from the neighbouring tile in the given direction down onto this tile's
     bottom plate.
@@ -128,12 +148,9 @@ def bottom_tie(kit, tile, direction):
     half = kit.route_width // 2
     via = kit.vias[-1]
     size = kit.via_size[via]
-    low, high = tile.top
-    middle = low + kit.tie_strap_offset
-    # drawn for a neighbour on the right, then turned; the strap keeps the wide top-plate space from this
-    # tile's own top plate, which is the other node
-    own_edge = max(top_plate_edges(kit, tile)[1], high)
-    via_low = max(tile.capacitor[1] + kit.tie_via_offset, own_edge + kit.top_plate_wide_space + kit.via_enclosure)
+    middle = tile.top[0] + kit.tie_strap_offset
+    # drawn for a neighbour on the right, then turned
+    via_low = _tie_via(kit, tile)
     # the strap runs on into the neighbour's stub on the tile's centre line, so that where it passes below
     # the neighbour's top plate no neck or notch forms
     end = tile.pitch + tile.centre - kit.stub_width // 2
@@ -141,7 +158,7 @@ def bottom_tie(kit, tile, direction):
               (via, via_low, middle - size // 2, via_low + size, middle + size // 2)]
 
     # a bottom-plate tab under the strap reaches the via where it lies beyond the plate
-    reach = via_low + size + kit.device_rules["via_metal_enclosure"]
+    reach = tile.plate[1] + tie_tab(kit, tile)
     if reach > tile.plate[1]:
         shapes.append((kit.bottom_plate, tile.plate[1] - size, middle - half, reach, middle + half))
     turn = {"right": lambda x, y: (x, y), "left": lambda x, y: (tile.pitch - x, y),
@@ -165,7 +182,11 @@ def fence(kit, tile, kind, drop):
     """
     half = kit.shield_width // 2
     reach = kit.stub_width // 2 + kit.fence_overhang
+    # the plane stops short of a tie's tab by the wide-line space, because the tab's end runs a strap's width
+    # beside it
     plane = kit.shield_span // 2
+    if tie_tab(kit, tile):
+        plane = min(plane, kit.gap // 2 - tie_tab(kit, tile) - _tab_space(kit))
     via3, via2 = kit.vias[-1], kit.vias[-2]
     size3, size2 = kit.via_size[via3], kit.via_size[via2]
     if kit.shield_via_pitch < size3 + kit.shield_gap:

@@ -105,5 +105,5 @@ A clean clone of commit e221072 passed `.ci/run` in 51 min 49 s held to two core
 | `culvert_grid.primitives` | laygo2 templates for the unit tile, dummy tile, joins, ties, fences, vias, shielded routing tree and guard ring, the SKY130 transistors and taps, SG13G2's transistors, taps and guard ring wrapped from its PCells, and one-row logic cells on both kits, each drawn as one cell |
 | `culvert_grid.blocks` | the plan of cdac8 (vectors, net names, port order, requests), the router of node A and node B, the capacitor arrays, the device and logic test cells, the switch cells and the floorplan of the whole block |
 | `culvert_grid.views` | GDS cell hierarchy (klayout.db), SPICE (jinja2), LEF and the placement report |
-| `culvert_grid.checks` | placement invariants and layout checks on a built GDS, the switch row's guard ring among them |
+| `culvert_grid.checks` | placement invariants and layout checks on a built GDS, the switch row's guard ring among them, and the SG13G2 wide-line spaces that the kit's deck misses |
 | `culvert_grid.model` | behavioural model of the series-split DAC: steps from capacitances, the SAR conversion loop, code density, DNL and INL, the LSB segment's gain error, SNDR and per-unit mismatch |

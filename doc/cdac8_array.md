@@ -190,7 +190,16 @@ TopMetal1 lines and spaces are at least 1.64 um wide, so a shielded route with i
 
 The node A tie of an attenuation unit is a TopMetal1 strap 1.64 um wide. It keeps the wide TopMetal1 space of 1.64 um from the unit's own top plate, which is node B, so its TopVia1 lands beyond the Metal5 plate, on a Metal5 tab that reaches 1.42 um past the plate's edge. The strap runs low along the plate's edge, a TopMetal1 space clear of the fence on the gap, and on into the neighbour's stub on the tile's centre line, so that no neck or notch forms where it passes below the neighbour's top plate. The Metal4 ground shield under an attenuation unit reaches 1.6 um past the plate, over the tab, where SKY130's reaches 1.0 um.
 
-The routes run between TopMetal1 shield lines over a Metal5 plane 8.2 um wide, with TopVia1s down to the plane at a 2.1 um pitch. A fence is a TopMetal1 bar over a Metal5 plane that drops through a Via4 onto the row's Metal4 ground track, and a dummy tile straps its top plate to its bottom plate through three TopVia1s. The guard ring is a 0.4 um band of Activ in pSD, contacted to a Metal1 band all round and tied once through Via1, Via2 and Via3 onto the lowest Metal4 ground track. The unit map is that of SKY130 at the larger pitch, and its largest gradient error, that of msb1a and msb1b, is 9.6e-4 LSB in `views/sg13g2/cdac8_array.placement.md`.
+The routes run between TopMetal1 shield lines over a Metal5 plane 8.2 um wide, with TopVia1s down to the plane at a 2.1 um pitch. A fence is a TopMetal1 bar over a Metal5 plane that drops through a Via4 onto the row's Metal4 ground track. The fence's plane is 8.16 um wide, because the end of a tie's tab runs 1.64 um beside it and must keep the wide-line Metal5 space of 0.24 um. A dummy tile straps its top plate to its bottom plate through three TopVia1s. The guard ring is a 0.4 um band of Activ in pSD, contacted to a Metal1 band all round and tied once through Via1, Via2 and Via3 onto the lowest Metal4 ground track. The unit map is that of SKY130 at the larger pitch, and its largest gradient error, that of msb1a and msb1b, is 9.6e-4 LSB in `views/sg13g2/cdac8_array.placement.md`.
+
+The kit's KLayout deck checks the wide-line spaces by measuring each metal against its own wide part with shielding on, so where two wide lines face each other the wide part of one hides the other's edge and nothing is reported. The library therefore measures the SG13G2 wide-line spaces below itself, without shielding, in `culvert_grid.checks.rules`. The test suite runs the measurement on every SG13G2 cell that the sign-off judges, and the fault `fence_plane_beside_tab`, which draws the fence plane at its whole width, must fail it.
+
+| layers | line wider than (um) | run longer than (um) | space (um) |
+|---|---|---|---|
+| Metal1 | 0.3 | 1 | 0.22 |
+| Metal2 to Metal5 | 0.39 | 1 | 0.24 |
+| Metal1 to Metal5 | 10 | 10 | 0.6 |
+| TopMetal2 | 5 | 50 | 5 |
 
 | figure | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
