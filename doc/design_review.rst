@@ -30,13 +30,13 @@ This table follows each finding of the design review of the cdac8 plan, and each
      - high
      - With node B bits spread through the array the node B tree is 93 to 150 um long, 25 to 37 fF at 240 aF/um, against a 24 fF limit with a 4 x 4 um unit.
      - Node B bits take the innermost positions, adjacent node B plates are joined directly, node B leaves each side once and the unit is 8 x 8 um.
-     - ``tests/test_placement.py`` asserts that node B is innermost. The ``array_lsb_top_parasitic`` row of ``signoff run signoff/cdac8_sky130.toml`` measures 1.75 % at ff_cold on the extracted array. On the whole block the ``lsb_top_parasitic`` row of the same run measures 2.07 % at ff_cold (35.4 fF), with node B's route carried down to its reset and the reset's drains. ``studies/parasitic_hand.py`` sums the extracted capacitances on node B and the reset's junctions and overlaps from the same run to within 0.04 % of the bench at ff_cold and 1.2 % at ss_hot. On SG13G2 the TopMetal1 channel between bottom plates is 11.48 um wide, and the unit sizing study in ``unit_sizing.md`` sized the unit at 10 x 10 um, where its extraction of the array gives node B 66.0 fF. In ``signoff run signoff/cdac8_sg13g2.toml`` on commit 5a7d14e the whole block's ``lsb_top_parasitic`` row measures 3.72 % at ff_cold, inside the 5 % limit, while the array alone measures 3.39 % against the 2 % design target, open in ``signoff/pending`` as ``cdac8_sg13g2:spec:array_lsb_top_parasitic``. The same study splits the 66.0 fF into 18.5 fF on the route, 20.4 fF on the 20 joins and 27.1 fF on the 16 tile top plates, so the route and the tile plates alone exceed the target and a change to the joins alone cannot meet it.
+     - ``tests/test_placement.py`` asserts that node B is innermost. The ``array_lsb_top_parasitic`` row of ``signoff run signoff/cdac8_sky130.toml`` measures 1.75 % at ff_cold on the extracted array. On the whole block the ``lsb_top_parasitic`` row of the same run measures 2.07 % at ff_cold (35.4 fF), with node B's route carried down to its reset and the reset's drains. ``studies/parasitic_hand.py`` sums the extracted capacitances on node B and the reset's junctions and overlaps from the same run to within 0.04 % of the bench at ff_cold and 1.2 % at ss_hot. On SG13G2 the TopMetal1 channel between bottom plates is 11.48 um wide, and the unit sizing study in ``unit_sizing.md`` sized the unit at 10 x 10 um, where its extraction of the array gives node B 65.9 fF. In ``signoff run signoff/cdac8_sg13g2.toml`` in the CI run of commit 04330bc the whole block's ``lsb_top_parasitic`` row measures 3.71 % at ff_cold, inside the 5 % limit, while the array alone measures 3.39 % against the 2 % design target, open in ``signoff/pending`` as ``cdac8_sg13g2:spec:array_lsb_top_parasitic``. The same study splits the 65.9 fF into 18.5 fF on the route, 20.4 fF on the 20 joins and 27.1 fF on the 16 tile top plates, so the route and the tile plates alone exceed the target and a change to the joins alone cannot meet it.
    * - 4
      - INL, not DNL, sets the node B parasitic budget.
      - high
      - A parasitic Cp gives 7 Cp/(16 C0 + Cp) LSB of DNL but about twice that of INL, so at the 5 % limit INL from Cp alone is 0.56 LSB and the inl row fails while the parasitic row passes.
      - The design target is 2 % of 14 C0 at the low-capacitance corner, where INL from Cp is about 0.23 LSB.
-     - ``tests/test_model.py::test_planted_node_b_parasitic_matches_hand_calculation`` gives 0.296 LSB of DNL and 0.556 LSB of INL for Cp = 0.7 C0. On the whole block node B's parasitic is 2.07 % at ff_cold and the inl_corners row measures 0.095 LSB there, in ``signoff run signoff/cdac8_sky130.toml``. On SG13G2 ``signoff run signoff/cdac8_sg13g2.toml`` on commit 5a7d14e measures 0.381 LSB of INL at ff_cold with node B at 3.72 %, inside the limit.
+     - ``tests/test_model.py::test_planted_node_b_parasitic_matches_hand_calculation`` gives 0.296 LSB of DNL and 0.556 LSB of INL for Cp = 0.7 C0. On the whole block node B's parasitic is 2.07 % at ff_cold and the inl_corners row measures 0.095 LSB there, in ``signoff run signoff/cdac8_sky130.toml``. On SG13G2 ``signoff run benches/sg13g2/cdac8_full.toml`` on commit 04330bc measures 0.379 LSB of INL at ff_cold with node B at 3.71 %, inside the limit.
    * - 5
      - Budgets assumed too large a unit and did not follow the capacitor corner.
      - medium

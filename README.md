@@ -60,41 +60,41 @@ The side is given in um of MIM and defaults to the kit's sized unit, 8 um on SKY
 
 ## Performance
 
-The SKY130 figures come from one run of `signoff run signoff/cdac8_sky130.toml` on commit 2006518, and the SG13G2 figures from one run of `signoff run signoff/cdac8_sg13g2.toml` on commit 5a7d14e, when that configuration still held the linearity, carry and charge benches that now stand in `benches/sg13g2/cdac8_full.toml`. A run of `signoff run benches/sg13g2/cdac8_full.toml`, which holds them, on commit 0dfaaa5 gave the same worst figure for every SG13G2 row and caught all seven planted faults. Of the figures in the table below, only the INL without mismatch at ss_hot moved, from 0.315 to 0.316 LSB. Both ran on the extracted layouts, every row at the three corners of the kit and the dnl, inl, atten_gain_error and sndr rows also on 40 mismatch samples at tt. Both ran under the reference, common-mode and timing conditions that the Operation section of the datasheet, `doc/cdac8.md`, lists. SG13G2 misses atten_gain_error_target, the 0.1 LSB design target for the LSB segment's gain error, and the rows sample_settling and device_stress have no bench yet on either kit. These rows stay open in `signoff/pending`, and every other row of both specifications is met. Of the project's own rows, the SG13G2 arrays miss the 2 % design target for node B's parasitic and the SG13G2 block misses the area goal, and both stay open there too.
+The SKY130 figures come from one run of `signoff run signoff/cdac8_sky130.toml` on commit 2006518, and the SG13G2 figures from one run of `signoff run benches/sg13g2/cdac8_full.toml` on commit 04330bc, which holds every bench of `signoff/cdac8_sg13g2.toml` and the linearity, carry and charge benches besides. The CI run of `signoff/cdac8_sg13g2.toml` on the same commit gave the same figures for the rows they share. The run of `benches/sg13g2/cdac8_full.toml` caught the seven faults of `signoff/cdac8_sg13g2.toml` but could not judge its own fault `atten_off_by_one`, because the fault's command, `signoff sim` of the linearity bench, fails on the clean copy too, where atten_gain_error_target is missed. That weakness stays listed in `signoff/pending` as `culvert:miss:atten_off_by_one_clean_run`. Both ran on the extracted layouts, every row at the three corners of the kit and the dnl, inl, atten_gain_error and sndr rows also on 40 mismatch samples at tt. Both ran under the reference, common-mode and timing conditions that the Operation section of the datasheet, `doc/cdac8.md`, lists. SG13G2 misses atten_gain_error_target, the 0.1 LSB design target for the LSB segment's gain error, and the rows sample_settling and device_stress have no bench yet on either kit. These rows stay open in `signoff/pending`, and every other row of both specifications is met. Of the project's own rows, the SG13G2 arrays miss the 2 % design target for node B's parasitic and the SG13G2 block misses the area goal, and both stay open there too.
 
 | figure | SKY130 tt | ss_hot | ff_cold | SG13G2 tt | ss_hot | ff_cold | limit | row |
 |---|---|---|---|---|---|---|---|---|
 | cdac8 DNL, no mismatch (LSB) | 0.054 | 0.051 | 0.061 | 0.192 | 0.176 | 0.212 | 0.5 | `dnl_corners` |
-| cdac8 INL, no mismatch (LSB) | 0.085 | 0.083 | 0.095 | 0.344 | 0.315 | 0.381 | 0.5 | `inl_corners` |
+| cdac8 INL, no mismatch (LSB) | 0.085 | 0.083 | 0.095 | 0.345 | 0.316 | 0.379 | 0.5 | `inl_corners` |
 | cdac8 DNL, worst of 40 samples (LSB) | 0.065 | | | 0.226 | | | 0.5 | `dnl` |
 | cdac8 INL, worst of 40 samples (LSB) | 0.096 | | | 0.356 | | | 0.5 | `inl` |
 | cdac8 LSB segment gain error (LSB) | 0.045 | 0.042 | 0.049 | 0.182 | 0.167 | 0.201 | 1 and 0.1 | `atten_gain_error_corners` and `atten_gain_error_target`, the second open on SG13G2 |
 | cdac8 DNL with the sky130_fd_pr MIM mismatch, worst of 40 seeds (LSB) | 0.266 | 0.267 | 0.271 | | | | 0.5 | `dnl_fd_pr`, SKY130 only |
 | cdac8 INL with the sky130_fd_pr MIM mismatch, worst of 40 seeds (LSB) | 0.211 | 0.207 | 0.218 | | | | 0.5 | `inl_fd_pr`, SKY130 only |
-| cdac8 DNL at the major carries, transistor level (LSB) | 0.054 | 0.048 | 0.060 | 0.192 | 0.176 | 0.212 | 0.5 | `carry_dnl` |
-| cdac8 behavioural SNDR, lowest of 40 samples (dB) | 49.76 | | | 49.30 | | | 48 | `sndr`, stretch |
+| cdac8 DNL at the major carries, transistor level (LSB) | 0.054 | 0.048 | 0.060 | 0.192 | 0.175 | 0.212 | 0.5 | `carry_dnl` |
+| cdac8 behavioural SNDR, lowest of 40 samples (dB) | 49.76 | | | 49.31 | | | 48 | `sndr`, stretch |
 | cdac8 reference charge against a binary-weighted array | 0.144 | 0.139 | 0.149 | 0.160 | 0.155 | 0.166 | 1 | `reference_charge`, stretch |
-| cdac8 pair 7 settling to 0.5 LSB (ns) | 2.89 | 4.20 | 2.23 | 2.81 | 4.85 | 1.84 | 5 | `msb_settling` |
-| cdac8 node B parasitic, share of the LSB array (%) | 1.82 | 1.60 | 2.07 | 3.36 | 3.06 | 3.72 | 5 | `lsb_top_parasitic` |
+| cdac8 pair 7 settling to 0.5 LSB (ns) | 2.89 | 4.20 | 2.23 | 2.81 | 4.84 | 1.84 | 5 | `msb_settling` |
+| cdac8 node B parasitic, share of the LSB array (%) | 1.82 | 1.60 | 2.07 | 3.36 | 3.06 | 3.71 | 5 | `lsb_top_parasitic` |
 | cdac8 node B margin to the rails (mV) | 125.3 | 111.7 | 139.0 | 90.2 | 80.1 | 100.9 | 0 | `node_b_rails` |
 | cdac8 LSB plates off their state with every request held high (mV) | 0.31 | 1.05 | 0.26 | 0.05 | 0.67 | 0.02 | 5 | `lsb_recycling_hold` |
 | cdac8 area per side (um2) | 47,290 | | | 88,647 | | | 50,000 | goal `area_per_side_um2`, open on SG13G2 |
 | cdac8_array node B parasitic, share of the LSB array (%) | 1.53 | 1.35 | 1.75 | 3.06 | 2.79 | 3.39 | 2 | `array_lsb_top_parasitic`, open on SG13G2 |
 | cdac8_array DNL from the wiring alone (LSB) | 0.012 | 0.011 | 0.014 | 0.011 | 0.010 | 0.013 | 0.05 | `array_wiring_dnl` |
-| cdac8_array INL from the wiring alone (LSB) | 0.018 | 0.016 | 0.021 | 0.019 | 0.017 | 0.021 | 0.05 | `array_wiring_inl` |
+| cdac8_array INL from the wiring alone (LSB) | 0.018 | 0.016 | 0.021 | 0.018 | 0.017 | 0.021 | 0.05 | `array_wiring_inl` |
 | cdac8_array area per side (um2) | 16,764 | | | 49,001 | | | | half of `cdac8_array.area_um2` |
 | lsb_b_switch_4 settling to 1/128 of the span (ns) | 2.91 | 3.85 | 2.41 | 2.20 | 3.56 | 1.52 | 5 | `lsb_switch_settling` |
 | msb_a_switch_8 settling to 1/128 of the span (ns) | 2.78 | 4.47 | 2.21 | 2.71 | 4.40 | 1.85 | 5 | `msb_switch_settling` |
 | cdac10_array node B parasitic, share of the LSB array (%) | 1.59 | 1.40 | 1.81 | 3.19 | 2.90 | 3.53 | 2 | `array10_lsb_top_parasitic`, open on SG13G2 |
 | cdac10_array area per side (um2) | 34,324 | | | 101,174 | | | | half of `cdac10_array.area_um2` |
 
-On SG13G2 node B's parasitic sets most of the nonlinearity. The 1.64 um width and space of TopMetal1 make the channel between bottom plates 11.48 um wide. In the extraction of the unit sizing study node B carries 66.0 fF on the array alone, about twice SKY130's, of which its route takes 18.5 fF, the joins across the channel 20.4 fF and the tile top plates 27.1 fF. The LSB segment's gain error is 0.17 to 0.20 LSB over the corners against 0.04 to 0.05 LSB on SKY130. The SG13G2 switches' plates, 455 fF and 910 fF for the four-unit LSB half and pair 7's half, carry the 10 um unit's larger capacitance.
+On SG13G2 node B's parasitic sets most of the nonlinearity. The 1.64 um width and space of TopMetal1 make the channel between bottom plates 11.48 um wide. In the extraction of the unit sizing study node B carries 65.9 fF on the array alone, about twice SKY130's, of which its route takes 18.5 fF, the joins across the channel 20.4 fF and the tile top plates 27.1 fF. The LSB segment's gain error is 0.17 to 0.20 LSB over the corners against 0.04 to 0.05 LSB on SKY130. The SG13G2 switches' plates, 455 fF and 910 fF for the four-unit LSB half and pair 7's half, carry the 10 um unit's larger capacitance.
 
 The resets of nodes A and B settle slowly at vdd/2. With 40 ns of sampling a conversion that follows another fails, because its comparison levels depend on the conversion before, and its DNL at the major carries misses 0.5 LSB at tt and ss_hot. The first conversion after power-up fails the same way, so the figures above hold only for a conversion from a complete reset. On SKY130 at the slow and cold crossing, ss at 1.62 V and -40 C, the resets do not settle and conversions in a row fail. The other crossings are not run yet. The weakness stays listed in `signoff/pending` as `culvert:miss:reset_settles_slowly`. The paper's capacitance and reference energy figures are recomputed beside the paper's own in `doc/paper_figures.md`.
 
 The unit capacitor is an 8 x 8 um MIM on SKY130 and a 10 x 10 um cap_cmim on SG13G2, each chosen by the study in `doc/unit_sizing.md`. The whole block is described in `doc/cdac8_block.md`, the array in `doc/cdac8_array.md`, the switch templates and their sizing in `doc/cdac8_switches.md`, and `doc/design_review.rst` follows each design review finding to the test or run that covers it.
 
-A clean clone of commit e221072 passed `.ci/run` in 51 min 49 s held to two cores with taskset (`make test` 3,105 s, pytest 157 s), with nothing else running on the machine. That covers pytest and the two configurations side by side: on SKY130 the whole block, both arrays, the device, logic and switch test cells, seven planted faults and every bench, with the linearity bench on 40 mismatch samples at tt besides the three corners, and on SG13G2 the same cells, six faults and every bench but linearity, carry and charge. Those three, 43 runs of about 50 s and six of about 5 minutes, would take the CI past its 60 minutes, so they run in `benches/sg13g2/cdac8_full.toml` outside CI, and their rows stay open in `signoff/pending` with the figures they met. Both configurations ended `SIGNOFF OPEN` with every failure listed in `signoff/pending`, SKY130's spec group taking 2,499 s and its faults 302 s. The SKY130 linearity and settling transients use the KLU solver. Alone on one core it took a run at tt from 98 s to 54 s and from 222 s to 125 s, and `signoff sim` of each bench with KLU gave the figures of the CI run before the change to within 0.00003 LSB and 0.00001 ns.
+A clean clone of commit 04330bc passed `.ci/run` in 50 min 13 s held to two cores with taskset (`make test` 3,009 s, pytest 140 s), with nothing else running on the machine. That covers pytest and the two configurations side by side: on SKY130 the whole block, both arrays, the device, logic and switch test cells, seven planted faults and every bench, with the linearity bench on 40 mismatch samples at tt besides the three corners, and on SG13G2 the same cells, seven faults and every bench but linearity, carry and charge. Those three, 43 runs of about 50 s and six of about 5 minutes, would take the CI past its 60 minutes, so they run in `benches/sg13g2/cdac8_full.toml` outside CI, and their rows stay open in `signoff/pending` with the figures they met. Both configurations ended `SIGNOFF OPEN` with every failure listed in `signoff/pending`, SKY130's spec group taking 2,444 s and its faults 288 s. The SKY130 linearity and settling transients use the KLU solver. Alone on one core it took a run at tt from 98 s to 54 s and from 222 s to 125 s, and `signoff sim` of each bench with KLU gave the figures of the CI run before the change to within 0.00003 LSB and 0.00001 ns.
 
 ## Code
 

@@ -44,7 +44,7 @@ The benches drive the block as in the table below, and every figure of this data
 
 ## Specification
 
-Every figure is measured on the extracted block, on SKY130 by one run of `signoff run signoff/cdac8_sky130.toml` on commit 2006518 and on SG13G2 by one run of `signoff run signoff/cdac8_sg13g2.toml` on commit 5a7d14e, when that configuration still held the linearity, carry and charge benches that now run in `benches/sg13g2/cdac8_full.toml`. Each ran at the kit's corners and the rows with samples also on 40 mismatch samples at tt. The table gives the worst value and where it was found.
+Every figure is measured on the extracted block, on SKY130 by one run of `signoff run signoff/cdac8_sky130.toml` on commit 2006518 and on SG13G2 by one run of `signoff run benches/sg13g2/cdac8_full.toml` on commit 04330bc, which holds every bench of `signoff/cdac8_sg13g2.toml` and the linearity, carry and charge benches besides. Each ran at the kit's corners and the rows with samples also on 40 mismatch samples at tt. The table gives the worst value and where it was found.
 
 | corner | SKY130 | SG13G2 |
 |---|---|---|
@@ -58,12 +58,12 @@ Every figure is measured on the extracted block, on SKY130 by one run of `signof
 | inl, largest INL, endpoint fit | at most 0.5 LSB | 0.096 LSB | tt, sample 19 | 0.356 LSB | tt, sample 34 | met |
 | atten_gain_error, LSB segment's full-scale error | at most 1 LSB | 0.049 LSB | tt, sample 4 | 0.192 LSB | tt, sample 17 | met |
 | dnl_corners | at most 0.5 LSB | 0.061 LSB | ff_cold | 0.212 LSB | ff_cold | met |
-| inl_corners | at most 0.5 LSB | 0.095 LSB | ff_cold | 0.381 LSB | ff_cold | met |
+| inl_corners | at most 0.5 LSB | 0.095 LSB | ff_cold | 0.379 LSB | ff_cold | met |
 | atten_gain_error_corners | at most 1 LSB | 0.049 LSB | ff_cold | 0.201 LSB | ff_cold | met |
-| msb_settling, pair 7 settles to 0.5 LSB | at most 5 ns | 4.20 ns | ss_hot | 4.85 ns | ss_hot | met |
-| lsb_top_parasitic, node B parasitic of the LSB array | at most 5 % | 2.07 % | ff_cold | 3.72 % | ff_cold | met |
+| msb_settling, pair 7 settles to 0.5 LSB | at most 5 ns | 4.20 ns | ss_hot | 4.84 ns | ss_hot | met |
+| lsb_top_parasitic, node B parasitic of the LSB array | at most 5 % | 2.07 % | ff_cold | 3.71 % | ff_cold | met |
 | carry_dnl, DNL at the major carries at transistor level | at most 0.5 LSB | 0.060 LSB | ff_cold | 0.212 LSB | ff_cold | met from a complete reset |
-| sndr, behavioural, stretch | at least 48 dB | 49.76 dB | tt, sample 29 | 49.30 dB | tt, sample 11 | met |
+| sndr, behavioural, stretch | at least 48 dB | 49.76 dB | tt, sample 29 | 49.31 dB | tt, sample 11 | met |
 | reference_charge, against a binary-weighted array, stretch | at most 1 | 0.149 | ff_cold | 0.166 | ff_cold | met |
 | atten_gain_error_target, atten_gain_error without mismatch against the design target | at most 0.1 LSB | 0.049 LSB | ff_cold | 0.201 LSB | ff_cold | met on SKY130, open on SG13G2 |
 | sample_settling, nodes A and B and the MSB plates in the second of two conversions | at most 10 ns | | | | | open |
@@ -91,14 +91,14 @@ The linearity bench measures each half's step at node A of both sides, one reque
 
 ![DNL and INL at ff_cold](cdac8_linearity_ff_cold.png)
 
-The plots are drawn by `scripts/plot_linearity.py` from the nominal SKY130 runs at tt and ff_cold of the same sign-off run. The error repeats every 16 codes, the LSB segment's span, and its size is set by node B's parasitic and the attenuation capacitor's coupling, which scale the LSB segment against the MSB pairs. On SG13G2 node B's parasitic is about twice SKY130's in femtofarads and 3.72 % of the LSB array at ff_cold against 2.07 %, and the DNL and INL without mismatch at ff_cold are 3.5 and 4 times SKY130's.
+The plots are drawn by `scripts/plot_linearity.py` from the nominal SKY130 runs at tt and ff_cold of the same sign-off run. The error repeats every 16 codes, the LSB segment's span, and its size is set by node B's parasitic and the attenuation capacitor's coupling, which scale the LSB segment against the MSB pairs. On SG13G2 node B's parasitic is about twice SKY130's in femtofarads and 3.71 % of the LSB array at ff_cold against 2.07 %, and the DNL and INL without mismatch at ff_cold are 3.5 and 4 times SKY130's.
 
 | figure | SKY130 tt | ss_hot | ff_cold | SG13G2 tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
 | DNL, no mismatch (LSB) | 0.054 | 0.051 | 0.061 | 0.192 | 0.176 | 0.212 |
-| INL, no mismatch (LSB) | 0.085 | 0.083 | 0.095 | 0.344 | 0.315 | 0.381 |
+| INL, no mismatch (LSB) | 0.085 | 0.083 | 0.095 | 0.345 | 0.316 | 0.379 |
 | LSB segment gain error (LSB) | 0.045 | 0.042 | 0.049 | 0.182 | 0.167 | 0.201 |
-| DNL at the major carries, transistor level (LSB) | 0.054 | 0.048 | 0.060 | 0.192 | 0.176 | 0.212 |
+| DNL at the major carries, transistor level (LSB) | 0.054 | 0.048 | 0.060 | 0.192 | 0.175 | 0.212 |
 | node B margin to the rails (mV) | 125.3 | 111.7 | 139.0 | 90.2 | 80.1 | 100.9 |
 | reference charge against a binary-weighted array | 0.144 | 0.139 | 0.149 | 0.160 | 0.155 | 0.166 |
 

@@ -205,8 +205,8 @@ The kit's KLayout deck checks the wide-line spaces by measuring each metal again
 |---|---|---|---|---|
 | node B parasitic as a share of the LSB array (%) | 3.06 | 2.79 | 3.39 | 2, design target |
 | wiring DNL (LSB) | 0.011 | 0.010 | 0.013 | 0.05 |
-| wiring INL (LSB) | 0.019 | 0.017 | 0.021 | 0.05 |
+| wiring INL (LSB) | 0.018 | 0.017 | 0.021 | 0.05 |
 
-Source: `signoff run signoff/cdac8_sg13g2.toml` on commit 5a7d14e, the `array_parasitic` and `array_weights` benches of `benches/sg13g2/` on the extracted array. The cell measures 98,003 um2 for both sides in the same run, and `cdac10_array` 202,348 um2, with node B's parasitic at 3.53 % of its LSB array at ff_cold.
+Source: `signoff run signoff/cdac8_sg13g2.toml` in the CI run of commit 04330bc, the `array_parasitic` and `array_weights` benches of `benches/sg13g2/` on the extracted array. The cell measures 98,003 um2 for both sides in the same run, and `cdac10_array` 202,348 um2, with node B's parasitic at 3.53 % of its LSB array at ff_cold.
 
-The wiring error meets its target as on SKY130. Node B's parasitic misses the 2 % design target at every corner, so `array_lsb_top_parasitic` and `array10_lsb_top_parasitic` stay open in `signoff/pending`. Magic's extraction of the array splits the parasitic into 18.5 fF for the route, 20.4 fF for the 20 joins and 27.1 fF for the 16 tile top plates (SG13G2 unit capacitor sizing, section Parts of the extracted parasitic). The route and the tile plates alone come to 2.4 % of the LSB array at the low capacitor corner, so the target needs smaller top-plate outlines or a shorter route, and no change to the joins alone reaches it. On the whole block node B's parasitic is 3.72 % of the LSB array at ff_cold in the same run, inside the 5 % limit.
+The wiring error meets its target as on SKY130. Node B's parasitic misses the 2 % design target at every corner, so `array_lsb_top_parasitic` and `array10_lsb_top_parasitic` stay open in `signoff/pending`. Magic's extraction of the array splits the parasitic into 18.5 fF for the route, 20.4 fF for the 20 joins and 27.1 fF for the 16 tile top plates (SG13G2 unit capacitor sizing, section Parts of the extracted parasitic). The route and the tile plates alone come to 2.4 % of the LSB array at the low capacitor corner, so the target needs smaller top-plate outlines or a shorter route, and no change to the joins alone reaches it. On the whole block node B's parasitic is 3.71 % of the LSB array at ff_cold in the same run, inside the 5 % limit.

@@ -108,10 +108,10 @@ The array's routes are TopMetal1, so node A and node B come down to their resets
 
 | figure | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
-| msb_settle_ns (ns) | 2.81 | 4.85 | 1.84 | 5 |
-| lsb_top_pct (%) | 3.36 | 3.06 | 3.72 | 5 |
+| msb_settle_ns (ns) | 2.81 | 4.84 | 1.84 | 5 |
+| lsb_top_pct (%) | 3.36 | 3.06 | 3.71 | 5 |
 | lsb_state_error_mv (mV) | 0.05 | 0.67 | 0.02 | 5 |
 
-Source: `signoff run signoff/cdac8_sg13g2.toml` on commit 5a7d14e, at the SG13G2 corners of 1.2 V at tt, 1.08 V at ss_hot and 1.32 V at ff_cold, with the settling deck then at a 5 ps step. The deck has since taken a 10 ps step, to fit the CI, and `signoff run benches/sg13g2/cdac8_full.toml` on commit 0dfaaa5 gave the same three figures at each corner with it. The SG13G2 settling and parasitic decks run ngspice's KLU solver, because the default solver fails gmin stepping on the block's operating point and falls back on slow source stepping.
+Source: `signoff run signoff/cdac8_sg13g2.toml` in the CI run of commit 04330bc, at the SG13G2 corners of 1.2 V at tt, 1.08 V at ss_hot and 1.32 V at ff_cold, with the settling deck at a 10 ps step. The SG13G2 settling and parasitic decks run ngspice's KLU solver, because the default solver fails gmin stepping on the block's operating point and falls back on slow source stepping.
 
-Pair 7 settles 0.15 ns inside the limit at ss_hot. Node B's parasitic on the whole block is 3.72 % at ff_cold, 0.33 points over that of the array alone, and inside the 5 % limit but not the 2 % design target.
+Pair 7 settles 0.16 ns inside the limit at ss_hot. Node B's parasitic on the whole block is 3.71 % at ff_cold, 0.32 points over that of the array alone, and inside the 5 % limit but not the 2 % design target.

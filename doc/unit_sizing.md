@@ -123,7 +123,7 @@ The unit is 8 x 8 um, 132.84 fF at the typical corner and 115.49 fF at the low c
 
 # SG13G2 unit capacitor sizing
 
-The unit capacitor C0 of cdac8 on SG13G2 is a square cap_cmim, a MIM capacitor with its bottom plate on Metal5 and its top plate reached from TopMetal1. The study compares the same four sides as on SKY130 against the same three limits, taken from the SG13G2 specification. The kit now uses the 10 x 10 um unit on the strength of this study. Mismatch allows every side and every side that the kit draws fits the area goal, but the node B parasitic stays above the 2 % design target at every side. The 10 x 10 um unit comes closest, and even so the node B parasitic of its extracted array alone is 3.449 % of 14 C0 at the low corner. The `array_lsb_top_parasitic` row of the SG13G2 sign-off, which holds the array to the 2 % target, therefore stays open.
+The unit capacitor C0 of cdac8 on SG13G2 is a square cap_cmim, a MIM capacitor with its bottom plate on Metal5 and its top plate reached from TopMetal1. The study compares the same four sides as on SKY130 against the same three limits, taken from the SG13G2 specification. The kit now uses the 10 x 10 um unit on the strength of this study. Mismatch allows every side and every side that the kit draws fits the area goal, but the node B parasitic stays above the 2 % design target at every side. The 10 x 10 um unit comes closest, and even so the node B parasitic of its extracted array alone is 3.448 % of 14 C0 at the low corner. The `array_lsb_top_parasitic` row of the SG13G2 sign-off, which holds the array to the 2 % target, therefore stays open.
 
 Every figure in this section was printed by one run of the study script, from the top of the repository.
 
@@ -131,7 +131,7 @@ Every figure in this section was printed by one run of the study script, from th
 PDK_ROOT=/opt/pdk PYTHONPATH=. .venv/bin/python studies/unit_sizing.py --kit sg13g2 --seed 1 --samples 2000
 ```
 
-The run reads the capacitor models under `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models`, Magic's extraction rules under `$PDK_ROOT/ihp-sg13g2/libs.tech/magic`, the limits of the SG13G2 specification and the tile and array plan of the `sg13g2` kit. It runs ngspice once, Magic once for each side that it extracts and twice more for the kit's unit, and took 17.9 s on one core. The script stops with an error if a model section or a line of the cap_cmim models is missing or not in the expected form, if the 4 x 4 um unit does not come out at 24.64, 22.24 and 27.04 fF, if ngspice disagrees with the model files by more than 0.1 %, if Magic's rules no longer give the route figure below within 1 %, if an array does not build, if Magic's extraction of an array shorts two ports, loses a unit or cannot be read, if an array without its taps gives the substrate no net of its own or changes node B's parasitic by more than 1 %, or if node B falls apart while its straps are drawn.
+The run reads the capacitor models under `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models`, Magic's extraction rules under `$PDK_ROOT/ihp-sg13g2/libs.tech/magic`, the limits of the SG13G2 specification and the tile and array plan of the `sg13g2` kit. It runs ngspice once, Magic once for each side that it extracts and twice more for the kit's unit, and took 19.1 s on one core. The script stops with an error if a model section or a line of the cap_cmim models is missing or not in the expected form, if the 4 x 4 um unit does not come out at 24.64, 22.24 and 27.04 fF, if ngspice disagrees with the model files by more than 0.1 %, if Magic's rules no longer give the route figure below within 1 %, if an array does not build, if Magic's extraction of an array shorts two ports, loses a unit or cannot be read, if an array without its taps gives the substrate no net of its own or changes node B's parasitic by more than 1 %, or if node B falls apart while its straps are drawn.
 
 ## Unit tile
 
@@ -210,7 +210,7 @@ The same run builds the array with `culvert_grid.blocks.cdac8` at every side tha
 | 4 | below the kit's 5 um minimum, not built | - | - | - | - | - | - |
 | 6 | 54.5 | 36.4 | 1.50 | 7.857 | over limit | 0.450 | 0.901 |
 | 8 | 60.1 | 37.6 | 1.60 | 4.893 | within limit | 0.287 | 0.575 |
-| 10 | 66.0 | 38.7 | 1.70 | 3.449 | within limit | 0.205 | 0.410 |
+| 10 | 65.9 | 38.7 | 1.70 | 3.448 | within limit | 0.205 | 0.410 |
 
 Source: studies/unit_sizing.py --kit sg13g2, run with seed 1.
 
@@ -220,14 +220,14 @@ The signed-off array is measured by the `array_parasitic` bench of the SG13G2 si
 
 ### Parts of the extracted parasitic
 
-The same run extracts the array of the kit's 10 x 10 um unit twice more, to show where node B's parasitic lies. Both copies leave out the substrate taps, so that Magic gives the substrate a net of its own, and the second also leaves out the straps between node B's tiles while it keeps the routes and node A's straps. Node B then falls into its route and its 16 tiles, and the script stops if it does not. The straps' part is what the whole array has beyond the route and the tiles. Without its taps the array gives node B the same 66.0 fF as with them, and the script stops if the two differ by more than 1 %. The figures are those of side P, the worse side.
+The same run extracts the array of the kit's 10 x 10 um unit twice more, to show where node B's parasitic lies. Both copies leave out the substrate taps, so that Magic gives the substrate a net of its own, and the second also leaves out the straps between node B's tiles while it keeps the routes and node A's straps. Node B then falls into its route and its 16 tiles, and the script stops if it does not. The straps' part is what the whole array has beyond the route and the tiles. Without its taps the array gives node B the same 65.9 fF as with them, and the script stops if the two differ by more than 1 %. The figures are those of side P, the worse side.
 
 | part | to the substrate (fF) | to ground shapes (fF) | Cp (fF) | Cp (% of 14 C0) | estimate (fF) |
 |---|---|---|---|---|---|
 | shielded exit route | 0.2 | 18.3 | 18.5 | 0.965 | 14.2 |
 | joins | 15.4 | 5.0 | 20.4 | 1.065 | 19.8 |
-| tile top plates | 22.0 | 5.1 | 27.1 | 1.419 | 4.8 |
-| total | 37.6 | 28.4 | 66.0 | 3.449 | 38.7 |
+| tile top plates | 22.0 | 5.1 | 27.1 | 1.418 | 4.8 |
+| total | 37.6 | 28.3 | 65.9 | 3.448 | 38.7 |
 
 Source: studies/unit_sizing.py --kit sg13g2, run with seed 1.
 
@@ -263,4 +263,4 @@ The script applies the SKY130 rule to the kit's single mismatch figure, among th
 
 Source: studies/unit_sizing.py --kit sg13g2, run with seed 1 and 2000 samples.
 
-No side meets every criterion. The script then names the side of least estimated Cp among those that meet the mismatch and area criteria, which is 10 x 10 um at 2.026 %, and the kit uses that side. Its extracted array gives 3.449 % of 14 C0, past the 2 % target and within the 5 % limit of the lsb_top_parasitic row, with 0.410 LSB of INL from Cp. Reaching the 2 % target at any side needs less node B wiring than this channel gives, because the joins across the 11.48 um gap do not shrink with the unit and the extracted Cp grows with it.
+No side meets every criterion. The script then names the side of least estimated Cp among those that meet the mismatch and area criteria, which is 10 x 10 um at 2.026 %, and the kit uses that side. Its extracted array gives 3.448 % of 14 C0, past the 2 % target and within the 5 % limit of the lsb_top_parasitic row, with 0.410 LSB of INL from Cp. Reaching the 2 % target at any side needs less node B wiring than this channel gives, because the joins across the 11.48 um gap do not shrink with the unit and the extracted Cp grows with it.
