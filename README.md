@@ -94,7 +94,7 @@ The resets of nodes A and B settle slowly at vdd/2. With 40 ns of sampling a con
 
 The unit capacitor is an 8 x 8 um MIM on SKY130 and a 10 x 10 um cap_cmim on SG13G2, each chosen by the study in `doc/unit_sizing.md`. The whole block is described in `doc/cdac8_block.md`, the array in `doc/cdac8_array.md`, the switch templates and their sizing in `doc/cdac8_switches.md`, and `doc/design_review.rst` follows each design review finding to the test or run that covers it.
 
-A clean clone of commit 04330bc passed `.ci/run` in 50 min 13 s held to two cores with taskset (`make test` 3,009 s, pytest 140 s), with nothing else running on the machine. That covers pytest and the two configurations side by side: on SKY130 the whole block, both arrays, the device, logic and switch test cells, seven planted faults and every bench, with the linearity bench on 40 mismatch samples at tt besides the three corners, and on SG13G2 the same cells, seven faults and every bench but linearity, carry and charge. Those three, 43 runs of about 50 s and six of about 5 minutes, would take the CI past its 60 minutes, so they run in `benches/sg13g2/cdac8_full.toml` outside CI, and their rows stay open in `signoff/pending` with the figures they met. Both configurations ended `SIGNOFF OPEN` with every failure listed in `signoff/pending`, SKY130's spec group taking 2,444 s and its faults 288 s. The SKY130 linearity and settling transients use the KLU solver. Alone on one core it took a run at tt from 98 s to 54 s and from 222 s to 125 s, and `signoff sim` of each bench with KLU gave the figures of the CI run before the change to within 0.00003 LSB and 0.00001 ns.
+A clean clone of commit 04330bc passed `.ci/run` in 50 min 13 s held to two cores with taskset (`make test` 3,009 s, pytest 140 s), with nothing else running on the machine. A clean clone of commit 6beee98, which changed only documents, passed in 63 min 36 s on the same machine, with every bench a quarter to a third slower, so the CI's margin to its 60 minutes is not assured. The 40 SKY130 linearity samples take the largest share, 2,444 s of simulation in the first run and 2,852 s in the second. That covers pytest and the two configurations side by side: on SKY130 the whole block, both arrays, the device, logic and switch test cells, seven planted faults and every bench, with the linearity bench on 40 mismatch samples at tt besides the three corners, and on SG13G2 the same cells, seven faults and every bench but linearity, carry and charge. Those three, 43 runs of about 50 s and six of about 5 minutes, would take the CI past its 60 minutes, so they run in `benches/sg13g2/cdac8_full.toml` outside CI, and their rows stay open in `signoff/pending` with the figures they met. Both configurations ended `SIGNOFF OPEN` with every failure listed in `signoff/pending`, SKY130's spec group taking 2,444 s and its faults 288 s. The SKY130 linearity and settling transients use the KLU solver. Alone on one core it took a run at tt from 98 s to 54 s and from 222 s to 125 s, and `signoff sim` of each bench with KLU gave the figures of the CI run before the change to within 0.00003 LSB and 0.00001 ns.
 
 ## Code
 
