@@ -116,14 +116,18 @@ def text(report, key):
     return value
 
 
+def load_kit(name):
+    try:
+        return kits.load(name)
+    except BuildError as error:
+        raise CheckError(str(error)) from error
+
+
 def kit_of(report, name=None):
     reported = text(report, "kit")
     if name is not None and name != reported:
         raise CheckError(f"the report was built for kit '{reported}', not '{name}'")
-    try:
-        return kits.load(reported)
-    except BuildError as error:
-        raise CheckError(str(error)) from error
+    return load_kit(reported)
 
 
 def load_cell(gds, name):

@@ -1,16 +1,6 @@
 import klayout.db as kdb
 
-from culvert_grid import BuildError, kits
-from culvert_grid.checks.inputs import CheckError, load_cell
-
-
-def _kit(kit):
-    if not isinstance(kit, str):
-        return kit
-    try:
-        return kits.load(kit)
-    except BuildError as error:
-        raise CheckError(str(error)) from error
+from culvert_grid.checks.inputs import CheckError, load_cell, load_kit
 
 
 def _ends(edge):
@@ -26,7 +16,8 @@ def wide_spacing(gds, name, kit):
     measured as well as a narrow line beside a wide one. A wide part's side that cuts across a line where it
     narrows is no edge of the metal and is left out.
     """
-    kit = _kit(kit)
+    if isinstance(kit, str):
+        kit = load_kit(kit)
     if not kit.wide_spaces:
         raise CheckError(f"kit {kit.name} lists no wide-line spaces to measure")
     layout, cell = load_cell(gds, name)

@@ -158,9 +158,9 @@ def bottom_tie(kit, tile, direction):
               (via, via_low, middle - size // 2, via_low + size, middle + size // 2)]
 
     # a bottom-plate tab under the strap reaches the via where it lies beyond the plate
-    reach = tile.plate[1] + tie_tab(kit, tile)
-    if reach > tile.plate[1]:
-        shapes.append((kit.bottom_plate, tile.plate[1] - size, middle - half, reach, middle + half))
+    tab = tie_tab(kit, tile)
+    if tab:
+        shapes.append((kit.bottom_plate, tile.plate[1] - size, middle - half, tile.plate[1] + tab, middle + half))
     turn = {"right": lambda x, y: (x, y), "left": lambda x, y: (tile.pitch - x, y),
             "up": lambda x, y: (y, x), "down": lambda x, y: (y, tile.pitch - x)}
     if direction not in turn:
@@ -185,8 +185,9 @@ def fence(kit, tile, kind, drop):
     # the plane stops short of a tie's tab by the wide-line space, because the tab's end runs a strap's width
     # beside it
     plane = kit.shield_span // 2
-    if tie_tab(kit, tile):
-        plane = min(plane, kit.gap // 2 - tie_tab(kit, tile) - _tab_space(kit))
+    tab = tie_tab(kit, tile)
+    if tab:
+        plane = min(plane, kit.gap // 2 - tab - _tab_space(kit))
     via3, via2 = kit.vias[-1], kit.vias[-2]
     size3, size2 = kit.via_size[via3], kit.via_size[via2]
     if kit.shield_via_pitch < size3 + kit.shield_gap:
